@@ -1,0 +1,66 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+BLOCKS := ota tswitch subnet comp dff cds_sf bias colload
+NETLISTS := $(BLOCKS:%=$(BUILD)/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+# sequencer timings: frame cycles, integration cycles, recorded time in ns
+SEQUENCES := frame psrr swing
+SEQ_frame := 360 200 200000
+SEQ_psrr := 625 480 600000
+SEQ_swing := 1100 900 120000
+VVPS := $(BUILD)/seq_frame.vvp
+LINES := $(SEQUENCES:%=$(BUILD)/lines_%.inc)
+
+.PHONY: all views netlist rtl sim test pytest signoff pending clean
+
+all: views sim
+
+views: netlist rtl
+
+netlist: $(NETLISTS)
+
+rtl: $(VVPS) $(LINES)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(dir $@)) -N $(notdir $@) $< >$@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { cat $@.log; echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+$(BUILD)/seq_%.vvp: rtl/sequencer.sv bench/sequencer_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -P sequencer_cosim.FRAME=$(word 1,$(SEQ_$*)) \
+	  -P sequencer_cosim.INTEGRATE=$(word 2,$(SEQ_$*)) bench/sequencer_cosim.sv rtl/sequencer.sv
+
+# the same frame recorded for benches that run without co-simulation
+$(BUILD)/lines_%.inc: rtl/sequencer.sv bench/sequencer_record.sv scripts/record_lines.py
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $(BUILD)/record_$*.vvp -P sequencer_record.FRAME=$(word 1,$(SEQ_$*)) \
+	  -P sequencer_record.INTEGRATE=$(word 2,$(SEQ_$*)) -P sequencer_record.STOP_NS=$(word 3,$(SEQ_$*)) \
+	  bench/sequencer_record.sv rtl/sequencer.sv
+	vvp -n $(BUILD)/record_$*.vvp > $(BUILD)/lines_$*.events
+	$(PYTHON) scripts/record_lines.py $(BUILD)/lines_$*.events $@
+
+sim: views
+	signoff sim signoff/okestarpixel.toml frame --corner tt
+
+test: views pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log; \
+	  tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "open items (signoff/pending):"; cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,99 @@
+* frame: two rows of one column through whole frames with the sequencer
+
+.include spice/pixel.spice
+.include bench/common/column.inc
+.include bench/common/cosim.inc
+.include bench/common/drivers.inc
+.include bench/common/ratio.inc
+.model sequence d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq_frame.vvp"]
+
+.param ib_ota=150n ib_cmp=100n ib_col=1u vthr_v=1.24 ripple=0
+.param dvstep=0.7 tramp=7.8u
+.param inear=1.8n idark=0.05n idim=1.2n
+* bright frame at 1.3 times the single-exposure full well C_int*S/T_int of the corner's supply
+.param swing_est={vdd < 1.75 ? 0.83 : (vdd > 1.85 ? 1.25 : 1.04)}
+.param ibright={1.3*50f*swing_est/20u}
+
+* frames start every 36 us, the first integration at 2.1 us
+.param f1=1u f2=37u f3=73u f4=109u f5=145u
+
+* pixel supplies
+vpix vpix 0 {vdd}
+vsf vsf 0 {vdd}
+
+* row 0: near-threshold pair with b forced 0 and 1, then dark, dim and bright
+xrow0 pd0 rst clr cds rcl sh en strobe sel0 step vref_rows vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
+ipd0 pd0 0 pwl(0 {inear} {f3} {inear} {f3+10n} {idark} {f4} {idark} {f4+10n} {idim} {f5} {idim} {f5+10n} {ibright})
+cpd0 pd0 0 40f
+
+* row 1: read after row 0, dim in every frame
+xrow1 pd1 rst clr cds rcl sh en strobe sel1 step vref_rows vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
+ipd1 pd1 0 {idim}
+cpd1 pd1 0 40f
+
+* the first two frames take the rows' vref line from the bench, apart from bias, to force the bit
+vforce force 0 pwl(0 1.3 {f2} 1.3 {f2+10n} 0.45)
+vforce_on force_on 0 pwl(0 1 {f3} 1 {f3+10n} 0)
+vforce_off force_off 0 pwl(0 0 {f3} 0 {f3+10n} 1)
+sforce force vref_rows force_on 0 line_switch
+sconnect vref vref_rows force_off 0 line_switch
+.model line_switch sw vt=0.5 ron=1k roff=1e13
+
+* bench settings as voltages, for the measurement script
+vset_inear set_inear 0 {inear*1e9}
+vset_idark set_idark 0 {idark*1e9}
+vset_idim set_idim 0 {idim*1e9}
+vset_ibright set_ibright 0 {ibright*1e9}
+
+
+.tran 100n 182u
+.save v(col) v(colbit) v(step) v(rst) v(sh) v(rcl) v(sel0) v(sel1) v(strobe)
++ v(xrow0.vo) v(xrow1.vo) v(ratio_vi) v(vref) v(vim)
++ v(set_inear) v(set_idark) v(set_idim) v(set_ibright)
++ v(xrow0.xcore.xreadout.hold) v(xrow0.xcore.xreadout.sf_gate)
+
+.control
+run
+
+meas tran ratio_before find v(ratio_vi) at=0.15u
+meas tran ratio_plate find v(ratio_vi) at=0.55u
+meas tran ratio_output find v(ratio_vi) at=0.95u
+* the same 0.7 V on either capacitor: the ratio of the two moves of vi is C_sub/C_int
+let ratio = (ratio_plate - ratio_before) / (ratio_plate - ratio_output)
+echo "subnet_ratio = $&ratio"
+
+let k = 1
+while k <= 5
+  set kk = $&k
+  meas tran trel_$kk when v(rst)=0.9 fall=$kk
+  meas tran tend_$kk when v(sh)=0.9 fall=$kk
+  let trel = trel_$kk
+  let tend = tend_$kk
+  meas tran step0_$kk find v(step) at=$&trel
+  meas tran step1_$kk find v(step) at=$&tend
+  meas tran vomin0_$kk min v(xrow0.vo) from=$&trel to=$&tend
+  meas tran vomax0_$kk max v(xrow0.vo) from=$&trel to=$&tend
+  meas tran voend0_$kk find v(xrow0.vo) at=$&tend
+  meas tran vomin1_$kk min v(xrow1.vo) from=$&trel to=$&tend
+  meas tran vomax1_$kk max v(xrow1.vo) from=$&trel to=$&tend
+  meas tran voend1_$kk find v(xrow1.vo) at=$&tend
+  let first = 2*k - 1
+  let second = 2*k
+  meas tran sig0_$kk find v(col) when v(rcl)=0.9 rise=$&first
+  meas tran bit0_$kk find v(colbit) when v(rcl)=0.9 rise=$&first
+  meas tran ref0_$kk find v(col) when v(sel0)=0.9 fall=$kk
+  meas tran hold0_$kk find v(xrow0.xcore.xreadout.hold) at=$&tend
+  meas tran gate0_$kk find v(xrow0.xcore.xreadout.sf_gate) when v(rcl)=0.9 rise=$&first
+  meas tran clamp0_$kk find v(xrow0.xcore.xreadout.sf_gate) at=$&trel
+  meas tran sig1_$kk find v(col) when v(rcl)=0.9 rise=$&second
+  meas tran bit1_$kk find v(colbit) when v(rcl)=0.9 rise=$&second
+  meas tran ref1_$kk find v(col) when v(sel1)=0.9 fall=$kk
+  let k = k + 1
+end
+meas tran inear_na find v(set_inear) at=1u
+meas tran idark_na find v(set_idark) at=1u
+meas tran idim_na find v(set_idim) at=1u
+meas tran ibright_na find v(set_ibright) at=1u
+.endc
+
+.end

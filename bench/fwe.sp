@@ -1,0 +1,112 @@
+* fwe: photocurrent sweep with and without subtraction, the comparator deciding
+
+.include spice/pixel.spice
+.include bench/common/column.inc
+.include build/lines_frame.inc
+.include bench/common/drivers.inc
+.include bench/common/ratio.inc
+
+.param ib_ota=150n ib_cmp=100n ib_col=1u vthr_v=1.24 ripple=0
+.param dvstep=0.7 tramp=7.8u
+* points are placed in units of the single-exposure full well C_int*S/T_int of the corner's supply
+.param swing_est={vdd < 1.75 ? 0.93 : (vdd > 1.85 ? 1.17 : 1.05)}
+.param ifull={50f*swing_est/20u}
+
+vpix vpix 0 {vdd}
+vsf vsf 0 {vdd}
+
+* unselected, so the column stays free
+vlow low 0 0
+vstep_low step_low 0 0
+rstep_low step_low quiet_step 1k
+cquiet_step quiet_step 0 5p
+
+.subckt point stepline rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low fraction=1
+xpixel pd rst clr cds low sh en strobe low stepline vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
+ipd pd 0 {fraction*ifull}
+cpd pd 0 40f
+.ends point
+
+* without subtraction: the step line is held low
+xb01 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.3
+xb02 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.6
+xb03 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.85
+xb04 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.92
+xb05 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.96
+xb06 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.0
+xb07 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.04
+xb08 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.08
+xb09 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.15
+
+* with subtraction: dense at the expected trip near 0.76 and at the expected end near 1.6
+xa01 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.2
+xa02 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.45
+xa03 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.66
+xa04 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.70
+xa05 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.73
+xa06 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.75
+xa07 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.77
+xa08 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.79
+xa09 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.81
+xa10 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.84
+xa11 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.9
+xa12 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.1
+xa13 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.3
+xa14 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.45
+xa15 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.5
+xa16 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.55
+xa17 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.6
+xa18 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.65
+xa19 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.7
+xa20 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.75
+xa21 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.8
+xa22 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.9
+xa23 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=2.0
+* monotonic up to three times the extended full well
+xa24 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=2.5
+xa25 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=3.5
+xa26 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=5.0
+
+vset_ifull set_ifull 0 {ifull*1e9}
+
+.tran 100n 22.5u
+.save v(step) v(rst) v(sh) v(set_ifull) v(ratio_vi)
++ v(xb01.xpixel.vo) v(xb02.xpixel.vo) v(xb03.xpixel.vo) v(xb04.xpixel.vo) v(xb05.xpixel.vo)
++ v(xb06.xpixel.vo) v(xb07.xpixel.vo) v(xb08.xpixel.vo) v(xb09.xpixel.vo)
++ v(xa01.xpixel.vo) v(xa02.xpixel.vo) v(xa03.xpixel.vo) v(xa04.xpixel.vo) v(xa05.xpixel.vo)
++ v(xa06.xpixel.vo) v(xa07.xpixel.vo) v(xa08.xpixel.vo) v(xa09.xpixel.vo) v(xa10.xpixel.vo)
++ v(xa11.xpixel.vo) v(xa12.xpixel.vo) v(xa13.xpixel.vo) v(xa14.xpixel.vo) v(xa15.xpixel.vo)
++ v(xa16.xpixel.vo) v(xa17.xpixel.vo) v(xa18.xpixel.vo) v(xa19.xpixel.vo) v(xa20.xpixel.vo)
++ v(xa21.xpixel.vo) v(xa22.xpixel.vo) v(xa23.xpixel.vo) v(xa24.xpixel.vo) v(xa25.xpixel.vo)
++ v(xa26.xpixel.vo)
++ v(xa01.xpixel.xcore.b) v(xa02.xpixel.xcore.b) v(xa03.xpixel.xcore.b) v(xa04.xpixel.xcore.b)
++ v(xa05.xpixel.xcore.b) v(xa06.xpixel.xcore.b) v(xa07.xpixel.xcore.b) v(xa08.xpixel.xcore.b)
++ v(xa09.xpixel.xcore.b) v(xa10.xpixel.xcore.b) v(xa11.xpixel.xcore.b) v(xa12.xpixel.xcore.b)
++ v(xa13.xpixel.xcore.b) v(xa14.xpixel.xcore.b) v(xa15.xpixel.xcore.b) v(xa16.xpixel.xcore.b)
++ v(xa17.xpixel.xcore.b) v(xa18.xpixel.xcore.b) v(xa19.xpixel.xcore.b) v(xa20.xpixel.xcore.b)
++ v(xa21.xpixel.xcore.b) v(xa22.xpixel.xcore.b) v(xa23.xpixel.xcore.b) v(xa24.xpixel.xcore.b)
++ v(xa25.xpixel.xcore.b) v(xa26.xpixel.xcore.b)
+
+.control
+run
+meas tran ratio_before find v(ratio_vi) at=0.15u
+meas tran ratio_plate find v(ratio_vi) at=0.55u
+meas tran ratio_output find v(ratio_vi) at=0.95u
+* the same 0.7 V on either capacitor: the ratio of the two moves of vi is C_sub/C_int
+let ratio = (ratio_plate - ratio_before) / (ratio_plate - ratio_output)
+echo "subnet_ratio = $&ratio"
+meas tran trel when v(rst)=0.9 fall=1
+meas tran tend when v(sh)=0.9 fall=1
+meas tran step_start find v(step) at=$&trel
+meas tran step_end find v(step) at=$&tend
+meas tran ifull_na find v(set_ifull) at=1u
+foreach point b01 b02 b03 b04 b05 b06 b07 b08 b09
+  meas tran vo_$point find v(x{$point}.xpixel.vo) at=$&tend
+end
+foreach point a01 a02 a03 a04 a05 a06 a07 a08 a09 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26
+  meas tran vo_$point find v(x{$point}.xpixel.vo) at=$&tend
+  meas tran bit_$point find v(x{$point}.xpixel.xcore.b) at=$&tend
+end
+.endc
+
+.end

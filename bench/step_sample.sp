@@ -1,0 +1,50 @@
+* step_sample: one mismatch sample near the threshold with b forced 0 and 1, and its readout gain
+
+.include spice/pixel.spice
+.include bench/common/column.inc
+.include build/lines_frame.inc
+.include bench/common/drivers.inc
+
+.param ib_ota=150n ib_cmp=100n ib_col=1u vthr_v=1.24 ripple=0
+.param dvstep=0.7 tramp=7.8u
+.param inear=1.8n idark=0.05n idim=1.2n
+
+vpix vpix 0 {vdd}
+vsf vsf 0 {vdd}
+
+* frame 1 settles, 2 dark, 3 dim, 4 near the threshold with b forced 0, 5 the same with b forced 1
+xrow0 pd0 rst clr cds rcl sh en strobe sel0 step vref_row vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
+ipd0 pd0 0 pwl(0 {idark} 73u {idark} 73.01u {idim} 109u {idim} 109.01u {inear})
+cpd0 pd0 0 40f
+
+vforce force 0 pwl(0 1.3 145u 1.3 145.01u 0.45)
+vforce_on force_on 0 pwl(0 0 109u 0 109.01u 1)
+vforce_off force_off 0 pwl(0 1 109u 1 109.01u 0)
+sforce force vref_row force_on 0 line_switch
+sconnect vref vref_row force_off 0 line_switch
+.model line_switch sw vt=0.5 ron=1k roff=1e13
+
+.tran 100n 182u
+.save v(col) v(colbit) v(step) v(rst) v(sh) v(rcl) v(sel0) v(xrow0.vo)
+
+.control
+run
+let k = 2
+while k <= 5
+  set kk = $&k
+  let first = 2*k - 1
+  meas tran trel_$kk when v(rst)=0.9 fall=$kk
+  meas tran tend_$kk when v(sh)=0.9 fall=$kk
+  let trel = trel_$kk
+  let tend = tend_$kk
+  meas tran step0_$kk find v(step) at=$&trel
+  meas tran step1_$kk find v(step) at=$&tend
+  meas tran voend_$kk find v(xrow0.vo) at=$&tend
+  meas tran sig_$kk find v(col) when v(rcl)=0.9 rise=$&first
+  meas tran bit_$kk find v(colbit) when v(rcl)=0.9 rise=$&first
+  meas tran ref_$kk find v(col) when v(sel0)=0.9 fall=$kk
+  let k = k + 1
+end
+.endc
+
+.end

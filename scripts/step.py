@@ -1,0 +1,77 @@
+"""Threshold-step bench: the nominal ratio run, then the sample's forced pair, then the figure.
+
+Run by signoff once for each sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+# single-exposure swing S at tt from the swing bench on the schematic
+FULL_SCALE_TT_V = 1.045
+TIMEOUT_S = 900
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise measure.MeasureError(f"{name} is not set")
+    return value
+
+
+def assemble(body, header, netlist, nominal):
+    lines = [body.splitlines()[0], f".include {header}"]
+    if nominal:
+        # the nominal run draws no mismatch
+        lines.append(".param MC_MM_SWITCH=0")
+    lines.append(f".include {netlist}")
+    for line in body.splitlines()[1:]:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line)
+        if match and not match.group(1).startswith("/"):
+            line = f".include {ROOT / match.group(1)}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, body, folder, header, netlist, nominal=False):
+    deck = folder / f"{name}.sp"
+    deck.write_text(assemble(body, header, netlist, nominal))
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=TIMEOUT_S, check=False)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise measure.MeasureError(f"{name} run failed: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
+    return measure.read_values(text)
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        ratio_body = (ROOT / "bench/step_ratio.sp").read_text()
+        sample_body = (ROOT / "bench/step_sample.sp").read_text()
+        ratio, = measure.need(simulate("ratio", ratio_body, folder, header, netlist, nominal=True),
+                              "subnet_ratio")
+        values = simulate("sample", sample_body, folder, header, netlist)
+        figures = measure.step_figures(values, ratio, FULL_SCALE_TT_V)
+    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"step: {error}", file=sys.stderr)
+        return 1
+    print(f"subnet_ratio_nominal = {ratio:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

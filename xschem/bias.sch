@@ -1,0 +1,309 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -700 -570 0 0 {name=p1 lab=ib_ota}
+C {ipin.sym} -700 -540 0 0 {name=p2 lab=ib_cmp}
+C {ipin.sym} -700 -510 0 0 {name=p3 lab=ib_col}
+C {ipin.sym} -700 -480 0 0 {name=p4 lab=vthr}
+C {opin.sym} -700 -450 0 0 {name=p5 lab=vbp}
+C {opin.sym} -700 -420 0 0 {name=p6 lab=vcp}
+C {opin.sym} -700 -390 0 0 {name=p7 lab=vcn}
+C {opin.sym} -700 -360 0 0 {name=p8 lab=vbn}
+C {opin.sym} -700 -330 0 0 {name=p9 lab=vbl}
+C {opin.sym} -700 -300 0 0 {name=p10 lab=vim}
+C {opin.sym} -700 -270 0 0 {name=p11 lab=vref}
+C {opin.sym} -700 -240 0 0 {name=p12 lab=vclamp}
+C {iopin.sym} -700 -210 0 0 {name=p13 lab=vdd}
+C {iopin.sym} -700 -180 0 0 {name=p14 lab=vss}
+T {ota current and cascode gates} -40 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MN1 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=ib_ota}
+C {lab_pin.sym} 20 -370 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=ib_ota}
+C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vss}
+T {master for ib_ota = 150 na, l=4 for mirror accuracy} 50 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -240 0 0 {name=MN2 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 20 -270 0 0 {name=l5 lab=vbp}
+C {lab_pin.sym} 20 -210 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} -20 -240 0 0 {name=l7 lab=ib_ota}
+C {lab_pin.sym} 20 -240 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=MN3 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 20 -110 0 0 {name=l9 lab=vcp}
+C {lab_pin.sym} 20 -50 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} -20 -80 0 0 {name=l11 lab=ib_ota}
+C {lab_pin.sym} 20 -80 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 80 0 0 {name=MP1 W=2 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 20 50 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 20 110 0 0 {name=l14 lab=bp1}
+C {lab_pin.sym} -20 80 0 0 {name=l15 lab=vbp}
+C {lab_pin.sym} 20 80 0 0 {name=l16 lab=vdd}
+T {copy of the ota current source} 50 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=MP2 W=4 L=2 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 20 210 0 0 {name=l17 lab=bp1}
+C {lab_pin.sym} 20 270 0 0 {name=l18 lab=vbp}
+C {lab_pin.sym} -20 240 0 0 {name=l19 lab=vcp}
+C {lab_pin.sym} 20 240 0 0 {name=l20 lab=vdd}
+T {cascode sets the same vsd on mp1 as in the ota} 50 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP3 W=0.42 L=5 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 20 430 0 0 {name=l22 lab=cp1}
+C {lab_pin.sym} -20 400 0 0 {name=l23 lab=vcp}
+C {lab_pin.sym} 20 400 0 0 {name=l24 lab=vdd}
+T {long device in triode, its vsd is the headroom left to the ota current source} 50 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 560 0 0 {name=MP4 W=4 L=2 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 20 530 0 0 {name=l25 lab=cp1}
+C {lab_pin.sym} 20 590 0 0 {name=l26 lab=vcp}
+C {lab_pin.sym} -20 560 0 0 {name=l27 lab=vcp}
+C {lab_pin.sym} 20 560 0 0 {name=l28 lab=vdd}
+T {copy of the ota pfet cascode} 50 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP5 W=2 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 620 -370 0 0 {name=l30 lab=cn1}
+C {lab_pin.sym} 580 -400 0 0 {name=l31 lab=vbp}
+C {lab_pin.sym} 620 -400 0 0 {name=l32 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -240 0 0 {name=MP6 W=4 L=2 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 620 -270 0 0 {name=l33 lab=cn1}
+C {lab_pin.sym} 620 -210 0 0 {name=l34 lab=vcn}
+C {lab_pin.sym} 580 -240 0 0 {name=l35 lab=vcp}
+C {lab_pin.sym} 620 -240 0 0 {name=l36 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -80 0 0 {name=MN4 W=4 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 620 -110 0 0 {name=l37 lab=vcn}
+C {lab_pin.sym} 620 -50 0 0 {name=l38 lab=cn2}
+C {lab_pin.sym} 580 -80 0 0 {name=l39 lab=vcn}
+C {lab_pin.sym} 620 -80 0 0 {name=l40 lab=vss}
+T {copy of the ota nfet cascode} 650 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 80 0 0 {name=MN5 W=0.42 L=10 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 620 50 0 0 {name=l41 lab=cn2}
+C {lab_pin.sym} 620 110 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 580 80 0 0 {name=l43 lab=vcn}
+C {lab_pin.sym} 620 80 0 0 {name=l44 lab=vss}
+T {long device in triode, its vds is the drain voltage of the ota input} 650 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 240 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 210 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 600 270 0 0 {name=l46 lab=vbp}
+T {to vdd so that supply ripple reaches the ota gates and sources alike} 630 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 370 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 600 430 0 0 {name=l48 lab=vcp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 560 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 530 0 0 {name=l49 lab=vcn}
+C {lab_pin.sym} 600 590 0 0 {name=l50 lab=vss}
+T {comparator and column bias} 1160 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=MN6 W=1 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 0 {name=l51 lab=ib_cmp}
+C {lab_pin.sym} 1220 -370 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 1180 -400 0 0 {name=l53 lab=vbn}
+C {lab_pin.sym} 1220 -400 0 0 {name=l54 lab=vss}
+T {master for ib_cmp = 100 na} 1250 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -240 0 0 {name=MN7 W=2 L=1 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1220 -270 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1220 -210 0 0 {name=l56 lab=vbn}
+C {lab_pin.sym} 1180 -240 0 0 {name=l57 lab=ib_cmp}
+C {lab_pin.sym} 1220 -240 0 0 {name=l58 lab=vss}
+T {follower closes the master loop and drives the array line} 1250 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -80 0 0 {name=MN8 W=1 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1220 -110 0 0 {name=l59 lab=vbn}
+C {lab_pin.sym} 1220 -50 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 1180 -80 0 0 {name=l61 lab=vbn}
+C {lab_pin.sym} 1220 -80 0 0 {name=l62 lab=vss}
+T {follower load} 1250 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 80 0 0 {name=MN9 W=2 L=1 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1220 50 0 0 {name=l63 lab=ib_col}
+C {lab_pin.sym} 1220 110 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 1180 80 0 0 {name=l65 lab=vbl}
+C {lab_pin.sym} 1220 80 0 0 {name=l66 lab=vss}
+T {master for ib_col = 1 ua} 1250 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 240 0 0 {name=MN10 W=2 L=1 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1220 210 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 1220 270 0 0 {name=l68 lab=vbl}
+C {lab_pin.sym} 1180 240 0 0 {name=l69 lab=ib_col}
+C {lab_pin.sym} 1220 240 0 0 {name=l70 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MN11 W=2 L=1 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 0 {name=l71 lab=vbl}
+C {lab_pin.sym} 1220 430 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 1180 400 0 0 {name=l73 lab=vbl}
+C {lab_pin.sym} 1220 400 0 0 {name=l74 lab=vss}
+T {follower load} 1250 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 560 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 530 0 0 {name=l75 lab=vbn}
+C {lab_pin.sym} 1200 590 0 0 {name=l76 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 720 0 0 {name=C5 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 690 0 0 {name=l77 lab=vbl}
+C {lab_pin.sym} 1200 750 0 0 {name=l78 lab=vss}
+T {reset level replica} 1760 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MR4 W=2 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1820 -430 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 1820 -370 0 0 {name=l80 lab=r1}
+C {lab_pin.sym} 1780 -400 0 0 {name=l81 lab=vbp}
+C {lab_pin.sym} 1820 -400 0 0 {name=l82 lab=vdd}
+T {replica of the ota in its reset state, same sizes and bias} 1850 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -240 0 0 {name=MR3 W=4 L=2 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1820 -270 0 0 {name=l83 lab=r1}
+C {lab_pin.sym} 1820 -210 0 0 {name=l84 lab=vr}
+C {lab_pin.sym} 1780 -240 0 0 {name=l85 lab=vcp}
+C {lab_pin.sym} 1820 -240 0 0 {name=l86 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=MR2 W=4 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1820 -110 0 0 {name=l87 lab=vr}
+C {lab_pin.sym} 1820 -50 0 0 {name=l88 lab=r2}
+C {lab_pin.sym} 1780 -80 0 0 {name=l89 lab=vcn}
+C {lab_pin.sym} 1820 -80 0 0 {name=l90 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 80 0 0 {name=MR1 W=4 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1820 50 0 0 {name=l91 lab=r2}
+C {lab_pin.sym} 1820 110 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 1780 80 0 0 {name=l93 lab=vr}
+C {lab_pin.sym} 1820 80 0 0 {name=l94 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 240 0 0 {name=C6 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 210 0 0 {name=l95 lab=vr}
+C {lab_pin.sym} 1800 270 0 0 {name=l96 lab=vss}
+T {dominant pole of the replica loop} 1830 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MV1 W=8 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 1820 430 0 0 {name=l98 lab=vt1}
+C {lab_pin.sym} 1780 400 0 0 {name=l99 lab=vbp}
+C {lab_pin.sym} 1820 400 0 0 {name=l100 lab=vdd}
+T {tail of the vim amplifier} 1850 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 560 0 0 {name=MV2 W=4 L=1 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1820 530 0 0 {name=l101 lab=vt1}
+C {lab_pin.sym} 1820 590 0 0 {name=l102 lab=va}
+C {lab_pin.sym} 1780 560 0 0 {name=l103 lab=vim}
+C {lab_pin.sym} 1820 560 0 0 {name=l104 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MV3 W=4 L=1 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1820 690 0 0 {name=l105 lab=vt1}
+C {lab_pin.sym} 1820 750 0 0 {name=l106 lab=vo1}
+C {lab_pin.sym} 1780 720 0 0 {name=l107 lab=vr}
+C {lab_pin.sym} 1820 720 0 0 {name=l108 lab=vdd}
+T {pfet pair because v_rst sits near 0.5 v} 1850 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=MV4 W=2 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2420 -430 0 0 {name=l109 lab=va}
+C {lab_pin.sym} 2420 -370 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 2380 -400 0 0 {name=l111 lab=va}
+C {lab_pin.sym} 2420 -400 0 0 {name=l112 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -240 0 0 {name=MV5 W=2 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2420 -270 0 0 {name=l113 lab=vo1}
+C {lab_pin.sym} 2420 -210 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 2380 -240 0 0 {name=l115 lab=va}
+C {lab_pin.sym} 2420 -240 0 0 {name=l116 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -80 0 0 {name=MV6 W=26 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2420 -110 0 0 {name=l117 lab=vim}
+C {lab_pin.sym} 2420 -50 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} 2380 -80 0 0 {name=l119 lab=vo1}
+C {lab_pin.sym} 2420 -80 0 0 {name=l120 lab=vss}
+T {same density as mv4 to keep the systematic offset low} 2450 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 80 0 0 {name=MV7 W=52 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2420 50 0 0 {name=l121 lab=vdd}
+C {lab_pin.sym} 2420 110 0 0 {name=l122 lab=vim}
+C {lab_pin.sym} 2380 80 0 0 {name=l123 lab=vbp}
+C {lab_pin.sym} 2420 80 0 0 {name=l124 lab=vdd}
+T {about 4 ua, enough to source 2 ua of photocurrent from vim} 2450 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 240 0 0 {name=C7 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 210 0 0 {name=l125 lab=vo1}
+C {lab_pin.sym} 2400 270 0 0 {name=l126 lab=vim}
+T {miller capacitor} 2430 230 0 0 0.2 0.2 {}
+T {threshold buffer and divider} 2960 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -400 0 0 {name=MT1 W=1 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3020 -430 0 0 {name=l127 lab=tt}
+C {lab_pin.sym} 3020 -370 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 2980 -400 0 0 {name=l129 lab=vbn}
+C {lab_pin.sym} 3020 -400 0 0 {name=l130 lab=vss}
+T {tail, four copies of the vbn sink} 3050 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -240 0 0 {name=MT2 W=1 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3020 -270 0 0 {name=l131 lab=tt}
+C {lab_pin.sym} 3020 -210 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 2980 -240 0 0 {name=l133 lab=vbn}
+C {lab_pin.sym} 3020 -240 0 0 {name=l134 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -80 0 0 {name=MT3 W=1 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3020 -110 0 0 {name=l135 lab=tt}
+C {lab_pin.sym} 3020 -50 0 0 {name=l136 lab=vss}
+C {lab_pin.sym} 2980 -80 0 0 {name=l137 lab=vbn}
+C {lab_pin.sym} 3020 -80 0 0 {name=l138 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 80 0 0 {name=MT4 W=1 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3020 50 0 0 {name=l139 lab=tt}
+C {lab_pin.sym} 3020 110 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} 2980 80 0 0 {name=l141 lab=vbn}
+C {lab_pin.sym} 3020 80 0 0 {name=l142 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 240 0 0 {name=MT5 W=4 L=1 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3020 210 0 0 {name=l143 lab=f1}
+C {lab_pin.sym} 3020 270 0 0 {name=l144 lab=tt}
+C {lab_pin.sym} 2980 240 0 0 {name=l145 lab=vt}
+C {lab_pin.sym} 3020 240 0 0 {name=l146 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=MT6 W=4 L=1 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3020 370 0 0 {name=l147 lab=f2}
+C {lab_pin.sym} 3020 430 0 0 {name=l148 lab=tt}
+C {lab_pin.sym} 2980 400 0 0 {name=l149 lab=vthr}
+C {lab_pin.sym} 3020 400 0 0 {name=l150 lab=vss}
+T {nfet pair folded into pfet sources so that vthr can go up to 1.7 v} 3050 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 560 0 0 {name=MT7 W=8 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3020 530 0 0 {name=l151 lab=vdd}
+C {lab_pin.sym} 3020 590 0 0 {name=l152 lab=f1}
+C {lab_pin.sym} 2980 560 0 0 {name=l153 lab=vbp}
+C {lab_pin.sym} 3020 560 0 0 {name=l154 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 720 0 0 {name=MT8 W=8 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3020 690 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 3020 750 0 0 {name=l156 lab=f2}
+C {lab_pin.sym} 2980 720 0 0 {name=l157 lab=vbp}
+C {lab_pin.sym} 3020 720 0 0 {name=l158 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -400 0 0 {name=MT9 W=8 L=1 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3620 -430 0 0 {name=l159 lab=f1}
+C {lab_pin.sym} 3620 -370 0 0 {name=l160 lab=c1}
+C {lab_pin.sym} 3580 -400 0 0 {name=l161 lab=vcp}
+C {lab_pin.sym} 3620 -400 0 0 {name=l162 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -240 0 0 {name=MT10 W=8 L=1 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3620 -270 0 0 {name=l163 lab=f2}
+C {lab_pin.sym} 3620 -210 0 0 {name=l164 lab=to1}
+C {lab_pin.sym} 3580 -240 0 0 {name=l165 lab=vcp}
+C {lab_pin.sym} 3620 -240 0 0 {name=l166 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -80 0 0 {name=MT11 W=2 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3620 -110 0 0 {name=l167 lab=c1}
+C {lab_pin.sym} 3620 -50 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 3580 -80 0 0 {name=l169 lab=c1}
+C {lab_pin.sym} 3620 -80 0 0 {name=l170 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 80 0 0 {name=MT12 W=2 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3620 50 0 0 {name=l171 lab=to1}
+C {lab_pin.sym} 3620 110 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 3580 80 0 0 {name=l173 lab=c1}
+C {lab_pin.sym} 3620 80 0 0 {name=l174 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 240 0 0 {name=MT13 W=20 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3620 210 0 0 {name=l175 lab=vt}
+C {lab_pin.sym} 3620 270 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 3580 240 0 0 {name=l177 lab=to1}
+C {lab_pin.sym} 3620 240 0 0 {name=l178 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MT14 W=52 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3620 370 0 0 {name=l179 lab=vdd}
+C {lab_pin.sym} 3620 430 0 0 {name=l180 lab=vt}
+C {lab_pin.sym} 3580 400 0 0 {name=l181 lab=vbp}
+C {lab_pin.sym} 3620 400 0 0 {name=l182 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 560 0 0 {name=C8 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3600 530 0 0 {name=l183 lab=to1}
+C {lab_pin.sym} 3600 590 0 0 {name=l184 lab=vt}
+T {miller capacitor} 3630 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4200 -400 0 0 {name=R1 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4200 -430 0 0 {name=l185 lab=vt}
+C {lab_pin.sym} 4200 -370 0 0 {name=l186 lab=vref}
+C {lab_pin.sym} 4180 -400 0 0 {name=l187 lab=vss}
+T {equal halves give vref = (vim + vthr) / 2} 4230 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4200 -240 0 0 {name=R2 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4200 -270 0 0 {name=l188 lab=vref}
+C {lab_pin.sym} 4200 -210 0 0 {name=l189 lab=vim}
+C {lab_pin.sym} 4180 -240 0 0 {name=l190 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -80 0 0 {name=MK1 W=2 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 4220 -110 0 0 {name=l191 lab=vdd}
+C {lab_pin.sym} 4220 -50 0 0 {name=l192 lab=vclamp}
+C {lab_pin.sym} 4180 -80 0 0 {name=l193 lab=vbp}
+C {lab_pin.sym} 4220 -80 0 0 {name=l194 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 80 0 0 {name=MK2 W=10 L=0.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 4220 50 0 0 {name=l195 lab=vclamp}
+C {lab_pin.sym} 4220 110 0 0 {name=l196 lab=k1}
+C {lab_pin.sym} 4180 80 0 0 {name=l197 lab=vclamp}
+C {lab_pin.sym} 4220 80 0 0 {name=l198 lab=vss}
+T {retune vclamp with the lengths of mk2 and mk3} 4250 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 240 0 0 {name=MK3 W=10 L=0.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 4220 210 0 0 {name=l199 lab=k1}
+C {lab_pin.sym} 4220 270 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} 4180 240 0 0 {name=l201 lab=k1}
+C {lab_pin.sym} 4220 240 0 0 {name=l202 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 400 0 0 {name=C9 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4200 370 0 0 {name=l203 lab=vclamp}
+C {lab_pin.sym} 4200 430 0 0 {name=l204 lab=vss}
