@@ -96,7 +96,8 @@ let i_bias = -i(vdd)
 echo "vo_op_v = $&vo_op"
 echo "vi_op_v = $&vi_op"
 echo "vo_rst_v = $&vo_rst"
-echo "i_ota_na = $&i_ota"
+let i_ota_na = 1e9 * i_ota
+echo "i_ota_na = $&i_ota_na"
 echo "vim_v = $&vimv"
 echo "vref_v = $&vrefv"
 echo "vthr_buf_v = $&vthrbuf"
@@ -106,7 +107,8 @@ echo "vcn_v = $&vcnv"
 echo "vbn_v = $&vbnv"
 echo "vbl_v = $&vblv"
 echo "vclamp_v = $&vclampv"
-echo "i_vdd_ua = $&i_bias"
+let i_bias_ua = 1e6 * i_bias
+echo "i_bias_ua = $&i_bias_ua"
 
 * pixel loops
 * cph can start a turn off, so every margin is folded into (-180, 180]

@@ -13,7 +13,7 @@ module sequencer #(
     parameter int READ_START = 6,        // first row selected this long after sh falls
     parameter int SIGNAL_SETTLE = 30,    // sel to readout clamp
     parameter int CLAMP_WIDTH = 5,
-    parameter int REFERENCE_SETTLE = 30, // readout clamp end to deselect
+    parameter int REFERENCE_SETTLE = 10, // readout clamp end to deselect, short so that supply ripple between the two samples stays small
     parameter int ROW_GAP = 2
 ) (
     input  logic            clk,

@@ -279,6 +279,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 560 0 0 {name=C8 model=cap_mim_m3_1 W=22 
 C {lab_pin.sym} 3600 530 0 0 {name=l183 lab=to1}
 C {lab_pin.sym} 3600 590 0 0 {name=l184 lab=vt}
 T {miller capacitor} 3630 550 0 0 0.2 0.2 {}
+T {clamp level buffer} 4160 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 4200 -400 0 0 {name=R1 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 -430 0 0 {name=l185 lab=vt}
 C {lab_pin.sym} 4200 -370 0 0 {name=l186 lab=vref}
@@ -288,22 +289,138 @@ C {sky130_fd_pr/res_high_po.sym} 4200 -240 0 0 {name=R2 W=0.35 L=400 model=res_h
 C {lab_pin.sym} 4200 -270 0 0 {name=l188 lab=vref}
 C {lab_pin.sym} 4200 -210 0 0 {name=l189 lab=vim}
 C {lab_pin.sym} 4180 -240 0 0 {name=l190 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 -80 0 0 {name=MK1 W=2 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 4220 -110 0 0 {name=l191 lab=vdd}
-C {lab_pin.sym} 4220 -50 0 0 {name=l192 lab=vclamp}
-C {lab_pin.sym} 4180 -80 0 0 {name=l193 lab=vbp}
-C {lab_pin.sym} 4220 -80 0 0 {name=l194 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 80 0 0 {name=MK2 W=10 L=0.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 4220 50 0 0 {name=l195 lab=vclamp}
-C {lab_pin.sym} 4220 110 0 0 {name=l196 lab=k1}
-C {lab_pin.sym} 4180 80 0 0 {name=l197 lab=vclamp}
-C {lab_pin.sym} 4220 80 0 0 {name=l198 lab=vss}
-T {retune vclamp with the lengths of mk2 and mk3} 4250 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 240 0 0 {name=MK3 W=10 L=0.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 4220 210 0 0 {name=l199 lab=k1}
-C {lab_pin.sym} 4220 270 0 0 {name=l200 lab=vss}
-C {lab_pin.sym} 4180 240 0 0 {name=l201 lab=k1}
-C {lab_pin.sym} 4220 240 0 0 {name=l202 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 400 0 0 {name=C9 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4200 370 0 0 {name=l203 lab=vclamp}
-C {lab_pin.sym} 4200 430 0 0 {name=l204 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4200 -80 0 0 {name=R3 W=0.35 L=1599.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4200 -110 0 0 {name=l191 lab=vim}
+C {lab_pin.sym} 4200 -50 0 0 {name=l192 lab=kp}
+C {lab_pin.sym} 4180 -80 0 0 {name=l193 lab=vss}
+T {ra, rb and rc weigh vim, vthr and vss by about 0.20, 0.19 and 0.61, rc trimmed for the amplifier offset} 4230 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4200 80 0 0 {name=R4 W=0.35 L=1699.6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4200 50 0 0 {name=l194 lab=vt}
+C {lab_pin.sym} 4200 110 0 0 {name=l195 lab=kp}
+C {lab_pin.sym} 4180 80 0 0 {name=l196 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4200 240 0 0 {name=R5 W=0.35 L=525.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4200 210 0 0 {name=l197 lab=kp}
+C {lab_pin.sym} 4200 270 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} 4180 240 0 0 {name=l199 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4200 400 0 0 {name=R6 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4200 370 0 0 {name=l200 lab=vclamp}
+C {lab_pin.sym} 4200 430 0 0 {name=l201 lab=kf}
+C {lab_pin.sym} 4180 400 0 0 {name=l202 lab=vss}
+T {gain of 3 gives vclamp = 0.6 vim + 0.565 vthr} 4230 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4200 560 0 0 {name=R7 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4200 530 0 0 {name=l203 lab=kf}
+C {lab_pin.sym} 4200 590 0 0 {name=l204 lab=kn}
+C {lab_pin.sym} 4180 560 0 0 {name=l205 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4200 720 0 0 {name=R8 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4200 690 0 0 {name=l206 lab=kn}
+C {lab_pin.sym} 4200 750 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 4180 720 0 0 {name=l208 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -400 0 0 {name=MK1 W=2 L=1 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 4820 -430 0 0 {name=l209 lab=kb}
+C {lab_pin.sym} 4820 -370 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 4780 -400 0 0 {name=l211 lab=vbl}
+C {lab_pin.sym} 4820 -400 0 0 {name=l212 lab=vss}
+T {copy of the column sink, 1 ua} 4850 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -240 0 0 {name=MK2 W=4 L=1 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 4820 -270 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} 4820 -210 0 0 {name=l214 lab=kb}
+C {lab_pin.sym} 4780 -240 0 0 {name=l215 lab=kb}
+C {lab_pin.sym} 4820 -240 0 0 {name=l216 lab=vdd}
+T {local master keeps the clamp kicks off vbp} 4850 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -80 0 0 {name=MK3 W=64 L=1 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 4820 -110 0 0 {name=l217 lab=vdd}
+C {lab_pin.sym} 4820 -50 0 0 {name=l218 lab=ks}
+C {lab_pin.sym} 4780 -80 0 0 {name=l219 lab=kb}
+C {lab_pin.sym} 4820 -80 0 0 {name=l220 lab=vdd}
+T {about 10 ua, sets the loop near 2.5 mhz} 4850 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 80 0 0 {name=MK4 W=16 L=1 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 4820 50 0 0 {name=l221 lab=ks}
+C {lab_pin.sym} 4820 110 0 0 {name=l222 lab=ka}
+C {lab_pin.sym} 4780 80 0 0 {name=l223 lab=kn}
+C {lab_pin.sym} 4820 80 0 0 {name=l224 lab=vdd}
+T {w=16 keeps the pair in weak inversion for low noise} 4850 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 240 0 0 {name=MK5 W=16 L=1 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 4820 210 0 0 {name=l225 lab=ks}
+C {lab_pin.sym} 4820 270 0 0 {name=l226 lab=ko}
+C {lab_pin.sym} 4780 240 0 0 {name=l227 lab=kp}
+C {lab_pin.sym} 4820 240 0 0 {name=l228 lab=vdd}
+T {pfet pair, kp sits near 0.35 v to leave the tail saturated at ss} 4850 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 400 0 0 {name=MK6 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 4820 370 0 0 {name=l229 lab=ka}
+C {lab_pin.sym} 4820 430 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} 4780 400 0 0 {name=l231 lab=ka}
+C {lab_pin.sym} 4820 400 0 0 {name=l232 lab=vss}
+T {l=4 keeps the mirror gm and its noise low} 4850 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 560 0 0 {name=MK7 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 4820 530 0 0 {name=l233 lab=ko}
+C {lab_pin.sym} 4820 590 0 0 {name=l234 lab=vss}
+C {lab_pin.sym} 4780 560 0 0 {name=l235 lab=ka}
+C {lab_pin.sym} 4820 560 0 0 {name=l236 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -400 0 0 {name=MK8 W=80 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 5420 -430 0 0 {name=l237 lab=vclamp}
+C {lab_pin.sym} 5420 -370 0 0 {name=l238 lab=vss}
+C {lab_pin.sym} 5380 -400 0 0 {name=l239 lab=ko}
+C {lab_pin.sym} 5420 -400 0 0 {name=l240 lab=vss}
+T {sinks the charge of 64 clamped gates within the clamp pulse} 5450 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -240 0 0 {name=MK9 W=160 L=1 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 5420 -270 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 5420 -210 0 0 {name=l242 lab=vclamp}
+C {lab_pin.sym} 5380 -240 0 0 {name=l243 lab=kc}
+C {lab_pin.sym} 5420 -240 0 0 {name=l244 lab=vdd}
+T {about 25 ua, recharges the line after a negative kick} 5450 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5400 -80 0 0 {name=R10 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -110 0 0 {name=l245 lab=kb}
+C {lab_pin.sym} 5400 -50 0 0 {name=l246 lab=kc}
+C {lab_pin.sym} 5380 -80 0 0 {name=l247 lab=vss}
+T {with the two kc capacitors, keeps the noise of vbl and mk1 off mk9} 5430 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 80 0 0 {name=C9 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5400 50 0 0 {name=l248 lab=ko}
+C {lab_pin.sym} 5400 110 0 0 {name=l249 lab=kz}
+T {miller capacitor} 5430 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5400 240 0 0 {name=R9 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 210 0 0 {name=l250 lab=kz}
+C {lab_pin.sym} 5400 270 0 0 {name=l251 lab=vclamp}
+C {lab_pin.sym} 5380 240 0 0 {name=l252 lab=vss}
+T {zero resistor, holds the phase margin with the 64 gates connected} 5430 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 400 0 0 {name=C10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5400 370 0 0 {name=l253 lab=vclamp}
+C {lab_pin.sym} 5400 430 0 0 {name=l254 lab=vss}
+T {holds the first part of the clamp charge} 5430 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 560 0 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5400 530 0 0 {name=l255 lab=vclamp}
+C {lab_pin.sym} 5400 590 0 0 {name=l256 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 -400 0 0 {name=C12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6000 -430 0 0 {name=l257 lab=vclamp}
+C {lab_pin.sym} 6000 -370 0 0 {name=l258 lab=kn}
+T {c at 1 to 2 against r6 to r8 keeps the divider flat and filters its noise} 6030 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 -240 0 0 {name=C13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6000 -270 0 0 {name=l259 lab=kn}
+C {lab_pin.sym} 6000 -210 0 0 {name=l260 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 -80 0 0 {name=C14 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6000 -110 0 0 {name=l261 lab=kn}
+C {lab_pin.sym} 6000 -50 0 0 {name=l262 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 80 0 0 {name=C15 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6000 50 0 0 {name=l263 lab=vdd}
+C {lab_pin.sym} 6000 110 0 0 {name=l264 lab=kc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 240 0 0 {name=C16 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6000 210 0 0 {name=l265 lab=vdd}
+C {lab_pin.sym} 6000 270 0 0 {name=l266 lab=kc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 400 0 0 {name=C17 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6000 370 0 0 {name=l267 lab=kp}
+C {lab_pin.sym} 6000 430 0 0 {name=l268 lab=vss}
+T {filters the noise of vim, vthr and r3 to r5 above about 45 khz} 6030 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 560 0 0 {name=C18 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6000 530 0 0 {name=l269 lab=kp}
+C {lab_pin.sym} 6000 590 0 0 {name=l270 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6600 -400 0 0 {name=C19 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6600 -430 0 0 {name=l271 lab=kp}
+C {lab_pin.sym} 6600 -370 0 0 {name=l272 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6600 -240 0 0 {name=C20 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6600 -270 0 0 {name=l273 lab=kp}
+C {lab_pin.sym} 6600 -210 0 0 {name=l274 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6600 -80 0 0 {name=C21 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6600 -110 0 0 {name=l275 lab=kp}
+C {lab_pin.sym} 6600 -50 0 0 {name=l276 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6600 80 0 0 {name=C22 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6600 50 0 0 {name=l277 lab=kp}
+C {lab_pin.sym} 6600 110 0 0 {name=l278 lab=vss}
