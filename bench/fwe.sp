@@ -65,7 +65,7 @@ xa23 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vs
 * monotonic up to three times the extended full well
 xa24 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=2.5
 xa25 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=3.5
-xa26 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=5.0
+xa26 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=5.5
 
 vset_ifull set_ifull 0 {ifull*1e9}
 

@@ -9,6 +9,7 @@ vhalf half 0 {vdd/2}
 vsup_a vdd sup_a 0
 vsup_b vdd sup_b 0
 vsup_c vdd sup_c 0
+vsup_d vdd sup_d 0
 vsup_ff vdd sup_ff 0
 vref ref 0 {vref}
 
@@ -34,7 +35,6 @@ cd_a d_a 0 5f
 * static sweep over the whole vo range
 vvo_d vo_d 0 {vref}
 xd vo_d ref vbn vdd d_d sup_d 0 comp
-vsup_d vdd sup_d 0
 
 * 20 mV overdrive steps with en held high
 vvo_b vo_b 0 pwl 0 {vref-0.02} 5u {vref-0.02} 5.001u {vref+0.02} 10u {vref+0.02} 10.001u {vref-0.02}
@@ -106,7 +106,7 @@ meas tran t_en when v(d_c)=v(half) rise=1 td=2u
 let decide_en_ns = (t_en - 2.001u)*1e9
 echo "decide_en_ns = $&decide_en_ns"
 
-* comparator current and charge
+* comparator current
 let isup_c = i(vsup_c)
 meas tran i_hi avg isup_c from=2.1u to=3.3u
 meas tran i_lo avg isup_c from=11.1u to=12.3u
@@ -114,15 +114,20 @@ meas tran i_off avg isup_c from=5u to=10u
 let comp_avg_na = i_lo*1e9
 let comp_high_na = i_hi*1e9
 let comp_off_pa = i_off*1e12
+* en is high for 1.3 us of a 25 us frame
 let comp_avg_nw = ((i_hi + i_lo)/2*1.3/25 + i_off)*vdd_v*1e9
 echo "comp_avg_na = $&comp_avg_na"
 echo "comp_high_na = $&comp_high_na"
 echo "comp_off_pa = $&comp_off_pa"
 echo "comp_avg_nw = $&comp_avg_nw"
+
+* flip-flop leakage while holding b = 1
 let isup_ff = i(vsup_ff)
 meas tran ff_hold avg isup_ff from=25u to=45u
 let dff_leak_pa = ff_hold*1e12
 echo "dff_leak_pa = $&dff_leak_pa"
+
+* charge drawn from vo
 let ivo = -i(vvo_c)
 meas tran q_vo integ ivo from=1.9u to=3.5u
 meas tran q_peak integ ivo from=1.9u to=3.25u
@@ -140,10 +145,8 @@ meas tran colbit_high find v(colbit) at=10.4u
 meas tran d_glitch max v(d_c) from=11u to=12.5u
 meas tran b_zero find v(b) at=13u
 meas tran b_again find v(b) at=17u
-meas tran b_hold find v(b) at=45.9u
 meas tran b_min min v(b) from=17u to=46u
-let colbit_low_v = colbit_low
-echo "colbit_low_v = $&colbit_low_v"
+echo "colbit_low_v = $&colbit_low"
 echo "colbit_high_v = $&colbit_high"
 let hi = 0.9*vdd_v
 let lo = 0.1*vdd_v

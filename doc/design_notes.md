@@ -1,0 +1,31 @@
+# Design notes
+
+Each failure met while the pixel was built, with its cause and its fix. Figures are from the schematic.
+
+## Benches and co-simulation
+
+- **Frames ran short in co-simulation.** The strobe came 8.8 us after release instead of 10 us. The clock's adc_bridge had separate low and high thresholds, so every edge passed through the unknown state and Verilog counted 0 to x and x to 1 as two rising edges. The bridge now has one threshold at vdd/2.
+- **Time reversal in the Icarus shim.** A clock made inside the Verilog wrapper, or by an XSPICE d_osc, ran 4 times faster, but ngspice rejected time steps after digital events and the shim reported "time reversal" errors, which void a run. The clock is an analog pulse whose edges are breakpoints. A 10 ns edge instead of 2 ns stalled the solver at 22 us, so the edges stay at 2 ns.
+- **Co-simulation made every bench slow.** The frame bench took 2.5 minutes for five frames, most of it spent at clock edges. Only the frame bench co-simulates now. The other benches play the same frame from the sequencer's edges recorded in Icarus (`bench/sequencer_record.sv`, `scripts/record_lines.py`), which is 5 to 7 times faster.
+- **Forcing the comparator disturbed bias.** Pulling vref through 1 kohm against the bias output moved the clamp level by about 4 mV between forced and free frames. The rows' vref line is now switched from bias to the bench source, so bias only ever sees its own line.
+- **C_sub/C_int read 1.1 % low.** The ratio came from integrating the held vi source's current with `meas integ`. After a breakpoint ngspice takes a backward Euler step, so the trapezoid sum of the saved points is not the simulator's charge, and at a 100 ns step the error was 1.1 %. That alone failed the rebuild at the trip point, and the extension read 0.69. vi now floats on 1 pF and the ratio of its two moves (same 0.7 V on either capacitor) is used, which conserves charge exactly.
+- **The supply-ripple bench read another row.** With two rows every frame has two rcl pulses, so the k-th pulse was not frame k's. The measure now counts 2k - 1.
+- **Results vanished between analyses.** nutmeg vectors belong to their plot, so values computed after the transient were gone after `.noise` or a second run. They are kept in variables.
+
+## Blocks
+
+- **Clamp switches too weak at ss_cold.** An nfet clamp (cds, and rcl in series with sel) was about 9 Mohm at 1.0 V with vdd at 1.71 V, and the double-sampled gain fell to 0.01. A single pfet clamp driven by an in-pixel AOI21 replaced it, and the shared pfet also makes both clamps inject alike.
+- **Readout compressed at the top at ss_cold.** The follower (W=2) and its select switch (W=1) left saturation. The follower is W=4 L=0.5, the select W=2, and C_att was raised so that k = 0.61.
+- **pfet threshold near 1 V.** A vthr buffer with an nfet pair and a pfet mirror could not reach 1.7 V. It is a folded nfet pair with pfet sources. A replica pfet follower for vclamp would have needed its gate near 0 V and was dropped.
+- **ib_cmp and ib_col masters.** The master's drain and gate would be one net, but vbn and ib_cmp (and vbl and ib_col) are separate ports. Each master's gate is driven by an nfet follower.
+- **The ota ran 10 % over budget.** The bench source's 100 Mohm shunt adds about 12 nA, so ib_ota is 140 nA.
+- **Loop gain leaked through the break inductor.** A0 read 10 dB with a 1e9 H break. The breaks are 1e15 H, with the DC hold at 1e9 H, and a copy of the ota loads each feedback node so that breaking at the gate keeps the input capacitance on vi.
+- **vclamp spread from 0.89 V to 1.17 V over corners.** The follower's gate window at ss_cold is about +-20 mV, so vclamp is now a closed loop, vclamp = 0.6 vim + 0.565 vthr. Its first versions settled too slowly (7 mV error after the 64-pixel clamp event), had 48 deg of margin with the clamp switches on and 850 uV rms of noise. More current, a zero resistor, a filtered divider and a longer mirror fixed them (under 0.1 mV, 72 deg or more, 265 uV rms).
+- **The supply ripple between the two samples.** The follower's drain (vsf) moved by 5.5 mV between the signal and the reference samples 3.5 us apart, which alone gave 0.69 mVpp (37 dB). The reference is now sampled 1 us after the readout clamp.
+
+## Open
+
+- **Step of the rebuilt transfer at the threshold.** The step bench reads -2.3 % of full scale at tt against +-1.5 %. vo is right (the pair differs by the ratio times the applied step within 1 mV), so the error is in the readout: the follower's gate sits about 9 mV low at the signal sample in frames that end near V_rst, and within 1 mV in frames that end high. The sample-and-hold switch is linear; the gate moves when sel connects the follower's floating source to the column.
+- **Swing at ss_cold.** 0.748 V against 0.75 V; the top of the range loses linearity first.
+- **Supply rejection.** 31.4 dB at tt with the closed-loop vclamp, which carries 5.7 mVpp of the 50 mVpp ripple.
+- **Hold drift at 70 C.** The held sample rises by 29.6 mV in 50 ms at tt (stretch row, 10 mV).
