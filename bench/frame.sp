@@ -14,7 +14,7 @@
 .param swing_est={vdd < 1.75 ? 0.83 : (vdd > 1.85 ? 1.25 : 1.04)}
 .param ibright={1.3*50f*swing_est/20u}
 
-* frames start every 36 us, the first integration at 2.1 us
+* frames start every 36 us, the first integration at 6.1 us
 .param f1=1u f2=37u f3=73u f4=109u f5=145u
 
 * pixel supplies
@@ -46,7 +46,7 @@ vset_idim set_idim 0 {idim*1e9}
 vset_ibright set_ibright 0 {ibright*1e9}
 
 
-.tran 100n 182u
+.tran 100n 186u
 .save v(col) v(colbit) v(step) v(rst) v(sh) v(rcl) v(sel0) v(sel1) v(strobe)
 + v(xrow0.vo) v(xrow1.vo) v(ratio_vi) v(vref) v(vim)
 + v(set_inear) v(set_idark) v(set_idim) v(set_ibright)

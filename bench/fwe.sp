@@ -69,7 +69,7 @@ xa26 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vs
 
 vset_ifull set_ifull 0 {ifull*1e9}
 
-.tran 100n 22.5u
+.tran 100n 26.5u
 .save v(step) v(rst) v(sh) v(set_ifull) v(ratio_vi)
 + v(xb01.xpixel.vo) v(xb02.xpixel.vo) v(xb03.xpixel.vo) v(xb04.xpixel.vo) v(xb05.xpixel.vo)
 + v(xb06.xpixel.vo) v(xb07.xpixel.vo) v(xb08.xpixel.vo) v(xb09.xpixel.vo)

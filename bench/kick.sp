@@ -25,7 +25,7 @@ cpd0 pd0 0 40f
 vforce force 0 pwl(0 1.3 73u 1.3 73.01u 0.45)
 rforce force vref_row 1k
 
-.tran 100n 95u
+.tran 100n 99u
 .save v(xrow0.vo) v(xrow0.xcore.b) v(sh)
 
 .control

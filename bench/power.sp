@@ -17,7 +17,7 @@ xrow0 pd0 rst clr cds rcl sh en strobe sel0 step vref vim vclamp vbp vcp vcn vbn
 ipd0 pd0 0 pwl(0 {idim} 73u {idim} 73.01u {ibright})
 cpd0 pd0 0 40f
 
-.tran 100n 111u
+.tran 100n 115u
 .save v(vpix) i(vpix) i(vsf) i(vbias) i(vdrv) v(rst) v(sh) v(xrow0.xcore.b)
 
 .control

@@ -24,7 +24,7 @@ sforce force vref_row force_on 0 line_switch
 sconnect vref vref_row force_off 0 line_switch
 .model line_switch sw vt=0.5 ron=1k roff=1e13
 
-.tran 100n 182u
+.tran 100n 186u
 .save v(col) v(colbit) v(step) v(rst) v(sh) v(rcl) v(sel0) v(xrow0.vo)
 
 .control

@@ -13,21 +13,25 @@
 vpix vpix 0 {vdd}
 vsf vsf 0 {vdd}
 
-* step line held low, so the bit cannot subtract
+* step line held low, so the bit cannot subtract, and the comparator left off: its kick on vo
+* recovers before the end of integration and is judged by the kick bench
+ven_low en_low 0 0
+ren_low en_low en_idle 1k
+cen_idle en_idle 0 1p
 vstep_low step_low 0 0
 rstep_low step_low quiet_step 1k
 cquiet_step quiet_step 0 5p
 
-xrow0 pd0 rst clr cds rcl sh en strobe sel0 quiet_step vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
+xrow0 pd0 rst clr cds rcl sh en_idle strobe sel0 quiet_step vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
 ipd0 pd0 0 {iramp}
 cpd0 pd0 0 40f
 
 * a current into vi walks vo down through the room left for a subtracted pixel
-xrow1 pd1 rst clr cds rcl sh en strobe sel1 quiet_step vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
+xrow1 pd1 rst clr cds rcl sh en_idle strobe sel1 quiet_step vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
 ipd1 0 pd1 {iramp}
 cpd1 pd1 0 40f
 
-.tran 50n 100u
+.tran 50n 105u
 .save v(xrow0.vo) v(xrow1.vo) v(rst) v(sh)
 
 .control

@@ -107,7 +107,7 @@ def frame_figures(values):
     return figures
 
 
-def linear_span(x, y, tolerance=LINEARITY, least_span=0.05):
+def linear_span(x, y, tolerance=LINEARITY, least_span=0.1):
     """Span from the first sample up to the first window whose best-fit line misses by more than
     tolerance of the window's span. Windows under least_span are not judged."""
     x = np.asarray(x, dtype=float)

@@ -24,8 +24,8 @@ def frame(folder):
 def swing(folder):
     start, end = measure.need(measure.read_values(run_log(folder)), "trel", "tend")
     time, (rising, falling) = measure.read_columns(folder / "swing.txt", 2)
-    # the clamp opens 0.5 us after release; the ramps are judged from there
-    inside = (time >= start + 0.6e-6) & (time <= end)
+    # the ramps are judged from 1 us after release, once the reset injection has settled
+    inside = (time >= start + 1e-6) & (time <= end)
     return {
         "linear_swing_v": measure.linear_span(time[inside], rising[inside]),
         "room_below_v": measure.linear_span(time[inside], falling[inside]),

@@ -40,6 +40,8 @@ def assemble(body, header, netlist, nominal):
 
 
 def simulate(name, body, folder, header, netlist, nominal=False):
+    # one thread, as in signoff's own runs, so that a sample repeats exactly
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / f"{name}.sp"
     deck.write_text(assemble(body, header, netlist, nominal))
     log = folder / f"{name}.log"

@@ -20,20 +20,20 @@ C {iopin.sym} -700 -210 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -700 -180 0 0 {name=p14 lab=vss}
 T {ota current and cascode gates} -40 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MN1 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=ib_ota}
+C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=bn1}
 C {lab_pin.sym} 20 -370 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=ib_ota}
+C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=ibm}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vss}
 T {master for ib_ota = 150 na, l=4 for mirror accuracy} 50 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -240 0 0 {name=MN2 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 20 -270 0 0 {name=l5 lab=vbp}
+C {lab_pin.sym} 20 -270 0 0 {name=l5 lab=bn2}
 C {lab_pin.sym} 20 -210 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} -20 -240 0 0 {name=l7 lab=ib_ota}
+C {lab_pin.sym} -20 -240 0 0 {name=l7 lab=ibm}
 C {lab_pin.sym} 20 -240 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=MN3 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 20 -110 0 0 {name=l9 lab=vcp}
+C {lab_pin.sym} 20 -110 0 0 {name=l9 lab=bn3}
 C {lab_pin.sym} 20 -50 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} -20 -80 0 0 {name=l11 lab=ib_ota}
+C {lab_pin.sym} -20 -80 0 0 {name=l11 lab=ibm}
 C {lab_pin.sym} 20 -80 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 80 0 0 {name=MP1 W=2 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 20 50 0 0 {name=l13 lab=vdd}
@@ -275,10 +275,10 @@ C {lab_pin.sym} 3620 370 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 3620 430 0 0 {name=l180 lab=vt}
 C {lab_pin.sym} 3580 400 0 0 {name=l181 lab=vbp}
 C {lab_pin.sym} 3620 400 0 0 {name=l182 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 560 0 0 {name=C8 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 560 0 0 {name=C8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 530 0 0 {name=l183 lab=to1}
 C {lab_pin.sym} 3600 590 0 0 {name=l184 lab=vt}
-T {miller capacitor} 3630 550 0 0 0.2 0.2 {}
+T {miller capacitor, 30 by 30 for the phase margin at ff_hot} 3630 550 0 0 0.2 0.2 {}
 T {clamp level buffer} 4160 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 4200 -400 0 0 {name=R1 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 -430 0 0 {name=l185 lab=vt}
@@ -424,3 +424,26 @@ C {lab_pin.sym} 6600 -50 0 0 {name=l276 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6600 80 0 0 {name=C22 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6600 50 0 0 {name=l277 lab=kp}
 C {lab_pin.sym} 6600 110 0 0 {name=l278 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=R11 W=0.35 L=1200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 690 0 0 {name=l279 lab=ib_ota}
+C {lab_pin.sym} 0 750 0 0 {name=l280 lab=ibm}
+C {lab_pin.sym} -20 720 0 0 {name=l281 lab=vss}
+T {lifts ib_ota by about 0.2 v above the mirror gate, so that ib_ota can bias the cascodes} 30 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MN12 W=4 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 20 850 0 0 {name=l282 lab=vbp}
+C {lab_pin.sym} 20 910 0 0 {name=l283 lab=bn2}
+C {lab_pin.sym} -20 880 0 0 {name=l284 lab=ib_ota}
+C {lab_pin.sym} 20 880 0 0 {name=l285 lab=vss}
+T {cascode, so the ripple on vbp no longer moves the current of mn2} 50 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MN13 W=4 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l286 lab=vcp}
+C {lab_pin.sym} 20 1070 0 0 {name=l287 lab=bn3}
+C {lab_pin.sym} -20 1040 0 0 {name=l288 lab=ib_ota}
+C {lab_pin.sym} 20 1040 0 0 {name=l289 lab=vss}
+T {same for vcp} 50 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MN14 W=4 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l290 lab=ibm}
+C {lab_pin.sym} 20 1230 0 0 {name=l291 lab=bn1}
+C {lab_pin.sym} -20 1200 0 0 {name=l292 lab=ib_ota}
+C {lab_pin.sym} 20 1200 0 0 {name=l293 lab=vss}
+T {gives mn1 the same low vds as mn2 and mn3} 50 1210 0 0 0.2 0.2 {}

@@ -37,9 +37,11 @@ vinb inb 0 PWL(
 rb inb vo_b 30k
 
 * global and row lines
+* rcl is as short as the sequencer makes it, so a clamp released before col has
+* slewed down after a bright frame shows in reference_spread_mv.
 vsh sh 0 PULSE({vdd} 0 4u 2n 2n 15.996u 20u)
 vcds cds 0 PULSE({vdd} 0 0.5u 2n 2n 19.496u 20u)
-vrcl rcl 0 PULSE(0 {vdd} 6u 2n 2n 1u 10u)
+vrcl rcl 0 PULSE(0 {vdd} 6u 2n 2n 0.5u 10u)
 vsela sel_a 0 PULSE(0 {vdd} 10u 2n 2n 9.8u 20u)
 vselb sel_b 0 PULSE(0 {vdd} 4.8u 2n 2n 5u 20u)
 
@@ -100,7 +102,7 @@ while i < frames
   let outside = (abs(v(col) - col_signal[i]) gt 0.5m) * (time gt tstart) * (time lt tstop)
   let settle_sel[i] = max(vecmax(outside*time) - tstart, 0)
 
-  let tstart = t0 + 17.002u
+  let tstart = t0 + 16.502u
   let tstop = t0 + 19.75u
   let outside = (abs(v(col) - col_reference[i]) gt 0.5m) * (time gt tstart) * (time lt tstop)
   let settle_rcl[i] = max(vecmax(outside*time) - tstart, 0)
@@ -151,6 +153,7 @@ let cap_rcl_ff = cap_rcl*1e15
 
 let settle_sel_us = 1e6*vecmax(settle_sel)
 let settle_rcl_us = 1e6*vecmax(settle_rcl)
+let reference_spread_mv = 1e3*(vecmax(col_reference[1,8]) - vecmin(col_reference[1,8]))
 let unselected_kept_mv = 1e3*vecmax(abs(gate_kept))
 let gate_min = vecmin(gate_hold)
 let gate_max = gate_hold[8]
@@ -167,6 +170,7 @@ echo "cap_hold_ff = $&cap_hold_ff"
 echo "cap_rcl_ff = $&cap_rcl_ff"
 echo "settle_sel_us = $&settle_sel_us"
 echo "settle_rcl_us = $&settle_rcl_us"
+echo "reference_spread_mv = $&reference_spread_mv"
 echo "colbit_fall_us = $&colbit_fall_us"
 echo "colbit_rise_us = $&colbit_rise_us"
 echo "unselected_kept_mv = $&unselected_kept_mv"

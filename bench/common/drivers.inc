@@ -26,7 +26,9 @@ csel1 sel1 0 1p
 cstep_go step_go 0 10f
 
 * step line: a ramp of dvstep over tramp while step_go is high, 1 kohm output, 5 pF of line and C_sub
-bramp 0 ramp i = v(step_go) > {vdd/2} ? (v(ramp) < {dvstep} ? {1n*dvstep/tramp} : 0) : -v(ramp)*1n/20n
+* the generator is smooth at both ends because a hard limit let the time step collapse in some runs
+bramp 0 ramp i = 0.5*(1 + tanh((v(step_go) - {vdd/2})/0.05)) * {1n*dvstep/tramp} * tanh(({dvstep} - v(ramp))/5m)
++ - 0.5*(1 - tanh((v(step_go) - {vdd/2})/0.05)) * v(ramp)*1n/20n
 cramp ramp 0 1n
 rramp_leak ramp 0 1g
 estep step_drive 0 ramp 0 1
