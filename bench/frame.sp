@@ -10,8 +10,8 @@
 .param ib_ota=150n ib_cmp=100n ib_col=1u vthr_v=1.24 ripple=0
 .param dvstep=0.7 tramp=7.8u
 .param inear=1.8n idark=0.05n idim=1.2n
-* bright frame at 1.3 times the single-exposure full well C_int*S/T_int of the corner's supply
-.param swing_est={vdd < 1.75 ? 0.83 : (vdd > 1.85 ? 1.25 : 1.04)}
+* bright frame at 1.3 times the single-exposure full well C_int*S/T_int, with S from the swing bench at the corner's supply
+.param swing_est={vdd < 1.75 ? 1.02 : (vdd > 1.85 ? 1.28 : 1.15)}
 .param ibright={1.3*50f*swing_est/20u}
 
 * frames start every 36 us, the first integration at 6.1 us
@@ -47,7 +47,7 @@ vset_ibright set_ibright 0 {ibright*1e9}
 
 
 .tran 100n 186u
-.save v(col) v(colbit) v(step) v(rst) v(sh) v(rcl) v(sel0) v(sel1) v(strobe)
+.save v(col) v(colbit) v(step) v(rst) v(sh) v(cds) v(rcl) v(sel0) v(sel1) v(strobe)
 + v(xrow0.vo) v(xrow1.vo) v(ratio_vi) v(vref) v(vim)
 + v(set_inear) v(set_idark) v(set_idim) v(set_ibright)
 + v(xrow0.xcore.xreadout.hold) v(xrow0.xcore.xreadout.sf_gate)
@@ -74,6 +74,9 @@ while k <= 5
   meas tran vomin0_$kk min v(xrow0.vo) from=$&trel to=$&tend
   meas tran vomax0_$kk max v(xrow0.vo) from=$&trel to=$&tend
   meas tran voend0_$kk find v(xrow0.vo) at=$&tend
+  meas tran tcds_$kk when v(cds)=0.9 fall=$kk
+  let tcds = tcds_$kk
+  meas tran vocds0_$kk find v(xrow0.vo) at=$&tcds
   meas tran vomin1_$kk min v(xrow1.vo) from=$&trel to=$&tend
   meas tran vomax1_$kk max v(xrow1.vo) from=$&trel to=$&tend
   meas tran voend1_$kk find v(xrow1.vo) at=$&tend

@@ -8,8 +8,8 @@
 
 .param ib_ota=150n ib_cmp=100n ib_col=1u vthr_v=1.24 ripple=0
 .param dvstep=0.7 tramp=7.8u
-* points are placed in units of the single-exposure full well C_int*S/T_int of the corner's supply
-.param swing_est={vdd < 1.75 ? 0.93 : (vdd > 1.85 ? 1.17 : 1.05)}
+* points are placed in units of the single-exposure full well C_int*S/T_int, with S from the swing bench at the corner's supply
+.param swing_est={vdd < 1.75 ? 1.02 : (vdd > 1.85 ? 1.28 : 1.15)}
 .param ifull={50f*swing_est/20u}
 
 vpix vpix 0 {vdd}
@@ -38,17 +38,17 @@ xb07 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col col
 xb08 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.08
 xb09 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.15
 
-* with subtraction: dense at the expected trip near 0.76 and at the expected end near 1.6
+* with subtraction: dense at the expected trip near 0.7 and at the expected end near 1.6
 xa01 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.2
 xa02 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.45
-xa03 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.66
-xa04 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.70
-xa05 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.73
-xa06 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.75
-xa07 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.77
-xa08 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.79
-xa09 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.81
-xa10 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.84
+xa03 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.60
+xa04 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.64
+xa05 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.67
+xa06 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.70
+xa07 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.72
+xa08 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.74
+xa09 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.77
+xa10 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.80
 xa11 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.9
 xa12 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.1
 xa13 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.3

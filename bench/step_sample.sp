@@ -25,7 +25,7 @@ sconnect vref vref_row force_off 0 line_switch
 .model line_switch sw vt=0.5 ron=1k roff=1e13
 
 .tran 100n 186u
-.save v(col) v(colbit) v(step) v(rst) v(sh) v(rcl) v(sel0) v(xrow0.vo)
+.save v(col) v(colbit) v(step) v(rst) v(sh) v(cds) v(rcl) v(sel0) v(xrow0.vo)
 
 .control
 run
@@ -40,6 +40,9 @@ while k <= 5
   meas tran step0_$kk find v(step) at=$&trel
   meas tran step1_$kk find v(step) at=$&tend
   meas tran voend_$kk find v(xrow0.vo) at=$&tend
+  meas tran tcds_$kk when v(cds)=0.9 fall=$kk
+  let tcds = tcds_$kk
+  meas tran vocds_$kk find v(xrow0.vo) at=$&tcds
   meas tran sig_$kk find v(col) when v(rcl)=0.9 rise=$&first
   meas tran bit_$kk find v(colbit) when v(rcl)=0.9 rise=$&first
   meas tran ref_$kk find v(col) when v(sel0)=0.9 fall=$kk

@@ -67,12 +67,13 @@ def frame_figures(values):
             signal, reference, colbit = need(values, f"sig{row}_{k}", f"ref{row}_{k}", f"bit{row}_{k}")
             ds[row, k] = signal - reference
             bits[row, k] = bit(colbit)
-    vo_end = {k: need(values, f"voend0_{k}")[0] for k in frames}
+    # the CDS signal is what vo gained after the clamp opened, not since reset release
+    cds_signal = {k: need(values, f"voend0_{k}")[0] - need(values, f"vocds0_{k}")[0] for k in frames}
     step = {k: need(values, f"step1_{k}")[0] - need(values, f"step0_{k}")[0] for k in frames}
 
     if not 0.5 < ratio < 2.0:
         raise MeasureError(f"subtraction ratio {ratio} is not a capacitor ratio")
-    swing_dim = vo_end[4] - vo_end[3]
+    swing_dim = cds_signal[4] - cds_signal[3]
     if swing_dim <= 0:
         raise MeasureError("the dim frame did not integrate above the dark frame")
     gain = (ds[0, 4] - ds[0, 3]) / swing_dim
@@ -261,7 +262,8 @@ def step_figures(values, ratio, full_scale_v):
         if bit(colbit) != want:
             raise MeasureError(f"frame {k} read b = {1 - want}; the forced bit did not take")
         ds[k] = signal - reference
-    dark, dim = need(values, "voend_2", "voend_3")
+    # the CDS signal is what vo gained after the clamp opened, not since reset release
+    dark, dim = (need(values, f"voend_{k}")[0] - need(values, f"vocds_{k}")[0] for k in (2, 3))
     if dim <= dark:
         raise MeasureError("the dim frame did not integrate above the dark frame")
     gain = (ds[3] - ds[2]) / (dim - dark)

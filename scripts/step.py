@@ -14,7 +14,7 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 # single-exposure swing S at tt from the swing bench on the schematic
-FULL_SCALE_TT_V = 1.045
+FULL_SCALE_TT_V = 1.149
 TIMEOUT_S = 900
 
 

@@ -12,6 +12,8 @@ GAIN = 0.6
 RATIO = 1.0
 STEP = 0.7
 VOLT_PER_NA = 0.4
+# share of the frame's integration that happens before the clamp opens
+BEFORE_CLAMP = 0.025
 CURRENTS = {"near": 1.8, "dark": 0.05, "dim": 1.2, "bright": 3.38}
 
 
@@ -22,12 +24,14 @@ def ideal_run(bright_extra_v=0.0, bright_bit=1):
     plan = {1: ("near", 0), 2: ("near", 1), 3: ("dark", 0), 4: ("dim", 0), 5: ("bright", bright_bit)}
     for k, (name, b) in plan.items():
         vo = V_RST + VOLT_PER_NA * CURRENTS[name] - b * RATIO * STEP
-        ds = GAIN * (vo - V_RST) + (bright_extra_v if k == 5 else 0.0)
+        clamp = V_RST + BEFORE_CLAMP * VOLT_PER_NA * CURRENTS[name]
+        ds = GAIN * (vo - clamp) + (bright_extra_v if k == 5 else 0.0)
         values[f"voend0_{k}"] = vo
+        values[f"vocds0_{k}"] = clamp
         values[f"step0_{k}"] = 0.0
         values[f"step1_{k}"] = STEP
         for row in (0, 1):
-            row_ds = ds if row == 0 else GAIN * VOLT_PER_NA * CURRENTS["dim"]
+            row_ds = ds if row == 0 else GAIN * (1 - BEFORE_CLAMP) * VOLT_PER_NA * CURRENTS["dim"]
             row_bit = b if row == 0 else (b if k < 3 else 0)
             values[f"sig{row}_{k}"] = 0.4 + row_ds
             values[f"ref{row}_{k}"] = 0.4
@@ -69,7 +73,16 @@ def test_erased_later_row_shows():
     values = ideal_run()
     values["sig1_4"] = values["ref1_4"]
     figures = measure.frame_figures(values)
-    assert figures["row1_diff_pct"] == pytest.approx(100.0 * VOLT_PER_NA * 1.2 / 0.75)
+    assert figures["row1_diff_pct"] == pytest.approx(100.0 * (1 - BEFORE_CLAMP) * VOLT_PER_NA * 1.2 / 0.75)
+
+
+def test_gain_ignores_what_vo_gained_before_the_clamp():
+    # taking the gain from vo since release would read it 2.5 % low here
+    values = ideal_run()
+    assert measure.frame_figures(values)["readout_gain"] == pytest.approx(GAIN, rel=1e-9)
+    del values["vocds0_4"]
+    with pytest.raises(measure.MeasureError):
+        measure.frame_figures(values)
 
 
 def test_missing_value_fails():

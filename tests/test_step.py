@@ -10,14 +10,18 @@ import measure  # noqa: E402
 GAIN = 0.49
 STEP = 0.7
 FULL = 1.04
+BEFORE_CLAMP = 0.025
 
 
 def sample(ratio_true=1.0, extra_v=0.0, bit5=1):
     vo = {2: 0.52, 3: 1.0, 4: 1.24, 5: 1.24 - ratio_true * STEP + extra_v}
     values = {"step0_5": 0.0, "step1_5": STEP}
     for k in (2, 3, 4, 5):
+        rise = (vo[k] + (ratio_true * STEP - extra_v if k == 5 else 0.0)) - 0.5
+        clamp = 0.5 + BEFORE_CLAMP * rise
         values[f"voend_{k}"] = vo[k]
-        values[f"sig_{k}"] = 0.37 + GAIN * (vo[k] - 0.5)
+        values[f"vocds_{k}"] = clamp
+        values[f"sig_{k}"] = 0.37 + GAIN * (vo[k] - clamp)
         values[f"ref_{k}"] = 0.37
         values[f"bit_{k}"] = 0.1 if (k == 5 and bit5) else 1.7
     return values
