@@ -10,6 +10,9 @@ Each failure met while the pixel was built, with its cause and its fix. Figures 
 - **Forcing the comparator disturbed bias.** Pulling vref through 1 kohm against the bias output moved the clamp level by about 4 mV between forced and free frames. The rows' vref line is now switched from bias to the bench source, so bias only ever sees its own line.
 - **C_sub/C_int read 1.1 % low.** The ratio came from integrating the held vi source's current with `meas integ`. After a breakpoint ngspice takes a backward Euler step, so the trapezoid sum of the saved points is not the simulator's charge, and at a 100 ns step the error was 1.1 %. That alone failed the rebuild at the trip point, and the extension read 0.69. vi now floats on 1 pF and the ratio of its two moves (same 0.7 V on either capacitor) is used, which conserves charge exactly.
 - **The supply-ripple bench read another row.** With two rows every frame has two rcl pulses, so the k-th pulse was not frame k's. The measure now counts 2k - 1.
+- **The time step collapsed in one mismatch sample.** The step-line generator was a behavioural current with a hard limit at dv_step and a hard switch on step_go, and one sample of the threshold-step bench stalled at 134 us. Both ends of the generator are now smooth (tanh).
+- **The readout gain was taken against the wrong vo.** The gain came from vo at the end of integration, but the in-pixel CDS only sees what vo gained after the clamp opened 0.5 us after release. A dim frame gains 7.5 mV more than a dark one in that time, so the gain read 1.6 % low and the threshold step read about 1.1 % too negative. The gain now comes from vo at sh fall minus vo at cds fall.
+- **The swing bench judged the comparator, not the integrator.** With the comparator enabled, its en edge draws about 1.5 fC from vo and kicks it by 12 mV, which recovers in 1.5 us. The 1 % fit broke there and read 0.748 V at ss_cold. The kick is a transient that the loop removes before the end of integration (the kick bench reads it at T_int), so the swing bench leaves en low and judges the ramp from 1 us after release, with windows under 0.1 V not judged. ss_cold then reads 1.016 V.
 - **Results vanished between analyses.** nutmeg vectors belong to their plot, so values computed after the transient were gone after `.noise` or a second run. They are kept in variables.
 
 ## Blocks
@@ -21,11 +24,13 @@ Each failure met while the pixel was built, with its cause and its fix. Figures 
 - **The ota ran 10 % over budget.** The bench source's 100 Mohm shunt adds about 12 nA, so ib_ota is 140 nA.
 - **Loop gain leaked through the break inductor.** A0 read 10 dB with a 1e9 H break. The breaks are 1e15 H, with the DC hold at 1e9 H, and a copy of the ota loads each feedback node so that breaking at the gate keeps the input capacitance on vi.
 - **vclamp spread from 0.89 V to 1.17 V over corners.** The follower's gate window at ss_cold is about +-20 mV, so vclamp is now a closed loop, vclamp = 0.6 vim + 0.565 vthr. Its first versions settled too slowly (7 mV error after the 64-pixel clamp event), had 48 deg of margin with the clamp switches on and 850 uV rms of noise. More current, a zero resistor, a filtered divider and a longer mirror fixed them (under 0.1 mV, 72 deg or more, 265 uV rms).
+- **The readout reference depended on the signal.** The column sink pulls col down at only 1 uA into 2 pF, so after a bright frame col was still 90 mV above its settled level when the readout clamp let go. The follower's gate then moved 7.5 mV as col settled, and the reference varied by 7 mV with the signal. Two series nfets now discharge col while sel and rcl are both high, so the reference is the same within 0.1 mV in every frame. The threshold step went from -2.4 % to -1.55 % at tt.
+- **Bias mirrors modulated by the supply.** vbp moved 0.28 mVpp for 50 mVpp on vdd because the sink under vbp had its drain following vdd. The sinks under vbp and vcp and the master are cascoded, and vbp now moves 0.024 mVpp. The ib_ota pin sits 0.2 V higher (0.73 V at tt).
 - **The supply ripple between the two samples.** The follower's drain (vsf) moved by 5.5 mV between the signal and the reference samples 3.5 us apart, which alone gave 0.69 mVpp (37 dB). The reference is now sampled 1 us after the readout clamp.
 
 ## Open
 
-- **Step of the rebuilt transfer at the threshold.** The step bench reads -2.3 % of full scale at tt against +-1.5 %. vo is right (the pair differs by the ratio times the applied step within 1 mV), so the error is in the readout: the follower's gate sits about 9 mV low at the signal sample in frames that end near V_rst, and within 1 mV in frames that end high. The sample-and-hold switch is linear; the gate moves when sel connects the follower's floating source to the column.
-- **Swing at ss_cold.** 0.748 V against 0.75 V; the top of the range loses linearity first.
-- **Supply rejection.** 31.4 dB at tt with the closed-loop vclamp, which carries 5.7 mVpp of the 50 mVpp ripple.
+- **The flip-flop loses b in some mismatch samples.** In tt sample 5 the slave settles at a mid level (b and b_n near 0.78 V) 60 ns after en falls, while the comparator output falls slowly through the transparent master, so the subtraction switch is half on. In hold, 13 nA flows through the slave's feedback gate although its input gate is off.
+- **Step of the rebuilt transfer at the threshold.** About -1.5 % of full scale at tt (limit +-1.5 %). What is left is readout curvature (the follower's body effect and gate charge) and, at ff_hot, a vo step 3 to 5 mV larger than the ratio times the applied step.
+- **Supply rejection.** 37.3 dB at tt, 35.0 dB at ff_hot. With ideal bias lines it still reads 37.45 dB, and the follower's drain (vsf) alone gives 0.66 mVpp.
 - **Hold drift at 70 C.** The held sample rises by 29.6 mV in 50 ms at tt (stretch row, 10 mV).
