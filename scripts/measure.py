@@ -168,7 +168,7 @@ def psrr_figures(values, frames=range(2, 10)):
 
 
 LATCH_THRESHOLD_V = 0.9
-LINE_FIT_FRACTION = 0.85
+LINE_FIT_FRACTION = 0.6
 FOLD_TOLERANCE_V = 0.5e-3
 
 

@@ -96,12 +96,12 @@ C {lab_pin.sym} 880 300 0 0 {name=l49 lab=clamp_n}
 C {lab_pin.sym} 920 300 0 0 {name=l50 lab=vdd}
 T {minimum pfet serves both clamps so their injections match. an nfet would be off at 1 v with vdd 1.71 v at -20 c} 950 310 0 0 0.2 0.2 {}
 T {follower and row select} -300 540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 660 0 0 {name=M12 W=4 L=0.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 660 0 0 {name=M12 W=1 L=0.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} -280 630 0 0 {name=l51 lab=vsf}
 C {lab_pin.sym} -280 690 0 0 {name=l52 lab=sf_source}
 C {lab_pin.sym} -320 660 0 0 {name=l53 lab=sf_gate}
 C {lab_pin.sym} -280 660 0 0 {name=l54 lab=vss}
-T {w=4 l=0.5 keeps vgs low, so a 0.86 v gate still leaves the sink saturated} -250 670 0 0 0.2 0.2 {}
+T {w=1 cuts the gate-drain overlap to about 0.25 ff, the path from vsf ripple to the floating gate. l=0.5 because at l=0.15 dibl lets vsf move col between the two samples. a 0.86 v gate leaves col near 0.12 v at ss_cold} -250 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 660 0 0 {name=M13 W=2 L=0.15 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 120 630 0 0 {name=l55 lab=sf_source}
 C {lab_pin.sym} 120 690 0 0 {name=l56 lab=col}

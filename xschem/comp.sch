@@ -70,6 +70,12 @@ C {lab_pin.sym} 730 -150 0 0 {name=l38 lab=en_n}
 C {lab_pin.sym} 770 -120 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 770 -150 0 0 {name=l40 lab=vss}
 T {holds x low while en is low, so d cannot glitch high when the tail starts} 800 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=M18 W=0.42 L=0.15 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 770 -30 0 0 {name=l65 lab=d}
+C {lab_pin.sym} 730 0 0 0 {name=l66 lab=en_n}
+C {lab_pin.sym} 770 30 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 770 0 0 0 {name=l68 lab=vss}
+T {pulls d low within 2 ns of en falling, because the starved inverter alone needs tens of ns and the open master would see a mid-level d} 800 10 0 0 0.2 0.2 {}
 T {current-limited gain stage} -300 140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -250 250 0 0 {name=M10 W=1 L=1 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} -230 220 0 0 {name=l41 lab=vdd}

@@ -106,6 +106,11 @@ meas tran t_en when v(d_c)=v(half) rise=1 td=2u
 let decide_en_ns = (t_en - 2.001u)*1e9
 echo "decide_en_ns = $&decide_en_ns"
 
+* release of d once en falls
+meas tran t_release when v(d_c)=v(half) fall=1 td=3.3u
+let release_ns = (t_release - 3.301u)*1e9
+echo "release_ns = $&release_ns"
+
 * comparator current
 let isup_c = i(vsup_c)
 meas tran i_hi avg isup_c from=2.1u to=3.3u
