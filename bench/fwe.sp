@@ -11,6 +11,8 @@
 * points are placed in units of the single-exposure full well C_int*S/T_int, with S from the swing bench at the corner's supply
 .param swing_est={vdd < 1.75 ? 1.02 : (vdd > 1.85 ? 1.28 : 1.15)}
 .param ifull={50f*swing_est/20u}
+* the comparator trips near these fractions of the full well at the three supplies (fwe runs on the schematic)
+.param trip={vdd < 1.75 ? 0.9 : (vdd > 1.85 ? 0.6 : 0.72)}
 
 vpix vpix 0 {vdd}
 vsf vsf 0 {vdd}
@@ -25,6 +27,7 @@ cquiet_step quiet_step 0 5p
 xpixel pd rst clr cds low sh en strobe low stepline vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
 ipd pd 0 {fraction*ifull}
 cpd pd 0 40f
+vcurrent current 0 {fraction*ifull*1e9}
 .ends point
 
 * without subtraction: the step line is held low
@@ -37,18 +40,20 @@ xb06 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col col
 xb07 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.04
 xb08 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.08
 xb09 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.15
+xb10 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.22
+xb11 quiet_step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.3
 
-* with subtraction: dense at the expected trip near 0.7 and at the expected end near 1.6
+* with subtraction: dense around the trip and at the expected end near 1.6
 xa01 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.2
 xa02 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.45
-xa03 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.60
-xa04 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.64
-xa05 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.67
-xa06 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.70
-xa07 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.72
-xa08 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.74
-xa09 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.77
-xa10 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.80
+xa03 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction={trip*0.92}
+xa04 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction={trip*0.95}
+xa05 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction={trip*0.97}
+xa06 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction={trip*0.99}
+xa07 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction={trip*1.01}
+xa08 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction={trip*1.03}
+xa09 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction={trip*1.05}
+xa10 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction={trip*1.08}
 xa11 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=0.9
 xa12 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.1
 xa13 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=1.3
@@ -67,12 +72,11 @@ xa24 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vs
 xa25 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=3.5
 xa26 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low point fraction=5.5
 
-vset_ifull set_ifull 0 {ifull*1e9}
 
 .tran 100n 26.5u
-.save v(step) v(rst) v(sh) v(set_ifull) v(ratio_vi)
+.save v(step) v(rst) v(sh) v(ratio_vi)
 + v(xb01.xpixel.vo) v(xb02.xpixel.vo) v(xb03.xpixel.vo) v(xb04.xpixel.vo) v(xb05.xpixel.vo)
-+ v(xb06.xpixel.vo) v(xb07.xpixel.vo) v(xb08.xpixel.vo) v(xb09.xpixel.vo)
++ v(xb06.xpixel.vo) v(xb07.xpixel.vo) v(xb08.xpixel.vo) v(xb09.xpixel.vo) v(xb10.xpixel.vo) v(xb11.xpixel.vo)
 + v(xa01.xpixel.vo) v(xa02.xpixel.vo) v(xa03.xpixel.vo) v(xa04.xpixel.vo) v(xa05.xpixel.vo)
 + v(xa06.xpixel.vo) v(xa07.xpixel.vo) v(xa08.xpixel.vo) v(xa09.xpixel.vo) v(xa10.xpixel.vo)
 + v(xa11.xpixel.vo) v(xa12.xpixel.vo) v(xa13.xpixel.vo) v(xa14.xpixel.vo) v(xa15.xpixel.vo)
@@ -86,6 +90,9 @@ vset_ifull set_ifull 0 {ifull*1e9}
 + v(xa17.xpixel.xcore.b) v(xa18.xpixel.xcore.b) v(xa19.xpixel.xcore.b) v(xa20.xpixel.xcore.b)
 + v(xa21.xpixel.xcore.b) v(xa22.xpixel.xcore.b) v(xa23.xpixel.xcore.b) v(xa24.xpixel.xcore.b)
 + v(xa25.xpixel.xcore.b) v(xa26.xpixel.xcore.b)
++ v(xb01.current) v(xb02.current) v(xb03.current) v(xb04.current) v(xb05.current) v(xb06.current) v(xb07.current) v(xb08.current) v(xb09.current) v(xb10.current) v(xb11.current)
++ v(xa01.current) v(xa02.current) v(xa03.current) v(xa04.current) v(xa05.current) v(xa06.current) v(xa07.current) v(xa08.current) v(xa09.current) v(xa10.current) v(xa11.current) v(xa12.current) v(xa13.current)
++ v(xa14.current) v(xa15.current) v(xa16.current) v(xa17.current) v(xa18.current) v(xa19.current) v(xa20.current) v(xa21.current) v(xa22.current) v(xa23.current) v(xa24.current) v(xa25.current) v(xa26.current)
 
 .control
 run
@@ -99,11 +106,12 @@ meas tran trel when v(rst)=0.9 fall=1
 meas tran tend when v(sh)=0.9 fall=1
 meas tran step_start find v(step) at=$&trel
 meas tran step_end find v(step) at=$&tend
-meas tran ifull_na find v(set_ifull) at=1u
-foreach point b01 b02 b03 b04 b05 b06 b07 b08 b09
+foreach point b01 b02 b03 b04 b05 b06 b07 b08 b09 b10 b11
+  meas tran i_$point find v(x{$point}.current) at=1u
   meas tran vo_$point find v(x{$point}.xpixel.vo) at=$&tend
 end
 foreach point a01 a02 a03 a04 a05 a06 a07 a08 a09 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26
+  meas tran i_$point find v(x{$point}.current) at=1u
   meas tran vo_$point find v(x{$point}.xpixel.vo) at=$&tend
   meas tran bit_$point find v(x{$point}.xpixel.xcore.b) at=$&tend
 end

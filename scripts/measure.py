@@ -168,7 +168,6 @@ def psrr_figures(values, frames=range(2, 10)):
 
 
 LATCH_THRESHOLD_V = 0.9
-LINE_FIT_FRACTION = 0.6
 FOLD_TOLERANCE_V = 0.5e-3
 
 
@@ -182,28 +181,29 @@ def range_end(points, error_pct, limit_pct=100 * LINEARITY):
     return end
 
 
-def fwe_figures(values, fractions):
+def fwe_figures(values):
     """Full-well extension from a sweep with (a*) and without (b*) subtraction.
 
-    fractions maps each point's name to its photocurrent in units of the bench's full well."""
-    full_na, ratio, start, end, release, stop = need(
-        values, "ifull_na", "subnet_ratio", "step_start", "step_end", "trel", "tend")
+    Each point prints its photocurrent (i_NAME, nA), vo at the end of integration and, with
+    subtraction, its bit."""
+    ratio, start, end = need(values, "subnet_ratio", "step_start", "step_end")
     if not 0.5 < ratio < 2.0:
         raise MeasureError(f"subtraction ratio {ratio} is not a capacitor ratio")
     step = end - start
-    plain = sorted(name for name in fractions if name.startswith("b"))
-    subtracted = sorted(name for name in fractions if name.startswith("a"))
+    names = sorted(key[3:] for key in values if re.fullmatch(r"vo_[ab]\d+", key))
+    plain = [name for name in names if name.startswith("b")]
+    subtracted = [name for name in names if name.startswith("a")]
     if len(plain) < 3 or len(subtracted) < 3:
         raise MeasureError("too few sweep points")
 
-    current = {name: fractions[name] * full_na for name in fractions}
-    vo = {name: need(values, f"vo_{name}")[0] for name in fractions}
+    current = {name: need(values, f"i_{name}")[0] for name in names}
+    vo = {name: values[f"vo_{name}"] for name in names}
     bits = {name: 1 if need(values, f"bit_{name}")[0] > LATCH_THRESHOLD_V else 0 for name in subtracted}
 
-    fit = [name for name in plain if fractions[name] <= LINE_FIT_FRACTION]
-    if len(fit) < 2:
-        raise MeasureError("too few points below the full well for the single-exposure line")
-    slope, offset = np.polyfit([current[name] for name in fit], [vo[name] for name in fit], 1)
+    # the single-exposure line runs through the two lowest points, far inside the range
+    low = sorted(plain, key=lambda name: current[name])[:2]
+    slope = (vo[low[1]] - vo[low[0]]) / (current[low[1]] - current[low[0]])
+    offset = vo[low[0]] - slope * current[low[0]]
     if slope <= 0:
         raise MeasureError("the integrator does not rise with the photocurrent")
 
@@ -216,6 +216,8 @@ def fwe_figures(values, fractions):
                                [error_pct(name, rebuilt[name]) for name in subtracted])
     if end_plain <= 0:
         raise MeasureError("no point without subtraction lies on the single-exposure line")
+    if end_plain >= max(current[name] for name in plain):
+        raise MeasureError("the sweep without subtraction ends inside the linear range")
 
     ordered = sorted(subtracted, key=lambda name: current[name])
     # flat in saturation is monotonic; a fall beyond noise is fold-back
@@ -237,18 +239,6 @@ def fwe_figures(values, fractions):
         if below:
             figures["trip_spacing_pct"] = 100.0 * (current[trip] - below[-1]) / current[trip]
     return figures
-
-
-def deck_fractions(text):
-    """Sweep points of the fwe deck: instance name and its fraction of the full well."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^x([ab]\d+)\s.*\spoint\s+fraction=([0-9.]+)\s*$", line.strip(), re.IGNORECASE)
-        if match:
-            found[match.group(1).lower()] = float(match.group(2))
-    if not found:
-        raise MeasureError("the deck holds no sweep point")
-    return found
 
 
 def step_figures(values, ratio, full_scale_v):

@@ -38,11 +38,7 @@ def psrr(folder):
 
 
 def fwe(folder):
-    try:
-        deck = (folder / "run.sp").read_text()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read the deck: {error}") from error
-    return measure.fwe_figures(measure.read_values(run_log(folder)), measure.deck_fractions(deck))
+    return measure.fwe_figures(measure.read_values(run_log(folder)))
 
 
 BENCHES = {"frame": frame, "swing": swing, "psrr": psrr, "fwe": fwe}

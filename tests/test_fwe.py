@@ -18,27 +18,25 @@ SUBTRACTED = [0.2, 0.45, 0.62, 0.65, 0.67, 0.69, 0.71, 0.73, 0.75, 0.78, 0.9, 1.
 
 
 def sweep(trip_fraction=0.69, fold_at=None):
-    fractions = {}
-    values = {"ifull_na": FULL_NA, "subnet_ratio": 1.0, "step_start": 0.0, "step_end": STEP,
-              "trel": 2e-6, "tend": 22e-6}
+    values = {"subnet_ratio": 1.0, "step_start": 0.0, "step_end": STEP}
     for index, fraction in enumerate(PLAIN, 1):
         name = f"b{index:02d}"
-        fractions[name] = fraction
+        values[f"i_{name}"] = fraction * FULL_NA
         values[f"vo_{name}"] = min(V_RST + GAIN * fraction * FULL_NA, V_TOP)
     for index, fraction in enumerate(SUBTRACTED, 1):
         name = f"a{index:02d}"
-        fractions[name] = fraction
+        values[f"i_{name}"] = fraction * FULL_NA
         bit = 1 if fraction >= trip_fraction else 0
         vo = V_RST + GAIN * fraction * FULL_NA - bit * STEP
         if fold_at is not None and fraction >= fold_at:
             vo = V_RST
         values[f"vo_{name}"] = min(vo, V_TOP)
         values[f"bit_{name}"] = 1.8 if bit else 0.0
-    return values, fractions
+    return values
 
 
 def test_ideal_sweep_extends_by_the_step():
-    figures = measure.fwe_figures(*sweep())
+    figures = measure.fwe_figures(sweep())
     # (S + D)/S = 1.75/1.05 on this grid
     assert figures["end_plain_na"] == pytest.approx(1.0 * FULL_NA)
     assert figures["end_subtracted_na"] == pytest.approx(1.65 * FULL_NA)
@@ -51,28 +49,27 @@ def test_ideal_sweep_extends_by_the_step():
 def test_late_trip_leaves_a_dead_band_that_ends_the_range():
     # the comparator trips at 1.5 full wells, so the points from 1.1 to 1.45 clip with b = 0
     # and the range ends at 0.9, although the points above the trip rebuild well again
-    figures = measure.fwe_figures(*sweep(trip_fraction=1.5))
+    figures = measure.fwe_figures(sweep(trip_fraction=1.5))
     assert figures["extension"] == pytest.approx(0.9)
     assert figures["end_subtracted_na"] < figures["end_plain_na"]
 
 
 def test_fold_back_breaks_monotonic():
-    figures = measure.fwe_figures(*sweep(fold_at=3.5))
+    figures = measure.fwe_figures(sweep(fold_at=3.5))
     assert figures["monotonic"] == 0
 
 
-def test_missing_point_fails():
-    values, fractions = sweep()
-    del values["vo_a05"]
+def test_missing_current_fails():
+    values = sweep()
+    del values["i_a05"]
     with pytest.raises(measure.MeasureError):
-        measure.fwe_figures(values, fractions)
+        measure.fwe_figures(values)
 
 
-def test_deck_points_are_read():
-    deck = "xb01 quiet_step rst clr point fraction=0.3\nxa02 step rst point fraction=1.45\n* xa03 comment\n"
-    assert measure.deck_fractions(deck) == {"b01": 0.3, "a02": 1.45}
-
-
-def test_deck_without_points_fails():
+def test_sweep_that_never_leaves_the_line_fails():
+    # without subtraction the sweep must pass the full well, or its end is only the grid's
+    values = sweep()
+    for name in [key[3:] for key in values if key.startswith("vo_b")]:
+        values[f"vo_{name}"] = V_RST + GAIN * values[f"i_{name}"]
     with pytest.raises(measure.MeasureError):
-        measure.deck_fractions("* nothing here\n")
+        measure.fwe_figures(values)

@@ -26,11 +26,12 @@ Each failure met while the pixel was built, with its cause and its fix. Figures 
 - **vclamp spread from 0.89 V to 1.17 V over corners.** The follower's gate window at ss_cold is about +-20 mV, so vclamp is now a closed loop, vclamp = 0.6 vim + 0.565 vthr. Its first versions settled too slowly (7 mV error after the 64-pixel clamp event), had 48 deg of margin with the clamp switches on and 850 uV rms of noise. More current, a zero resistor, a filtered divider and a longer mirror fixed them (under 0.1 mV, 72 deg or more, 265 uV rms).
 - **The readout reference depended on the signal.** The column sink pulls col down at only 1 uA into 2 pF, so after a bright frame col was still 90 mV above its settled level when the readout clamp let go. The follower's gate then moved 7.5 mV as col settled, and the reference varied by 7 mV with the signal. Two series nfets now discharge col while sel and rcl are both high, so the reference is the same within 0.1 mV in every frame. The threshold step went from -2.4 % to -1.55 % at tt.
 - **Bias mirrors modulated by the supply.** vbp moved 0.28 mVpp for 50 mVpp on vdd because the sink under vbp had its drain following vdd. The sinks under vbp and vcp and the master are cascoded, and vbp now moves 0.024 mVpp. The ib_ota pin sits 0.2 V higher (0.73 V at tt).
+- **The follower's gate heard its own drain.** With ripple on vsf alone the read value moved 0.63 mVpp. The follower's gate floats from the clamp to the signal sample 50 us later, and vsf's ripple over that time reached it through the gate-drain overlap (0.74 % at W=4, measured with a 50 mV step on vsf). The follower is W=1 L=0.5 (0.19 %). W=1 L=0.15 cut the coupling too, but drain-induced barrier lowering then let vsf move col between the two samples.
+- **The flip-flop fell onto its balance point.** In one tt mismatch sample the slave settled at about 0.78 V on b, b_n and its storage node, so the subtraction switch was half on and the step line sank 19 uA. While d fell slowly after en, the master output jumped inside one 39 ns time step and reached the slave's storage node through its pass gate's source and drain, and with steps much longer than the latch's own time constant the simulator never left the balance point (a 2 ns step kept b at 1.8 V). Every pass gate is now a clocked inverter, so the next stage is reached only through gates, and a hold node is always driven from a rail. The comparator also pulls d low directly when en falls (1.4 ns instead of 33 ns).
 - **The supply ripple between the two samples.** The follower's drain (vsf) moved by 5.5 mV between the signal and the reference samples 3.5 us apart, which alone gave 0.69 mVpp (37 dB). The reference is now sampled 1 us after the readout clamp.
 
 ## Open
 
-- **The flip-flop loses b in some mismatch samples.** In tt sample 5 the slave settles at a mid level (b and b_n near 0.78 V) 60 ns after en falls, while the comparator output falls slowly through the transparent master, so the subtraction switch is half on. In hold, 13 nA flows through the slave's feedback gate although its input gate is off.
 - **Step of the rebuilt transfer at the threshold.** About -1.5 % of full scale at tt (limit +-1.5 %). What is left is readout curvature (the follower's body effect and gate charge) and, at ff_hot, a vo step 3 to 5 mV larger than the ratio times the applied step.
 - **Supply rejection.** 37.3 dB at tt, 35.0 dB at ff_hot. With ideal bias lines it still reads 37.45 dB, and the follower's drain (vsf) alone gives 0.66 mVpp.
 - **Hold drift at 70 C.** The held sample rises by 29.6 mV in 50 ms at tt (stretch row, 10 mV).
