@@ -32,6 +32,7 @@ Each failure met while the pixel was built, with its cause and its fix. Figures 
 
 ## Open
 
-- **Step of the rebuilt transfer at the threshold.** About -1.5 % of full scale at tt (limit +-1.5 %). What is left is readout curvature (the follower's body effect and gate charge) and, at ff_hot, a vo step 3 to 5 mV larger than the ratio times the applied step.
-- **Supply rejection.** 37.3 dB at tt, 35.0 dB at ff_hot. With ideal bias lines it still reads 37.45 dB, and the follower's drain (vsf) alone gives 0.66 mVpp.
-- **Hold drift at 70 C.** The held sample rises by 29.6 mV in 50 ms at tt (stretch row, 10 mV).
+- **Hold drift at 70 C.** The held sample rises by 30.6 mV in 50 ms at tt and 41.5 mV at ff_hot (stretch row, 10 mV), through the junctions of the sample-and-hold switch. The drift of vo itself is 3.2 to 3.8 mV.
+- **Comparator kick.** en draws about 1.5 fC from vo and kicks it by 12 mV, which the loop removes within 1.5 us. The same edge kicks the shared vref line: with 37 pixels on it, vref stands about 18 mV high at the strobe at ss_cold, and the trip lies 30 to 60 mV above vref.
+- **Sweep placement.** The extension and frame benches place their photocurrents from the swing and trip point measured at each supply on the schematic. A design change that moves S or the trip by more than a few percent needs those estimates renewed, or the dense points miss the trip.
+- **kT/C at the follower's gate.** 0.370 mV at ff_hot against the plan's 0.35 mV budget; the noise row is met.

@@ -1,6 +1,6 @@
 # Results
 
-Every figure below is from the schematic netlists with estimated wire loads; nothing is extracted yet, because the pixel is not drawn. The rows come from one `signoff run signoff/okestarpixel.toml` of the commit that adds this page (build/signoff/okestarpixel/spec/table.md), at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, res and cap high) and ff_hot (ff, 1.89 V, 70 C, res and cap low). The extension figures were rerun with `signoff sim ... fwe --corner CORNER` after the sweep was made dense around each corner's trip point.
+Every figure below is from the schematic netlists with estimated wire loads; nothing is extracted yet, because the pixel is not drawn. The rows come from the `.ci/run` of commit ad29f01 in a fresh clone (its build/signoff/okestarpixel/spec/table.md and values.csv), at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, res and cap high) and ff_hot (ff, 1.89 V, 70 C, res and cap low).
 
 ## Rows
 
