@@ -26,7 +26,7 @@ The plan was reviewed twice before transistor design, from the specification and
      - A fixed V_ref left no room at low supply (ff, 1.71 V, 70 C).
      - serious
      - bias makes vref = (vim + vthr)/2 with two equal res_high_po resistors, so vref tracks half of V_rst as both edges of its window do.
-     - The crossing run of ``frame`` with vthr moved by 60 mV is not run yet and is listed in ``signoff/pending``.
+     - ``frame`` at ff, 1.71 V, 70 C with vthr at 1.18 V and 1.30 V, outside CI (``signoff sim ... frame --corner ff_hot --at vdd=1.71 --at vthr_v=...``): rebuild_err_pct 0.014 % and 0.15 %, every bit right. The other crossings are not run yet.
    * - R4
      - With ngspice's default gmin the integrator's operating point sat at a rail and the drift bench read gmin times the node voltage.
      - serious
