@@ -31,4 +31,4 @@ C {lab_pin.sym} 170 -30 0 0 {name=l9 lab=step}
 C {lab_pin.sym} 130 0 0 0 {name=l10 lab=b}
 C {lab_pin.sym} 170 30 0 0 {name=l11 lab=bp}
 C {lab_pin.sym} 170 0 0 0 {name=l12 lab=vss}
-T {w=1 keeps ron under 1 meg with 0.7 v on the step at ss, so the plate settles in ns} 200 10 0 0 0.2 0.2 {}
+T {w=1 keeps the plate on the step line near its 0.7 v top at ss_cold, where vgs is only 1 v} 200 10 0 0 0.2 0.2 {}

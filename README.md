@@ -9,7 +9,7 @@ okestarpixel is a global-shutter CTIA pixel for star-tracker image sensors on SK
        +------[ tswitch ]----+                  (vclamp, cds, rcl, sh)
        +--[ ota ]----------->+
        +--[ C_sub ]-- bottom plate --[ b_n: vss | b: step ]
-                                                             
+
   vo --[ comp (en, vref) ]-- d --[ dff (strobe, clr) ]-- b, b_n, colbit (with sel)
 
   bias (shared): ib_ota ib_cmp ib_col vthr -> vbp vcp vcn vbn vbl vim vref vclamp
@@ -40,19 +40,6 @@ The table is spec/table.md of the `.ci/run` of commit ad29f01 in a fresh clone (
 | Sequencer: worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer: violations after routing in the stock flow | at most 0 |  |  |  |  |  | not measured |
 
-## Pixel ports
-
-| Signal | Direction | Domain | Description |
-|---|---|---|---|
-| pd | inout | analog | photodiode node, the integrator input vi |
-| rst, clr, cds, rcl, sh, en, strobe, sel | in | vdd logic | row lines from the sequencer |
-| step | in | analog | column step line, 0 to dV_step |
-| vref, vim, vclamp, vbp, vcp, vcn, vbn | in | analog | lines from the shared bias block |
-| col | out | analog | column bus, driven by the source follower while sel is high |
-| colbit | out | open drain | pulled low while sel is high and b = 1 |
-| vsf | in | supply | source-follower drain, tied to vdd in an array |
-| vdd, vss | in | supply | 1.71 to 1.89 V |
-
 ## Build and test
 
 `make` netlists the xschem leaves, builds the sequencer for co-simulation and its recorded frames, and simulates the whole pixel through its frames at tt, printing its figures. `make test` runs the measurement scripts' tests, then `signoff run` on every configuration in `signoff/`, then prints the open items of `signoff/pending`. `.ci/run` installs what it needs and calls `make test`.
@@ -67,6 +54,19 @@ The table is spec/table.md of the `.ci/run` of commit ad29f01 in a fresh clone (
 | Python 3 with numpy, pytest | measurement scripts and their tests |
 | the SKY130 PDK in `$PDK_ROOT` | devices, standard cells as bench drivers |
 | signoff | the project's sign-off: it runs the benches at every corner and holds each figure to the specification's limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
+
+## Pixel ports
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| pd | inout | analog | photodiode node, the integrator input vi |
+| rst, clr, cds, rcl, sh, en, strobe, sel | in | vdd logic | row lines from the sequencer |
+| step | in | analog | column step line, 0 to dV_step |
+| vref, vim, vclamp, vbp, vcp, vcn, vbn | in | analog | lines from the shared bias block |
+| col | out | analog | column bus, driven by the source follower while sel is high |
+| colbit | out | open drain | pulled low while sel is high and b = 1 |
+| vsf | in | supply | source-follower drain, tied to vdd in an array |
+| vdd, vss | in | supply | 1.71 to 1.89 V |
 
 ## Layout of the repository
 
