@@ -5,7 +5,6 @@ import re
 
 import numpy as np
 
-C_INT = 50e-15
 FULL_SCALE_V = 0.75
 BIT_THRESHOLD_V = 0.85
 LINEARITY = 0.01

@@ -15,7 +15,6 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 # single-exposure swing S at tt from the swing bench on the schematic
 FULL_SCALE_TT_V = 1.149
-TIMEOUT_S = 900
 
 
 def environment(name):
@@ -40,14 +39,14 @@ def assemble(body, header, netlist, nominal):
 
 
 def simulate(name, body, folder, header, netlist, nominal=False):
-    # one thread, as in signoff's own runs, so that a sample repeats exactly
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # one thread, so that a sample repeats exactly, and the kit's compatibility mode
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     deck = folder / f"{name}.sp"
     deck.write_text(assemble(body, header, netlist, nominal))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=TIMEOUT_S, check=False)
+                                stderr=subprocess.STDOUT, check=False)
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
     if result.returncode != 0 or errors:
@@ -66,7 +65,7 @@ def main():
                               "subnet_ratio")
         values = simulate("sample", sample_body, folder, header, netlist)
         figures = measure.step_figures(values, ratio, FULL_SCALE_TT_V)
-    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
+    except (measure.MeasureError, OSError) as error:
         print(f"step: {error}", file=sys.stderr)
         return 1
     print(f"subnet_ratio_nominal = {ratio:.6g}")
