@@ -28,6 +28,8 @@ Each failure met while the pixel was built, with its cause and its fix. Figures 
 - **Bias mirrors modulated by the supply.** vbp moved 0.28 mVpp for 50 mVpp on vdd because the sink under vbp had its drain following vdd. The sinks under vbp and vcp and the master are cascoded, and vbp now moves 0.024 mVpp. The ib_ota pin sits 0.2 V higher (0.73 V at tt).
 - **The follower's gate heard its own drain.** With ripple on vsf alone the read value moved 0.63 mVpp. The follower's gate floats from the clamp to the signal sample 50 us later, and vsf's ripple over that time reached it through the gate-drain overlap (0.74 % at W=4, measured with a 50 mV step on vsf). The follower is W=1 L=0.5 (0.19 %). W=1 L=0.15 cut the coupling too, but drain-induced barrier lowering then let vsf move col between the two samples.
 - **The flip-flop fell onto its balance point.** In one tt mismatch sample the slave settled at about 0.78 V on b, b_n and its storage node, so the subtraction switch was half on and the step line sank 19 uA. While d fell slowly after en, the master output jumped inside one 39 ns time step and reached the slave's storage node through its pass gate's source and drain, and with steps much longer than the latch's own time constant the simulator never left the balance point (a 2 ns step kept b at 1.8 V). Every pass gate is now a clocked inverter, so the next stage is reached only through gates, and a hold node is always driven from a rail. The comparator also pulls d low directly when en falls (1.4 ns instead of 33 ns).
+- **The flip-flop's master let go at the strobe edge.** At ss_cold one mismatch sample in 30 read b = 0 with d high through the whole strobe. strobe_n falls one local inverter before strobe_p rises, and in that gap the input stack's nfet had turned off while the feedback's nfet was not yet on, so m1 floated, rose, and the master flipped. The feedback device that must hold a node through an edge now takes strobe itself, so it conducts before the input lets go, and the NOR pull-ups are W=1.26 against the next stage's kick. 30 of 30 samples hold at each corner.
+- **The threshold-step command ran without the kit's compatibility mode.** Its own ngspice runs lacked `ngbehavior=hsa`, which the deck benches have, and gave different results in marginal cases. The command now writes `set ngbehavior=hsa` and `set num_threads=1` into its run folder.
 - **The supply ripple between the two samples.** The follower's drain (vsf) moved by 5.5 mV between the signal and the reference samples 3.5 us apart, which alone gave 0.69 mVpp (37 dB). The reference is now sampled 1 us after the readout clamp.
 
 ## Open

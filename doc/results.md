@@ -17,7 +17,7 @@ Every figure below is from the schematic netlists with estimated wire loads; not
 | rebuild error, function (%) | <= 2 | 0.16 | 0.10 | 0.60 | frame |
 | smallest phase margin (deg) | >= 60 | 66.7 | 68.1 | 62.1 | stab |
 
-The swing at tt and ff_hot and the step's spread are not judged by the specification; they are printed for the budget. The threshold step is judged at tt only. Outside CI, 30 samples gave -0.41 to -0.05 % at ss_cold and -0.89 to -0.50 % at ff_hot.
+The swing at tt and ff_hot and the step's spread are not judged by the specification; they are printed for the budget. The threshold step is judged at tt only. Outside CI, `signoff sim ... step --samples 30` gave mean +- 3 sigma of -0.43 to +0.09 % at ss_cold and -0.93 to -0.41 % at ff_hot.
 
 ## Other figures of the same run
 
