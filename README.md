@@ -18,21 +18,21 @@ okestarpixel is a global-shutter CTIA pixel for star-tracker image sensors on SK
 
 ## Results
 
-The table is spec/table.md of the `.ci/run` of commit ad29f01 in a fresh clone (SIGNOFF OPEN). Every figure in it comes from the schematic netlists with estimated wire loads; the pixel is not drawn yet, so nothing is extracted. Rows that are not measured yet, and the stretch row that is missed, stand in `signoff/pending`. Per-corner figures are in `doc/results.md` and the signal budget in `doc/budget.md`.
+The table is spec/table.md of the `.ci/run` of commit 9825561 in a fresh clone (SIGNOFF OPEN). Every figure in it comes from the schematic netlists with estimated wire loads; the pixel is not drawn yet, so nothing is extracted. Rows that are not measured yet, and the stretch row that is missed, stand in `signoff/pending`. Per-corner figures are in `doc/results.md` and the signal budget in `doc/budget.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Single-exposure linear swing at the integrator output, within 1% of a best-fit line | at least 0.75 | 1.0157 | V | ss_cold | 1.0157 | 1.0157 | met on the schematic |
 | Full-well extension by the mid-exposure charge subtraction | at least 1.5 | 1.5294 | x | ff_hot | 1.5294 | 1.6522 | met on the schematic |
-| Step in the rebuilt transfer at the threshold, in % of single-exposure full scale, mean +- 3 sigma over mismatch | at least -1.5, at most 1.5 | -0.65872 | % | tt, 3sigma of 30 samples | -0.65872 | -0.11676 | met on the schematic |
-| Rejection of a 50 mVpp, 10 kHz supply ripple at the CDS output | at least 40 | 41.695 | dB | ss_cold | 41.695 | 44.342 | met on the schematic |
-| Shift of the integrated output from the comparator toggling and the latch capturing | at most 1 | 0.027 | mV | ff_hot | 0.007 | 0.027 | met on the schematic |
+| Step in the rebuilt transfer at the threshold, in % of single-exposure full scale, mean +- 3 sigma over mismatch | at least -1.5, at most 1.5 | -0.65144 | % | tt, 3sigma of 30 samples | -0.65144 | -0.14871 | met on the schematic |
+| Rejection of a 50 mVpp, 10 kHz supply ripple at the CDS output | at least 40 | 41.702 | dB | ss_cold | 41.702 | 44.343 | met on the schematic |
+| Shift of the integrated output from the comparator toggling and the latch capturing | at most 1 | 0.025 | mV | ff_hot | 0.006 | 0.025 | met on the schematic |
 | Output-referred temporal noise, .noise plus sampled kT/C, an estimate | at most 1 | 0.72536 | mV | ff_hot | 0.57306 | 0.72536 | met on the schematic |
-| Pixel power over a frame, without the shared column load and bias | at most 0.6 | 0.2715 | uW | tt | 0.2715 | 0.2715 | met on the schematic |
+| Pixel power over a frame, without the shared column load and bias | at most 0.6 | 0.27145 | uW | tt | 0.27145 | 0.27145 | met on the schematic |
 | Integration-node drift over 50 ms at 70 C from hold-mode leakage | at most 10 | 41.452 | mV | ff_hot temp=70 | 22.2 | 41.452 | missed on the schematic (stretch) |
 | Dynamic range with subtraction, from the model | at least 62 |  | dB |  |  |  | not measured (stretch) |
 | Whole pixel with its sequencer: rebuilt-signal error over dim and bright frames, typical corner | at most 2 | 0.16131 | % | tt | 0.16131 | 0.16131 | met on the schematic |
-| Whole pixel with its sequencer: rebuilt-signal error over dim and bright frames, every corner | at most 2 | 0.60421 | % | ff_hot | 0.097396 | 0.60421 | met on the schematic |
+| Whole pixel with its sequencer: rebuilt-signal error over dim and bright frames, every corner | at most 2 | 0.6043 | % | ff_hot | 0.097419 | 0.6043 | met on the schematic |
 | Phase margin of the integrator loop, in reset and in integration | at least 60 | 62.128 | deg | ff_hot | 62.128 | 68.089 | met on the schematic |
 | Model against the transistors' rebuilt transfer, in % of full scale | at most 1 |  | % |  |  |  | not measured |
 | Sequencer: failures of its self-checking bench and its reset test in Icarus | at most 0 |  |  |  |  |  | not measured |

@@ -4,7 +4,7 @@ The integrator output vo starts at its reset level V_rst, rises to V_top for a s
 
 ## Measured values
 
-All values are from the schematic, from the `.ci/run` of commit ad29f01 in a fresh clone and from `signoff sim ... swing --corner tt` and `--corner ff_hot` on the same netlists. V_rst is the operating point of the stab bench. S and U are the swing bench's 1 % spans, judged from 1 us after reset release with the comparator idle, so V_top is the ramp start plus S and V_min is V_rst - U (the falling ramp starts within 20 mV of V_rst). C_sub/C_int is the subtraction network's own run in the frame bench and reads 1.000 at every corner, and dV_step is the applied step at the pixel.
+All values are from the schematic, from the `.ci/run` of commit 9825561 in a fresh clone and from `signoff sim ... swing --corner tt` and `--corner ff_hot` on the same netlists. V_rst is the operating point of the stab bench. S and U are the swing bench's 1 % spans, judged from 1 us after reset release with the comparator idle, so V_top is the ramp start plus S and V_min is V_rst - U (the falling ramp starts within 20 mV of V_rst). C_sub/C_int is the subtraction network's own run in the frame bench and reads 1.000 at every corner, and dV_step is the applied step at the pixel.
 
 | Corner | V_rst | V_top | V_min | S | U | D | E | vref window | vref | room below, above |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Results
 
-Every figure below is from the schematic netlists with estimated wire loads; nothing is extracted yet, because the pixel is not drawn. The rows come from the `.ci/run` of commit ad29f01 in a fresh clone (its build/signoff/okestarpixel/spec/table.md and values.csv), at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, res and cap high) and ff_hot (ff, 1.89 V, 70 C, res and cap low).
+Every figure below is from the schematic netlists with estimated wire loads; nothing is extracted yet, because the pixel is not drawn. The rows come from the `.ci/run` of commit 9825561 in a fresh clone (its build/signoff/okestarpixel/spec/table.md and values.csv), at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, res and cap high) and ff_hot (ff, 1.89 V, 70 C, res and cap low).
 
 ## Rows
 
@@ -8,16 +8,16 @@ Every figure below is from the schematic netlists with estimated wire loads; not
 |---|---|---|---|---|---|
 | linear swing at vo (V) | >= 0.75 at ss_cold | 1.149 | 1.016 | 1.277 | swing |
 | full-well extension (x) | >= 1.5 | 1.60 | 1.65 | 1.53 | fwe |
-| threshold step, 3 sigma of 30 samples (%) | within +-1.5 | -0.66 to -0.12 | | | step |
+| threshold step, mean +- 3 sigma of 30 samples (%) | within +-1.5 | -0.65 to -0.15 | | | step |
 | supply rejection (dB) | >= 40 | 44.3 | 41.7 | 42.5 | psrr |
-| compare shift (mV) | <= 1.0 | 0.017 | 0.007 | 0.027 | kick |
+| compare shift (mV) | <= 1.0 | 0.017 | 0.006 | 0.025 | kick |
 | output noise, estimate (mV rms) | <= 1.0 | 0.65 | 0.57 | 0.73 | noise |
 | pixel power (uW) | <= 0.6 at tt | 0.27 | | | power |
 | hold drift at 70 C, stretch (mV) | <= 10 | 30.6 | 22.2 | 41.5 | leak |
 | rebuild error, function (%) | <= 2 | 0.16 | 0.10 | 0.60 | frame |
 | smallest phase margin (deg) | >= 60 | 66.7 | 68.1 | 62.1 | stab |
 
-The swing at tt and ff_hot and the step's spread are not judged by the specification; they are printed for the budget. The threshold step is judged at tt only. Outside CI, `signoff sim ... step --samples 30` gave mean +- 3 sigma of -0.43 to +0.09 % at ss_cold and -0.93 to -0.41 % at ff_hot.
+The swing at tt and ff_hot is not judged, because the row names ss_cold; it comes from `signoff sim ... swing --corner` on the same netlists and feeds the budget. The threshold step is judged at tt only. Outside CI, `signoff sim ... step --samples 30` gave mean +- 3 sigma of -0.43 to +0.09 % at ss_cold and -0.93 to -0.41 % at ff_hot.
 
 ## Other figures of the same run
 
