@@ -15,7 +15,7 @@ SEQ_swing := 1100 900 120000
 VVPS := $(BUILD)/seq_frame.vvp
 LINES := $(SEQUENCES:%=$(BUILD)/lines_%.inc)
 
-.PHONY: all views netlist rtl sim test pytest signoff pending clean
+.PHONY: all views netlist rtl sim blocks test pytest signoff pending clean
 
 all: views sim
 
@@ -47,6 +47,12 @@ $(BUILD)/lines_%.inc: rtl/sequencer.sv bench/sequencer_record.sv scripts/record_
 
 sim: views
 	signoff sim signoff/okestarpixel.toml frame --corner tt
+
+# block testbenches at the three corners, outside CI
+blocks: views
+	@for bench in comp_dff readout; do for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/okestarpixel.toml $$bench --corner $$corner --out $(BUILD)/signoff/blocks_$${bench}_$$corner || exit 1; \
+	done; done
 
 test: views pytest signoff pending
 

@@ -42,7 +42,7 @@ The table is spec/table.md of the `.ci/run` of commit 9825561 in a fresh clone (
 
 ## Build and test
 
-`make` netlists the xschem leaves, builds the sequencer for co-simulation and its recorded frames, and simulates the whole pixel through its frames at tt, printing its figures. `make test` runs the measurement scripts' tests, then `signoff run` on every configuration in `signoff/`, then prints the open items of `signoff/pending`. `.ci/run` installs what it needs and calls `make test`.
+`make` netlists the xschem leaves, builds the sequencer for co-simulation and its recorded frames, and simulates the whole pixel through its frames at tt, printing its figures. `make test` runs the measurement scripts' tests, then `signoff run` on every configuration in `signoff/`, then prints the open items of `signoff/pending`. `.ci/run` installs what it needs and calls `make test`. `make blocks` runs the block testbenches of the comparator, the flip-flop and the readout at the three corners; they print figures that no row judges.
 
 ## Tools
 
