@@ -15,7 +15,7 @@
 .param ibright={1.3*50f*swing_est/20u}
 
 * frames start every 36 us, the first integration at 6.1 us
-.param f1=1u f2=37u f3=73u f4=109u f5=145u
+.param f2=37u f3=73u f4=109u f5=145u
 
 * pixel supplies
 vpix vpix 0 {vdd}

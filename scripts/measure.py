@@ -48,6 +48,12 @@ def read_columns(path, columns):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 
+def cds_signal(values, name):
+    """What vo gained after the clamp opened, not since reset release: the signal the CDS sees."""
+    end, clamp = need(values, f"voend{name}", f"vocds{name}")
+    return end - clamp
+
+
 def bit(colbit_v):
     # colbit is pulled low by a pixel whose bit is set
     return 1 if colbit_v < BIT_THRESHOLD_V else 0
@@ -66,13 +72,12 @@ def frame_figures(values):
             signal, reference, colbit = need(values, f"sig{row}_{k}", f"ref{row}_{k}", f"bit{row}_{k}")
             ds[row, k] = signal - reference
             bits[row, k] = bit(colbit)
-    # the CDS signal is what vo gained after the clamp opened, not since reset release
-    cds_signal = {k: need(values, f"voend0_{k}")[0] - need(values, f"vocds0_{k}")[0] for k in frames}
+    signal = {k: cds_signal(values, f"0_{k}") for k in frames}
     step = {k: need(values, f"step1_{k}")[0] - need(values, f"step0_{k}")[0] for k in frames}
 
     if not 0.5 < ratio < 2.0:
         raise MeasureError(f"subtraction ratio {ratio} is not a capacitor ratio")
-    swing_dim = cds_signal[4] - cds_signal[3]
+    swing_dim = signal[4] - signal[3]
     if swing_dim <= 0:
         raise MeasureError("the dim frame did not integrate above the dark frame")
     gain = (ds[0, 4] - ds[0, 3]) / swing_dim
@@ -251,8 +256,7 @@ def step_figures(values, ratio, full_scale_v):
         if bit(colbit) != want:
             raise MeasureError(f"frame {k} read b = {1 - want}; the forced bit did not take")
         ds[k] = signal - reference
-    # the CDS signal is what vo gained after the clamp opened, not since reset release
-    dark, dim = (need(values, f"voend_{k}")[0] - need(values, f"vocds_{k}")[0] for k in (2, 3))
+    dark, dim = (cds_signal(values, f"_{k}") for k in (2, 3))
     if dim <= dark:
         raise MeasureError("the dim frame did not integrate above the dark frame")
     gain = (ds[3] - ds[2]) / (dim - dark)

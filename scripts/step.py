@@ -39,8 +39,6 @@ def assemble(body, header, netlist, nominal):
 
 
 def simulate(name, body, folder, header, netlist, nominal=False):
-    # one thread, so that a sample repeats exactly, and the kit's compatibility mode
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     deck = folder / f"{name}.sp"
     deck.write_text(assemble(body, header, netlist, nominal))
     log = folder / f"{name}.log"
@@ -59,6 +57,8 @@ def main():
         folder = Path(environment("SIGNOFF_DIR"))
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
+        # one thread, so that a sample repeats exactly, and the kit's compatibility mode
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
         ratio_body = (ROOT / "bench/step_ratio.sp").read_text()
         sample_body = (ROOT / "bench/step_sample.sp").read_text()
         ratio, = measure.need(simulate("ratio", ratio_body, folder, header, netlist, nominal=True),
