@@ -15,15 +15,23 @@ SEQ_swing := 1100 900 120000
 VVPS := $(BUILD)/seq_frame.vvp
 LINES := $(SEQUENCES:%=$(BUILD)/lines_%.inc)
 
-.PHONY: all views netlist rtl sim blocks test pytest signoff pending clean
+.PHONY: all views netlist rtl loops sim blocks test pytest signoff pending clean
 
 all: views sim
 
-views: netlist rtl
+views: netlist rtl loops
 
 netlist: $(NETLISTS)
 
 rtl: $(VVPS) $(LINES)
+
+# bias with each loop opened at a gate, for the stability bench
+LOOP_BREAKS := XMN6.g=vbn_brk XMN9.g=vbl_brk XMV2.g=vim_brk XMT5.g=vt_brk XMK4.g=kn_brk
+loops: $(BUILD)/loops/bias_loops.spice
+
+$(BUILD)/loops/bias_loops.spice: $(BUILD)/xschem/bias.spice scripts/break_loops.py Makefile
+	@mkdir -p $(dir $@)
+	$(PYTHON) scripts/break_loops.py $< $@ bias_loops $(LOOP_BREAKS)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem

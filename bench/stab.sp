@@ -1,33 +1,46 @@
-* loop gain of the integrator amplifier and of the bias buffers
+* stab: loop gain of the integrator and of every bias loop with the column's load
+
+.include spice/pixel.spice
+.include build/loops/bias_loops.spice
+.include bench/common/column_ac.inc
 .option gmin=1e-15
+.param ib_ota=140n ib_cmp=100n ib_col=1u
 
 vdd vdd 0 {vdd}
 vddo vdd_ota 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
 
-* bench bias currents
-* ib_ota is set to 140 nA because the 100 Mohm shunt adds about 12 nA, which
-* brings the ota to 150 nA.
-iota vdd ib_ota 140n
-rota vdd ib_ota 100meg
-cota vdd ib_ota 1p
-icmp vdd ib_cmp 100n
-rcmp vdd ib_cmp 100meg
-ccmp vdd ib_cmp 1p
-icol vdd ib_col 1u
-rcol vdd ib_col 100meg
-ccol vdd ib_col 1p
-vthr thr_src 0 1.24 ac 0
-rthr thr_src vthr 100meg
-cthr vthr 0 1p
+* ib_ota is 140 nA because the 100 Mohm shunt of its source adds about 12 nA
+vthr thr_src 0 1.24
 
-xbias ib_ota ib_cmp ib_col vthr vbp vcp vcn vbn vbl vim vref vclamp vdd 0 bias
-cvim vim 0 2p
-cvref vref 0 2p
+* one bias block in the integrate phase with the comparators on, one in reset with the clamps on
+xint thr_src vbp vcp vcn vbn_int vbn_brk_int vbl_int vbl_brk_int vim_int vim_brk_int vt_int vt_brk_int
++ kn_int kn_brk_int vref vclamp vdd low low high loaded_bias
+xrst thr_src vbp_r vcp_r vcn_r vbn_rst vbn_brk_rst vbl_rst vbl_brk_rst vim_rst vim_brk_rst vt_rst vt_brk_rst
++ kn_rst kn_brk_rst vref_r vclamp_r vdd high high low loaded_bias
 
-* excitation of the vim buffer through the replica cascode gate
-icn 0 vcn 0 ac 0
+* loop probes, a voltage in series and a current into the driven side
+vx_vbn_int vbn_brk_int vbn_int dc 0 ac 0
+ix_vbn_int 0 vbn_int dc 0 ac 0
+vx_vbl_int vbl_brk_int vbl_int dc 0 ac 0
+ix_vbl_int 0 vbl_int dc 0 ac 0
+vx_vim_int vim_brk_int vim_int dc 0 ac 0
+ix_vim_int 0 vim_int dc 0 ac 0
+vx_vt_int vt_brk_int vt_int dc 0 ac 0
+ix_vt_int 0 vt_int dc 0 ac 0
+vx_kn_int kn_brk_int kn_int dc 0 ac 0
+ix_kn_int 0 kn_int dc 0 ac 0
+vx_vbn_rst vbn_brk_rst vbn_rst dc 0 ac 0
+ix_vbn_rst 0 vbn_rst dc 0 ac 0
+vx_vbl_rst vbl_brk_rst vbl_rst dc 0 ac 0
+ix_vbl_rst 0 vbl_rst dc 0 ac 0
+vx_vim_rst vim_brk_rst vim_rst dc 0 ac 0
+ix_vim_rst 0 vim_rst dc 0 ac 0
+vx_vt_rst vt_brk_rst vt_rst dc 0 ac 0
+ix_vt_rst 0 vt_rst dc 0 ac 0
+vx_kn_rst kn_brk_rst kn_rst dc 0 ac 0
+ix_kn_rst 0 kn_rst dc 0 ac 0
 
 * step line driver
 vstep step_src 0 0
@@ -37,7 +50,7 @@ cstep step 0 5p
 * pixel in the integrate loop with b = 0
 xota0 g0 vo0 vbp vcp vcn vdd_ota 0 ota
 xsub0 vi0 vo0 step low high 0 subnet
-xsw0 vo0 vi0 vim low vdd 0 tswitch
+xsw0 vo0 vi0 vim_int low vdd 0 tswitch
 cpd0 vi0 0 40f
 cload0 vo0 0 100f
 lhold0 vo0 vi0 1e9
@@ -48,7 +61,7 @@ vinj0 inj0 0 0 ac 1
 * pixel in the integrate loop with b = 1
 xota1 g1 vo1 vbp vcp vcn vdd 0 ota
 xsub1 vi1 vo1 step high low 0 subnet
-xsw1 vo1 vi1 vim low vdd 0 tswitch
+xsw1 vo1 vi1 vim_int low vdd 0 tswitch
 cpd1 vi1 0 40f
 cload1 vo1 0 100f
 lhold1 vo1 vi1 1e9
@@ -59,7 +72,7 @@ vinj1 inj1 0 0 ac 1
 * pixel in the reset loop
 xota2 g2 vo2 vbp vcp vcn vdd 0 ota
 xsub2 vi2 vo2 step low high 0 subnet
-xsw2 vo2 vi2 vim high vdd 0 tswitch
+xsw2 vo2 vi2 vim_int high vdd 0 tswitch
 cpd2 vi2 0 40f
 cload2 vo2 0 100f
 lbrk2 vi2 g2 1e15
@@ -82,106 +95,74 @@ op
 let vo_op = v(vo0)
 let vi_op = v(vi0)
 let vo_rst = v(vo2)
-let i_ota = -i(vddo)
-let vimv = v(vim)
-let vrefv = v(vref)
-let vbpv = v(vbp)
-let vcpv = v(vcp)
-let vcnv = v(vcn)
-let vbnv = v(vbn)
-let vblv = v(vbl)
-let vclampv = v(vclamp)
-let vthrbuf = v(xbias.vt)
-let i_bias = -i(vdd)
+let i_ota_na = -1e9*i(vddo)
+let i_bias_ua = -0.5e6*i(vdd)
 echo "vo_op_v = $&vo_op"
 echo "vi_op_v = $&vi_op"
 echo "vo_rst_v = $&vo_rst"
-let i_ota_na = 1e9 * i_ota
 echo "i_ota_na = $&i_ota_na"
-echo "vim_v = $&vimv"
-echo "vref_v = $&vrefv"
-echo "vthr_buf_v = $&vthrbuf"
-echo "vbp_v = $&vbpv"
-echo "vcp_v = $&vcpv"
-echo "vcn_v = $&vcnv"
-echo "vbn_v = $&vbnv"
-echo "vbl_v = $&vblv"
-echo "vclamp_v = $&vclampv"
-let i_bias_ua = 1e6 * i_bias
 echo "i_bias_ua = $&i_bias_ua"
+foreach line vim_int vref vclamp vbp vcp vcn vbn_int vbl_int vt_int
+  let level = v($line)
+  echo "{$line}_v = $&level"
+end
 
-* pixel loops
-* cph can start a turn off, so every margin is folded into (-180, 180]
+* integrator loops, broken at the ota gate
 ac dec 40 1 10g
-let t0 = -v(vi0)/v(g0)
-let t1 = -v(vi1)/v(g1)
-let t2 = -v(vi2)/v(g2)
-let db0 = db(t0)
-let db1 = db(t1)
-let db2 = db(t2)
-let ph0 = 180 + 180/pi*cph(t0)
-let ph1 = 180 + 180/pi*cph(t1)
-let ph2 = 180 + 180/pi*cph(t2)
-meas ac a0_int_db find db0 at=1
-meas ac ugf_int_b0_hz when db0=0 fall=1
-meas ac pm_int_b0_raw find ph0 when db0=0 fall=1
-let pm_int_b0_deg = pm_int_b0_raw - 360*floor((pm_int_b0_raw + 180)/360)
-echo "pm_int_b0_deg = $&pm_int_b0_deg"
-meas ac ugf_int_b1_hz when db1=0 fall=1
-meas ac pm_int_b1_raw find ph1 when db1=0 fall=1
-let pm_int_b1_deg = pm_int_b1_raw - 360*floor((pm_int_b1_raw + 180)/360)
-echo "pm_int_b1_deg = $&pm_int_b1_deg"
-meas ac a0_rst_db find db2 at=1
-meas ac ugf_rst_hz when db2=0 fall=1
-meas ac pm_rst_raw find ph2 when db2=0 fall=1
-let pm_rst_deg = pm_rst_raw - 360*floor((pm_rst_raw + 180)/360)
-echo "pm_rst_deg = $&pm_rst_deg"
-
-* vim buffer
-* The loop cannot be opened inside the bias block. Both buffers are unity-gain
-* followers, so the loop gain is taken from the closed loop as T = H / (1 - H).
+set pixel_plot = $curplot
+let t_int_b0 = -v(vi0)/v(g0)
+let t_int_b1 = -v(vi1)/v(g1)
+let t_rst = -v(vi2)/v(g2)
+let a0_int_db = db(t_int_b0[0])
+echo "a0_int_db = $&a0_int_db"
+* each margin is folded into (-180, 180] because cph can start a turn off
+set pm_min = 180
+foreach name int_b0 int_b1 rst
+  let mag = db(t_$name)
+  let phase = 180 + 180/pi*cph(t_$name)
+  meas ac ugf_$name when mag=0 fall=1
+  meas ac pmraw_$name find phase when mag=0 fall=1
+  let pm = pmraw_$name - 360*floor((pmraw_$name + 180)/360)
+  echo "pm_{$name}_deg = $&pm"
+  if pm < $pm_min
+    set pm_min = "$&pm"
+  end
+end
 alter vinj0 acmag=0
 alter vinj1 acmag=0
 alter vinj2 acmag=0
-alter icn acmag=1e-9
-ac dec 40 1 10g
-let hv = v(vim)/v(xbias.vr)
-let tv = hv/(1 - hv)
-let dbv = db(tv)
-let phv = 180 + 180/pi*cph(tv)
-meas ac a0_vim_db find dbv at=10
-meas ac ugf_vim_hz when dbv=0 fall=1
-meas ac pm_vim_raw find phv when dbv=0 fall=1
-let pm_vim_deg = pm_vim_raw - 360*floor((pm_vim_raw + 180)/360)
-echo "pm_vim_deg = $&pm_vim_deg"
 
-* vthr buffer
-alter icn acmag=0
-alter vthr acmag=1
-ac dec 40 1 10g
-let ht = v(xbias.vt)/v(vthr)
-let tt = ht/(1 - ht)
-let dbt = db(tt)
-let pht = 180 + 180/pi*cph(tt)
-meas ac a0_vthr_db find dbt at=10
-meas ac ugf_vthr_hz when dbt=0 fall=1
-meas ac pm_vthr_raw find pht when dbt=0 fall=1
-let pm_vthr_deg = pm_vthr_raw - 360*floor((pm_vthr_raw + 180)/360)
-echo "pm_vthr_deg = $&pm_vthr_deg"
-
-let pm_min = ac1.pm_int_b0_deg
-if ac1.pm_int_b1_deg < pm_min
-  let pm_min = ac1.pm_int_b1_deg
+* bias loops by double injection, T = (Tv Ti - 1)/(Tv + Ti + 2)
+* both blocks are excited at once, since they share nothing but vthr and vdd
+foreach loop vbn vbl vim vt kn
+  foreach case int rst
+    alter vx_{$loop}_{$case} acmag=1
+  end
+  ac dec 40 1 10g
+  set voltage_plot = $curplot
+  foreach case int rst
+    let tv_{$case} = -v({$loop}_{$case})/v({$loop}_brk_{$case})
+    alter vx_{$loop}_{$case} acmag=0
+    alter ix_{$loop}_{$case} acmag=1
+  end
+  ac dec 40 1 10g
+  foreach case int rst
+    let ti = (1 + i(vx_{$loop}_{$case}))/(-i(vx_{$loop}_{$case}))
+    let tv = {$voltage_plot}.tv_{$case}
+    let t_{$loop}_{$case} = (tv*ti - 1)/(tv + ti + 2)
+    alter ix_{$loop}_{$case} acmag=0
+    set name = {$loop}_{$case}
+    let mag = db(t_$name)
+    let phase = 180 + 180/pi*cph(t_$name)
+    meas ac ugf_$name when mag=0 fall=1
+    meas ac pmraw_$name find phase when mag=0 fall=1
+    let pm = pmraw_$name - 360*floor((pmraw_$name + 180)/360)
+    echo "pm_{$name}_deg = $&pm"
+    if pm < $pm_min
+      set pm_min = "$&pm"
+    end
+  end
 end
-if ac1.pm_rst_deg < pm_min
-  let pm_min = ac1.pm_rst_deg
-end
-if ac2.pm_vim_deg < pm_min
-  let pm_min = ac2.pm_vim_deg
-end
-if pm_vthr_deg < pm_min
-  let pm_min = pm_vthr_deg
-end
-echo "pm_deg = $&pm_min"
+echo "pm_deg = $pm_min"
 .endc
 .end

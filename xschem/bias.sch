@@ -104,12 +104,12 @@ C {lab_pin.sym} 1220 -210 0 0 {name=l56 lab=vbn}
 C {lab_pin.sym} 1180 -240 0 0 {name=l57 lab=ib_cmp}
 C {lab_pin.sym} 1220 -240 0 0 {name=l58 lab=vss}
 T {follower closes the master loop and drives the array line} 1250 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -80 0 0 {name=MN8 W=1 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -80 0 0 {name=MN8 W=20 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1220 -110 0 0 {name=l59 lab=vbn}
 C {lab_pin.sym} 1220 -50 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 1180 -80 0 0 {name=l61 lab=vbn}
 C {lab_pin.sym} 1220 -80 0 0 {name=l62 lab=vss}
-T {follower load} 1250 -70 0 0 0.2 0.2 {}
+T {2 ua follower load, keeps the vbn pole above the crossover with 1024 tails} 1250 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 80 0 0 {name=MN9 W=2 L=1 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1220 50 0 0 {name=l63 lab=ib_col}
 C {lab_pin.sym} 1220 110 0 0 {name=l64 lab=vss}
@@ -356,32 +356,32 @@ C {lab_pin.sym} 4820 530 0 0 {name=l233 lab=ko}
 C {lab_pin.sym} 4820 590 0 0 {name=l234 lab=vss}
 C {lab_pin.sym} 4780 560 0 0 {name=l235 lab=ka}
 C {lab_pin.sym} 4820 560 0 0 {name=l236 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 -400 0 0 {name=MK8 W=80 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -400 0 0 {name=MK8 W=160 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 5420 -430 0 0 {name=l237 lab=vclamp}
 C {lab_pin.sym} 5420 -370 0 0 {name=l238 lab=vss}
 C {lab_pin.sym} 5380 -400 0 0 {name=l239 lab=ko}
 C {lab_pin.sym} 5420 -400 0 0 {name=l240 lab=vss}
 T {sinks the charge of 64 clamped gates within the clamp pulse} 5450 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 -240 0 0 {name=MK9 W=160 L=1 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -240 0 0 {name=MK9 W=320 L=1 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 5420 -270 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} 5420 -210 0 0 {name=l242 lab=vclamp}
 C {lab_pin.sym} 5380 -240 0 0 {name=l243 lab=kc}
 C {lab_pin.sym} 5420 -240 0 0 {name=l244 lab=vdd}
-T {about 25 ua, recharges the line after a negative kick} 5450 -230 0 0 0.2 0.2 {}
+T {about 50 ua, keeps the output pole above the crossover with 1024 clamps on} 5450 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5400 -80 0 0 {name=R10 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 -110 0 0 {name=l245 lab=kb}
 C {lab_pin.sym} 5400 -50 0 0 {name=l246 lab=kc}
 C {lab_pin.sym} 5380 -80 0 0 {name=l247 lab=vss}
 T {with the two kc capacitors, keeps the noise of vbl and mk1 off mk9} 5430 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 80 0 0 {name=C9 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 80 0 0 {name=C9 model=cap_mim_m3_1 W=56 L=56 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5400 50 0 0 {name=l248 lab=ko}
 C {lab_pin.sym} 5400 110 0 0 {name=l249 lab=kz}
-T {miller capacitor} 5430 70 0 0 0.2 0.2 {}
+T {miller capacitor, 56 by 56 for the margin with 1024 clamps on} 5430 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5400 240 0 0 {name=R9 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 210 0 0 {name=l250 lab=kz}
 C {lab_pin.sym} 5400 270 0 0 {name=l251 lab=vclamp}
 C {lab_pin.sym} 5380 240 0 0 {name=l252 lab=vss}
-T {zero resistor, holds the phase margin with the 64 gates connected} 5430 230 0 0 0.2 0.2 {}
+T {zero resistor} 5430 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 400 0 0 {name=C10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5400 370 0 0 {name=l253 lab=vclamp}
 C {lab_pin.sym} 5400 430 0 0 {name=l254 lab=vss}
