@@ -21,23 +21,30 @@
 vpix vpix 0 {vdd}
 vsf vsf 0 {vdd}
 
-* row 0: near-threshold pair with b forced 0 and 1, then dark, dim and bright
-xrow0 pd0 rst clr cds rcl sh en strobe sel0 step vref_rows vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
+* row 0 on the bias block's vref: near the threshold, then dark, dim and bright
+xrow0 pd0 rst clr cds rcl sh en strobe sel0 step vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
 ipd0 pd0 0 pwl(0 {inear} {f3} {inear} {f3+10n} {idark} {f4} {idark} {f4+10n} {idim} {f5} {idim} {f5+10n} {ibright})
 cpd0 pd0 0 40f
 
 * row 1: read after row 0, dim in every frame
-xrow1 pd1 rst clr cds rcl sh en strobe sel1 step vref_rows vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
+xrow1 pd1 rst clr cds rcl sh en strobe sel1 step vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
 ipd1 pd1 0 {idim}
 cpd1 pd1 0 40f
 
-* the first two frames take the rows' vref line from the bench, apart from bias, to force the bit
-vforce force 0 pwl(0 1.3 {f2} 1.3 {f2+10n} 0.45)
-vforce_on force_on 0 pwl(0 1 {f3} 1 {f3+10n} 0)
-vforce_off force_off 0 pwl(0 0 {f3} 0 {f3+10n} 1)
-sforce force vref_rows force_on 0 line_switch
-sconnect vref vref_rows force_off 0 line_switch
-.model line_switch sw vt=0.5 ron=1k roff=1e13
+* a pixel of a second column near the threshold, its own vref line forcing b = 0 in frame 2 and b = 1 in frame 3
+* frame 1 is not judged, because the column starts from an operating point with every line low
+xforce pdf rst clr cds rcl sh en strobe sel0 step vref_force vim vclamp vbp vcp vcn vbn col_force colbit_force
++ vsf vpix 0 pixel
+ipdf pdf 0 {inear}
+cpdf pdf 0 40f
+vforce force 0 pwl(0 1.3 {f3} 1.3 {f3+10n} 0.45)
+rforce force vref_force 1k
+cforce vref_force 0 2p
+xcolumn_force col_force colbit_force vbl vbias 0 colload
+ccol_force col_force 0 2p
+ccolbit_force colbit_force 0 2p
+
+xrest rst clr cds rcl sh en strobe step vref vim vclamp vbp vcp vcn vbn vbias 0 column_rest copies=1021
 
 * bench settings as voltages, for the measurement script
 vset_inear set_inear 0 {inear*1e9}
@@ -48,7 +55,7 @@ vset_ibright set_ibright 0 {ibright*1e9}
 
 .tran 100n 186u
 .save v(col) v(colbit) v(step) v(rst) v(sh) v(cds) v(rcl) v(sel0) v(sel1) v(strobe)
-+ v(xrow0.vo) v(xrow1.vo) v(ratio_vi) v(vref) v(vim)
++ v(xrow0.vo) v(xrow1.vo) v(ratio_vi) v(vref) v(vim) v(col_force) v(colbit_force)
 + v(set_inear) v(set_idark) v(set_idim) v(set_ibright)
 + v(xrow0.xcore.xreadout.hold) v(xrow0.xcore.xreadout.sf_gate)
 
@@ -88,6 +95,9 @@ while k <= 5
   meas tran hold0_$kk find v(xrow0.xcore.xreadout.hold) at=$&tend
   meas tran gate0_$kk find v(xrow0.xcore.xreadout.sf_gate) when v(rcl)=0.9 rise=$&first
   meas tran clamp0_$kk find v(xrow0.xcore.xreadout.sf_gate) at=$&trel
+  meas tran sigf_$kk find v(col_force) when v(rcl)=0.9 rise=$&first
+  meas tran bitf_$kk find v(colbit_force) when v(rcl)=0.9 rise=$&first
+  meas tran reff_$kk find v(col_force) when v(sel0)=0.9 fall=$kk
   meas tran sig1_$kk find v(col) when v(rcl)=0.9 rise=$&second
   meas tran bit1_$kk find v(colbit) when v(rcl)=0.9 rise=$&second
   meas tran ref1_$kk find v(col) when v(sel1)=0.9 fall=$kk

@@ -21,7 +21,7 @@ vsf vsf 0 {vdd}
 vlow low 0 0
 vstep_low step_low 0 0
 rstep_low step_low quiet_step 1k
-cquiet_step quiet_step 0 5p
+cquiet_step quiet_step 0 53p
 
 .subckt point stepline rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix low fraction=1
 xpixel pd rst clr cds low sh en strobe low stepline vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel

@@ -15,7 +15,7 @@ vsf vsf 0 {vdd}
 * step line held still, so only the decision and the latch differ
 vstep_low step_low 0 0
 rstep_low step_low quiet_step 1k
-cquiet_step quiet_step 0 5p
+cquiet_step quiet_step 0 53p
 
 xrow0 pd0 rst clr cds rcl sh en strobe sel0 quiet_step vref_row vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
 ipd0 pd0 0 {inear}

@@ -21,7 +21,7 @@ vsel sel 0 0
 vrcl rcl 0 0
 vstep_low step_low 0 0
 rstep_low step_low quiet_step 1k
-cquiet_step quiet_step 0 5p
+cquiet_step quiet_step 0 53p
 
 xrow0 pd0 vo rst clr cds rcl sh en strobe sel quiet_step vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel_core
 cpd0 pd0 0 40f

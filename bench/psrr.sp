@@ -18,6 +18,8 @@ xrow0 pd0 rst clr cds rcl sh en strobe sel0 step vref vim vclamp vbp vcp vcn vbn
 ipd0 pd0 0 {isignal}
 cpd0 pd0 0 40f
 
+xrest rst clr cds rcl sh en strobe step vref vim vclamp vbp vcp vcn vbn vpix 0 column_rest copies=1023
+
 * frame 1 settles from power-up; frames 2 to 9 are measured
 .tran 100n 568u
 .save v(col) v(colbit) v(rst) v(rcl) v(sel0)

@@ -17,12 +17,10 @@ xrow0 pd0 rst clr cds rcl sh en strobe sel0 step vref_row vim vclamp vbp vcp vcn
 ipd0 pd0 0 pwl(0 {idark} 73u {idark} 73.01u {idim} 109u {idim} 109.01u {inear})
 cpd0 pd0 0 40f
 
+* the pixel's own vref line forces b = 0 until the last frame, then b = 1
 vforce force 0 pwl(0 1.3 145u 1.3 145.01u 0.45)
-vforce_on force_on 0 pwl(0 0 109u 0 109.01u 1)
-vforce_off force_off 0 pwl(0 1 109u 1 109.01u 0)
-sforce force vref_row force_on 0 line_switch
-sconnect vref vref_row force_off 0 line_switch
-.model line_switch sw vt=0.5 ron=1k roff=1e13
+rforce force vref_row 1k
+cforce vref_row 0 2p
 
 .tran 100n 186u
 .save v(col) v(colbit) v(step) v(rst) v(sh) v(cds) v(rcl) v(sel0) v(xrow0.vo)

@@ -20,7 +20,7 @@ ren_low en_low en_idle 1k
 cen_idle en_idle 0 1p
 vstep_low step_low 0 0
 rstep_low step_low quiet_step 1k
-cquiet_step quiet_step 0 5p
+cquiet_step quiet_step 0 53p
 
 xrow0 pd0 rst clr cds rcl sh en_idle strobe sel0 quiet_step vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
 ipd0 pd0 0 {iramp}

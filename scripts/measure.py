@@ -67,7 +67,7 @@ def frame_figures(values):
     frames = range(1, 6)
     ds = {}
     bits = {}
-    for row in (0, 1):
+    for row in (0, 1, "f"):
         for k in frames:
             signal, reference, colbit = need(values, f"sig{row}_{k}", f"ref{row}_{k}", f"bit{row}_{k}")
             ds[row, k] = signal - reference
@@ -91,19 +91,19 @@ def frame_figures(values):
     rebuilt = ds[0, 5] + bits[0, 5] * term
     error = 100.0 * abs(rebuilt - expected) / full
 
-    wanted = {(0, 1): 0, (0, 2): 1, (0, 3): 0, (0, 4): 0, (0, 5): 1, (1, 4): 0}
+    wanted = {("f", 2): 0, ("f", 3): 1, (0, 3): 0, (0, 4): 0, (0, 5): 1, (1, 4): 0}
     wrong = [key for key, want in wanted.items() if bits[key] != want]
     if wrong:
         error = 100.0
 
-    term_pair = ds[0, 1] - ds[0, 2]
+    term_pair = ds["f", 2] - ds["f", 3]
     figures = {
         "rebuild_err_pct": error,
         "wrong_bits": len(wrong),
         "readout_gain": gain,
-        "term_mv": 1e3 * gain * ratio * step[2],
+        "term_mv": 1e3 * gain * ratio * step[3],
         "term_pair_mv": 1e3 * term_pair,
-        "term_gap_pct": 100.0 * (term_pair - gain * ratio * step[2]) / full,
+        "term_gap_pct": 100.0 * (term_pair - gain * ratio * step[3]) / full,
         "row1_diff_pct": 100.0 * abs(ds[1, 4] - ds[0, 4]) / full,
         "dv_step_v": step[5],
     }

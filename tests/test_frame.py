@@ -9,7 +9,8 @@ import measure  # noqa: E402
 
 V_RST = 0.5
 GAIN = 0.6
-RATIO = 1.0
+# not 1, so that a rebuild that leaves the ratio out is caught
+RATIO = 0.9
 STEP = 0.7
 VOLT_PER_NA = 0.4
 # share of the frame's integration that happens before the clamp opens
@@ -21,20 +22,25 @@ def ideal_run(bright_extra_v=0.0, bright_bit=1):
     values = {"subnet_ratio": RATIO}
     for name, current in CURRENTS.items():
         values[f"i{name}_na"] = current
-    plan = {1: ("near", 0), 2: ("near", 1), 3: ("dark", 0), 4: ("dim", 0), 5: ("bright", bright_bit)}
+    plan = {1: ("near", 0), 2: ("near", 0), 3: ("dark", 0), 4: ("dim", 0), 5: ("bright", bright_bit)}
     for k, (name, b) in plan.items():
         vo = V_RST + VOLT_PER_NA * CURRENTS[name] - b * RATIO * STEP
         clamp = V_RST + BEFORE_CLAMP * VOLT_PER_NA * CURRENTS[name]
         ds = GAIN * (vo - clamp) + (bright_extra_v if k == 5 else 0.0)
         values[f"voend0_{k}"] = vo
         values[f"vocds0_{k}"] = clamp
-        values[f"step0_{k}"] = 0.0
-        values[f"step1_{k}"] = STEP
-        for row in (0, 1):
-            row_ds = ds if row == 0 else GAIN * (1 - BEFORE_CLAMP) * VOLT_PER_NA * CURRENTS["dim"]
-            row_bit = b if row == 0 else (b if k < 3 else 0)
-            values[f"sig{row}_{k}"] = 0.4 + row_ds
-            values[f"ref{row}_{k}"] = 0.4
+        values[f"step0_{k}"] = 0.02
+        values[f"step1_{k}"] = 0.02 + STEP
+        # row 0 runs the plan, row 1 is dim throughout, the forced pixel stays near the threshold
+        forced_bit = 0 if k <= 2 else 1
+        forced_ds = GAIN * ((1 - BEFORE_CLAMP) * VOLT_PER_NA * CURRENTS["near"] - forced_bit * RATIO * STEP)
+        for row in (0, 1, "f"):
+            row_ds = {0: ds, 1: GAIN * (1 - BEFORE_CLAMP) * VOLT_PER_NA * CURRENTS["dim"], "f": forced_ds}[row]
+            row_bit = {0: b, 1: b if k < 3 else 0, "f": forced_bit}[row]
+            # each frame reads another reference, as the follower's offset drifts
+            reference = 0.4 + 0.01 * k
+            values[f"sig{row}_{k}"] = reference + row_ds
+            values[f"ref{row}_{k}"] = reference
             values[f"bit{row}_{k}"] = 0.1 if row_bit else 1.7
     return values
 
@@ -43,7 +49,9 @@ def test_ideal_pixel_rebuilds_exactly():
     figures = measure.frame_figures(ideal_run())
     assert figures["rebuild_err_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["readout_gain"] == pytest.approx(GAIN)
-    assert figures["term_pair_mv"] == pytest.approx(1e3 * GAIN * STEP)
+    assert figures["term_pair_mv"] == pytest.approx(1e3 * GAIN * RATIO * STEP)
+    assert figures["term_mv"] == pytest.approx(1e3 * GAIN * RATIO * STEP)
+    assert figures["dv_step_v"] == pytest.approx(STEP)
     assert figures["term_gap_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["row1_diff_pct"] == pytest.approx(0.0, abs=1e-9)
 

@@ -17,7 +17,9 @@ def run(amplitude, phase_deg, period=FRAME):
     for k in range(2, 10):
         start = 0.6e-6 + (k - 1) * period
         ds = 0.3 + amplitude * math.cos(2 * math.pi * 1e4 * start - math.radians(phase_deg))
-        values.update({f"trel_{k}": start, f"sig_{k}": 0.5 + ds, f"ref_{k}": 0.5, f"bit_{k}": 1.7})
+        # the reference carries ripple of its own, which the double sampling removes
+        reference = 0.5 + 2e-3 * math.sin(2 * math.pi * 1e4 * start)
+        values.update({f"trel_{k}": start, f"sig_{k}": reference + ds, f"ref_{k}": reference, f"bit_{k}": 1.7})
     return values
 
 

@@ -25,7 +25,7 @@ csel0 sel0 0 1p
 csel1 sel1 0 1p
 cstep_go step_go 0 10f
 
-* step line: a ramp of dvstep over tramp while step_go is high, 1 kohm output, 5 pF of line and C_sub
+* step line: a ramp of dvstep over tramp while step_go is high, 1 kohm output, 53 pF of line and 1024 C_sub
 * the generator is smooth at both ends because a hard limit let the time step collapse in some runs
 bramp 0 ramp i = 0.5*(1 + tanh((v(step_go) - {vdd/2})/0.05)) * {1n*dvstep/tramp} * tanh(({dvstep} - v(ramp))/5m)
 + - 0.5*(1 - tanh((v(step_go) - {vdd/2})/0.05)) * v(ramp)*1n/20n
@@ -33,4 +33,4 @@ cramp ramp 0 1n
 rramp_leak ramp 0 1g
 estep step_drive 0 ramp 0 1
 rstep step_drive step 1k
-cstep step 0 5p
+cstep step 0 53p
