@@ -15,7 +15,7 @@ SEQ_swing := 1100 900 120000
 VVPS := $(BUILD)/seq_frame.vvp
 LINES := $(SEQUENCES:%=$(BUILD)/lines_%.inc)
 
-.PHONY: all views netlist rtl sim blocks test pytest signoff pending clean
+.PHONY: all views netlist rtl sim blocks test pytest signoff pending clean layout
 
 all: views sim
 
@@ -70,3 +70,16 @@ pending:
 
 clean:
 	rm -rf $(BUILD)
+
+# the drawn pixel and its schematic for LVS, without the estimated wire loads
+layout: $(BUILD)/layout/pixel.gds $(BUILD)/layout/pixel.spice
+
+$(BUILD)/layout/pixel.gds: layout/pixel.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pixel.tcl $(BUILD)/layout >$(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; echo "magic wrote no layout"; exit 1; }
+
+$(BUILD)/layout/pixel.spice: spice/pixel.spice $(BLOCKS:%=$(BUILD)/xschem/%.spice)
+	@mkdir -p $(dir $@)
+	sed '/^[cC]/d' spice/pixel.spice > $@
+	for block in ota tswitch subnet comp dff cds_sf; do sed -n '/^\.subckt/,/^\.ends/p' $(BUILD)/xschem/$$block.spice >> $@; done
