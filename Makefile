@@ -76,7 +76,9 @@ layout: $(BUILD)/layout/pixel.gds $(BUILD)/layout/pixel.spice
 
 $(BUILD)/layout/pixel.gds: layout/pixel.tcl
 	@mkdir -p $(dir $@)
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pixel.tcl $(BUILD)/layout >$(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@! grep -A3 '^Error' $(BUILD)/layout/magic.log || { rm -f $@; exit 1; }
 	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; echo "magic wrote no layout"; exit 1; }
 
 $(BUILD)/layout/pixel.spice: spice/pixel.spice $(BLOCKS:%=$(BUILD)/xschem/%.spice)

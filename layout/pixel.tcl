@@ -380,8 +380,8 @@ set links {
   {rst_n 23.8} {sh 23.8} {rcl 25.2} {b 26.6} {sf_gate 28.0} {b_n 29.4} {s1 30.8} {sel 32.2}
   {clr 33.6} {strobe 35.0} {vi 39.5}
 }
-set pitch 61.0
-set reaches {{vi c1 47.2} {vo c1 57.5} {bp c1 58.5} {hold c3 59.0} {sf_gate c3 47.0} {vss c4 58.0}}
+set pitch 62.0
+set reaches {{vss c0 57.0} {vss c2 57.0} {vi c1 47.2} {vo c1 57.5} {bp c1 58.5} {hold c3 59.0} {sf_gate c3 47.0} {vss c4 58.0}}
 set top [build 0.3 $stack $reaches $links]
 if {$top > $pitch} { error "the rows need [format %.2f $top] um, more than the pitch" }
 
@@ -412,9 +412,12 @@ proc capacitors {} {
   foreach {name cy} {subnet.XD1 3.2 subnet.XC1 9.6 subnet.XC2 16.0 subnet.XD2 22.4} {
     set plate($name) [concat [mim $name 4.85 $cx $cy 0] $cy]
   }
-  foreach name {subnet.XD1 subnet.XD2} {
+  foreach {name chan} {subnet.XD1 c0 subnet.XD2 c2} {
     lassign $plate($name) left right strip cy
     hwire metal4 $cy $right $strip 1.0
+    hwire metal4 $cy $strip 57.25 0.6
+    vwire metal4 57.0 [expr {min($cy, $tracky($chan,vss))}] [expr {max($cy, $tracky($chan,vss))}] 0.5
+    stack 57.0 $tracky($chan,vss)
   }
   lassign $plate(subnet.XC1) left right strip low
   lassign $plate(subnet.XC2) left2 right2 strip2 high
