@@ -83,5 +83,5 @@ $(BUILD)/layout/pixel.gds: layout/pixel.tcl
 
 $(BUILD)/layout/pixel.spice: spice/pixel.spice $(BLOCKS:%=$(BUILD)/xschem/%.spice)
 	@mkdir -p $(dir $@)
-	sed '/^[cC]/d' spice/pixel.spice > $@
+	cp spice/pixel.spice $@
 	for block in ota tswitch subnet comp dff cds_sf; do sed -n '/^\.subckt/,/^\.ends/p' $(BUILD)/xschem/$$block.spice >> $@; done

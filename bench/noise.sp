@@ -23,11 +23,12 @@ vstep_low step_low 0 0
 rstep_low step_low quiet_step 1k
 cquiet_step quiet_step 0 5p
 
-xrow0 pd0 vo rst clr cds rcl sh en strobe sel quiet_step vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel_core
+xrow0 pd0 rst clr cds rcl sh en strobe sel quiet_step vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
 cpd0 pd0 0 40f
 ipd0 pd0 0 dc 0 ac 1
 * holds the integrator's DC point while rst is low, open above a few Hz
-lhold vo pd0 1e9
+* ngspice joins a top-level node named xrow0.vo to the pixel's inner vo
+lhold xrow0.vo pd0 1e9
 
 * a second readout stage alone gives the coupling k and the follower gain g
 xgain gain_vo vclamp gain_cds gain_rcl gain_sh gain_sel col_gain vsf vpix 0 cds_sf
@@ -59,7 +60,7 @@ set follower = "$&follower"
 alter vrst dc = 0
 alter vcds dc = 0
 alter vsh dc = $high
-noise v(vo) ipd0 dec 20 25k 1g
+noise v(xrow0.vo) ipd0 dec 20 25k 1g
 set integrate = "$&onoise_total"
 
 * readout with the row's clamp closed
@@ -69,7 +70,7 @@ alter vsel dc = $high
 alter vrcl dc = $high
 noise v(col) ipd0 dec 20 10 10g
 set readout = "$&onoise_total"
-noise v(xrow0.xreadout.sf_gate) ipd0 dec 20 10 10g
+noise v(xrow0.xcore.xreadout.sf_gate) ipd0 dec 20 10 10g
 set clamp = "$&onoise_total"
 
 * sample and hold closed during the clamp
@@ -77,7 +78,7 @@ alter vsel dc = 0
 alter vrcl dc = 0
 alter vsh dc = $high
 alter vcds dc = $high
-noise v(xrow0.xreadout.hold) ipd0 dec 20 10 10g
+noise v(xrow0.xcore.xreadout.hold) ipd0 dec 20 10 10g
 set hold = "$&onoise_total"
 
 let gain = $follower * $coupling

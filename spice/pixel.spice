@@ -4,7 +4,7 @@
 xcore pd vo rst clr cds rcl sh en strobe sel step vref vim vclamp vbp vcp vcn vbn col colbit vsf vdd vss pixel_core
 .ends pixel
 
-* vo is a port here only so that loop and noise benches can hold the integrator's DC point
+* the inner level names the nets that benches probe (xcore.b, xcore.xreadout.hold)
 .subckt pixel_core pd vo rst clr cds rcl sh en strobe sel step vref vim vclamp vbp vcp vcn vbn col colbit vsf vdd vss
 
 * integrator
@@ -18,17 +18,5 @@ xlatch d strobe clr sel b b_n colbit vdd vss dff
 
 * readout
 xreadout vo vclamp cds rcl sh sel col vsf vdd vss cds_sf
-
-* estimated wire loads until the pixel is drawn
-cwire_vi pd vss 2f
-cwire_vo vo vss 8f
-cwire_d d vss 1f
-cwire_b b vss 3f
-cwire_b_n b_n vss 3f
-cwire_step step vss 3f
-* vi is shielded in layout; what is left of the latch outputs reaches it equally, so b and b_n cancel
-ccouple_b b pd 10a
-ccouple_b_n b_n pd 10a
-ccouple_vo vo pd 50a
 
 .ends pixel_core
