@@ -15,7 +15,7 @@ SEQ_swing := 1100 900 120000
 VVPS := $(BUILD)/seq_frame.vvp
 LINES := $(SEQUENCES:%=$(BUILD)/lines_%.inc)
 
-.PHONY: all views netlist rtl sim blocks test pytest signoff pending clean layout
+.PHONY: all views netlist rtl sim blocks test pytest signoff pending clean layout plot
 
 all: views sim
 
@@ -85,3 +85,7 @@ $(BUILD)/layout/pixel.spice: spice/pixel.spice $(BLOCKS:%=$(BUILD)/xschem/%.spic
 	@mkdir -p $(dir $@)
 	cp spice/pixel.spice $@
 	for block in ota tswitch subnet comp dff cds_sf; do sed -n '/^\.subckt/,/^\.ends/p' $(BUILD)/xschem/$$block.spice >> $@; done
+
+# the committed plot of the drawn pixel
+plot: $(BUILD)/layout/pixel.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/pixel_layout.png
