@@ -38,3 +38,11 @@ Each failure met while the pixel was built, with its cause and its fix. Figures 
 - **Comparator kick.** en draws about 1.5 fC from vo and kicks it by 12 mV, which the loop removes within 1.5 us. The same edge kicks the shared vref line: with 37 pixels on it, vref stands about 18 mV high at the strobe at ss_cold, and the trip lies 30 to 60 mV above vref.
 - **Sweep placement.** The extension and frame benches place their photocurrents from the swing and trip point measured at each supply on the schematic. A design change that moves S or the trip by more than a few percent needs those estimates renewed, or the dense points miss the trip.
 - **kT/C at the follower's gate.** 0.370 mV at ff_hot against the plan's 0.35 mV budget; the noise row is met.
+
+## Layout
+
+The drawn pixel is 62 um square against an aim of 30 um. Every transistor has its own tap ring from the kit's generator, and every connection runs as a metal 1 stub into a metal 2 track of a channel between rows, so the five channels take more height than the five rows. Shared diffusion for the series stacks of the flip-flop and the comparator, abutted taps instead of rings, and a second track layer in the channels are the ways to a smaller pitch.
+
+On the extracted pixel the compare shift reads 2.86 mV at tt (`signoff sim signoff/okestarpixel.toml kick --corner tt`) against 0.025 mV on the schematic, and the limit is 1 mV. The extraction puts 84 aF between b_n and vi but only 4 aF between b and vi, so the latch's complementary outputs no longer cancel on vi, and 80 aF at 1.8 V on 50 fF gives 2.9 mV. The b_n wiring must be moved away from vi, or b routed beside it so that the two cancel, and the kick bench run again.
+
+The extraction also adds 2.7 fF between vi and vo in parallel with C_int, so the integrator's swing for a given charge reads 4 % low at tt (0.387 V for 0.403 V on the schematic in `layout/integrate.sp`). The rebuilt signal takes its gain from the same extracted pixel, so this shifts no rebuild, but the vi tracks want vss tracks beside them.
