@@ -362,6 +362,7 @@ proc cds_sf_p {} {
 }
 
 # floorplan: rows bottom up, then links between channels and drops to the row lines
+# b and b_n rise far from the ota's input, so that the latch couples equally little into vi
 set stack [list {chan c0} \
   [list row r1 n 0 0.5 [concat [comp_n1] {{gap 1}} [subnet_n] [tswitch_n] [ota_n] {{gap 0.8}} [tswitch_well]]] \
   {chan c1} \
@@ -376,10 +377,11 @@ set stack [list {chan c0} \
 
 set links {
   {sink_en 1.4} {strobe_n 2.8} {sh_n 4.2} {y 5.6} {a 7.0} {cds 8.4} {en 9.8} {clamp_n 11.2}
-  {x 12.6} {en_n 14.0} {d 15.4} {m2 16.8} {strobe_p 18.2} {m1 19.6} {vo 21.0} {rst 22.4}
-  {rst_n 23.8} {sh 23.8} {rcl 25.2} {b 26.6} {sf_gate 28.0} {b_n 29.4} {s1 30.8} {sel 32.2}
-  {clr 33.6} {strobe 35.0} {vi 39.5}
+  {x 12.6} {en_n 14.0} {d 15.4} {m2 16.8} {strobe_p 18.2} {b_n 18.9} {m1 19.6} {b 20.3} {vo 21.0}
+  {rst 22.4} {rst_n 23.8} {sh 23.8} {rcl 25.2} {sf_gate 28.0} {s1 30.8} {sel 32.2} {clr 33.6}
+  {strobe 35.0} {vi 39.5}
 }
+
 set pitch 62.0
 set reaches {{vss c0 57.0} {vss c2 57.0} {vi c1 47.2} {vo c1 57.5} {bp c1 58.5} {hold c3 59.0} {sf_gate c3 47.0} {vss c4 58.0}}
 set top [build 0.3 $stack $reaches $links]

@@ -43,6 +43,6 @@ Each failure met while the pixel was built, with its cause and its fix. Figures 
 
 The drawn pixel is 62 um square against an aim of 30 um. Every transistor has its own tap ring from the kit's generator, and every connection runs as a metal 1 stub into a metal 2 track of a channel between rows, so the five channels take more height than the five rows. Shared diffusion for the series stacks of the flip-flop and the comparator, abutted taps instead of rings, and a second track layer in the channels are the ways to a smaller pitch.
 
-On the extracted pixel the compare shift reads 2.86 mV at tt (`signoff sim signoff/okestarpixel.toml kick --corner tt`) against 0.025 mV on the schematic, and the limit is 1 mV. The extraction puts 84 aF between b_n and vi but only 4 aF between b and vi, so the latch's complementary outputs no longer cancel on vi, and 80 aF at 1.8 V on 50 fF gives 2.9 mV. The b_n wiring must be moved away from vi, or b routed beside it so that the two cancel, and the kick bench run again.
+The first drawn pixel read a compare shift of 2.86 mV at tt on the extracted netlist (`signoff sim signoff/okestarpixel.toml kick --corner tt`), against 0.025 mV on the schematic and a 1 mV limit. Its b_n link rose at x = 29.4 um, beside the ota's input, and the extraction put 84 aF between b_n and vi but only 4 aF between b and vi, so the latch's complementary outputs no longer cancelled on vi (80 aF at 1.8 V on 50 fF is 2.9 mV). The links of b_n and b now rise at x = 18.9 and 20.3 um, both couplings fall below the extraction's printing threshold, and the shift reads 0.060 mV at tt, 0.053 mV at ss_cold and 0.074 mV at ff_hot.
 
 The extraction also adds 2.7 fF between vi and vo in parallel with C_int, so the integrator's swing for a given charge reads 4 % low at tt (0.387 V for 0.403 V on the schematic in `layout/integrate.sp`). The rebuilt signal takes its gain from the same extracted pixel, so this shifts no rebuild, but the vi tracks want vss tracks beside them.
