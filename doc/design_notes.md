@@ -45,4 +45,4 @@ The drawn pixel is 62 um square against an aim of 30 um. Every transistor has it
 
 The first drawn pixel read a compare shift of 2.86 mV at tt on the extracted netlist (`signoff sim signoff/okestarpixel.toml kick --corner tt`), against 0.025 mV on the schematic and a 1 mV limit. Its b_n link rose at x = 29.4 um, beside the ota's input, and the extraction put 84 aF between b_n and vi but only 4 aF between b and vi, so the latch's complementary outputs no longer cancelled on vi (80 aF at 1.8 V on 50 fF is 2.9 mV). The links of b_n and b now rise at x = 18.9 and 20.3 um, both couplings fall below the extraction's printing threshold, and the shift reads 0.060 mV at tt, 0.053 mV at ss_cold and 0.074 mV at ff_hot.
 
-The extraction also adds 2.7 fF between vi and vo in parallel with C_int, so the integrator's swing for a given charge reads 4 % low at tt (0.387 V for 0.403 V on the schematic in `layout/integrate.sp`). The rebuilt signal takes its gain from the same extracted pixel, so this shifts no rebuild, but the vi tracks want vss tracks beside them.
+The extraction also adds 2.7 fF between vi and vo in parallel with C_int, so the integrator's swing for a given charge reads 4 % low at tt (0.389 V for 0.403 V on the schematic in `layout/integrate.sp`). The rebuilt signal takes its gain from the same extracted pixel, so this shifts no rebuild, but the vi tracks want vss tracks beside them.
