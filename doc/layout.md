@@ -41,6 +41,7 @@ pd is the photodiode's node and stays inside the cell; it is labelled on the str
 | DRC in KLayout's and Magic's decks, LVS, extraction, a row on the pixel alone at tt, ss_cold and ff_hot, the layout fault | `signoff run signoff/pixel.toml` | SIGNOFF PASS |
 | window free of devices and metal | a KLayout region query on `build/layout/pixel.gds` | only the boundary layer inside |
 | swing on the extracted pixel in the models configuration | `signoff sim signoff/okestarpixel.toml swing --corner tt` | 1.125 V at tt (the row is judged at ss_cold, 1.016 V on the schematic) |
+| output noise on the extracted pixel | `signoff sim signoff/okestarpixel.toml noise --corner tt` | 0.586 mV (limit 1 mV) |
 | compare shift on the extracted pixel | `signoff sim signoff/okestarpixel.toml kick --corner tt`, `ss_cold`, `ff_hot` | 0.060, 0.053 and 0.074 mV (limit 1 mV) |
 
 The row of `signoff/pixel.toml` is the swing of the extracted pixel's integrator for 2 nA over 10 us (`layout/integrate.sp`, 0.4 V on 50 fF). It read 0.389 V at tt, 0.336 V at ss_cold and 0.454 V at ff_hot; the schematic gave 0.403 V at tt. The spread follows the MIM corners, and the 4 % loss at tt is the 2.7 fF of wiring between vi and vo that the extraction adds to C_int.
