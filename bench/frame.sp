@@ -55,18 +55,18 @@ vset_ibright set_ibright 0 {ibright*1e9}
 
 .tran 100n 186u
 .save v(col) v(colbit) v(step) v(rst) v(sh) v(cds) v(rcl) v(sel0) v(sel1) v(strobe)
-+ v(xrow0.vo) v(xrow1.vo) v(ratio_vi) v(vref) v(vim) v(col_force) v(colbit_force)
++ v(xrow0.vo) v(xrow1.vo) v(xratio.vo) v(ratio_step) v(vref) v(vim) v(col_force) v(colbit_force)
 + v(set_inear) v(set_idark) v(set_idim) v(set_ibright)
 + v(xrow0.xcore.xreadout.hold) v(xrow0.xcore.xreadout.sf_gate)
 
 .control
 run
 
-meas tran ratio_before find v(ratio_vi) at=0.15u
-meas tran ratio_plate find v(ratio_vi) at=0.55u
-meas tran ratio_output find v(ratio_vi) at=0.95u
-* the same 0.7 V on either capacitor: the ratio of the two moves of vi is C_sub/C_int
-let ratio = (ratio_plate - ratio_before) / (ratio_plate - ratio_output)
+meas tran ratio_vo_held find v(xratio.vo) at=10.9u
+meas tran ratio_vo_stepped find v(xratio.vo) at=13u
+meas tran ratio_step_held find v(ratio_step) at=10.9u
+meas tran ratio_step_stepped find v(ratio_step) at=13u
+let ratio = (ratio_vo_held - ratio_vo_stepped) / (ratio_step_stepped - ratio_step_held)
 echo "subnet_ratio = $&ratio"
 
 let k = 1

@@ -74,7 +74,7 @@ xa26 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vs
 
 
 .tran 100n 26.5u
-.save v(step) v(rst) v(sh) v(ratio_vi)
+.save v(step) v(rst) v(sh) v(xratio.vo) v(ratio_step)
 + v(xb01.xpixel.vo) v(xb02.xpixel.vo) v(xb03.xpixel.vo) v(xb04.xpixel.vo) v(xb05.xpixel.vo)
 + v(xb06.xpixel.vo) v(xb07.xpixel.vo) v(xb08.xpixel.vo) v(xb09.xpixel.vo) v(xb10.xpixel.vo) v(xb11.xpixel.vo)
 + v(xa01.xpixel.vo) v(xa02.xpixel.vo) v(xa03.xpixel.vo) v(xa04.xpixel.vo) v(xa05.xpixel.vo)
@@ -96,11 +96,11 @@ xa26 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn col colbit vs
 
 .control
 run
-meas tran ratio_before find v(ratio_vi) at=0.15u
-meas tran ratio_plate find v(ratio_vi) at=0.55u
-meas tran ratio_output find v(ratio_vi) at=0.95u
-* the same 0.7 V on either capacitor: the ratio of the two moves of vi is C_sub/C_int
-let ratio = (ratio_plate - ratio_before) / (ratio_plate - ratio_output)
+meas tran ratio_vo_held find v(xratio.vo) at=10.9u
+meas tran ratio_vo_stepped find v(xratio.vo) at=13u
+meas tran ratio_step_held find v(ratio_step) at=10.9u
+meas tran ratio_step_stepped find v(ratio_step) at=13u
+let ratio = (ratio_vo_held - ratio_vo_stepped) / (ratio_step_stepped - ratio_step_held)
 echo "subnet_ratio = $&ratio"
 meas tran trel when v(rst)=0.9 fall=1
 meas tran tend when v(sh)=0.9 fall=1
