@@ -15,11 +15,11 @@ SEQ_swing := 1100 900 120000
 VVPS := $(BUILD)/seq_frame.vvp
 LINES := $(SEQUENCES:%=$(BUILD)/lines_%.inc)
 
-.PHONY: all views netlist rtl loops sim blocks test pytest signoff pending clean layout plot
+.PHONY: all views netlist rtl loops sim blocks crossings test pytest signoff pending clean layout plot
 
 all: views sim
 
-views: netlist rtl loops
+views: netlist rtl loops layout
 
 netlist: $(NETLISTS)
 
@@ -54,13 +54,25 @@ $(BUILD)/lines_%.inc: rtl/sequencer.sv bench/sequencer_record.sv scripts/record_
 	$(PYTHON) scripts/record_lines.py $(BUILD)/lines_$*.events $@
 
 sim: views
-	signoff sim signoff/okestarpixel.toml frame --corner tt
+	@signoff sim signoff/okestarpixel.toml frame --corner tt --out $(BUILD)/sim >$(BUILD)/sim.log 2>&1 || { cat $(BUILD)/sim.log; exit 1; }
+	@$(PYTHON) scripts/figures.py $(BUILD)/sim/spec/frame/tt/post.log
+	@cat $(BUILD)/sim/spec/table.md
 
 # block testbenches at the three corners, outside CI
 blocks: views
 	@for bench in comp_dff readout; do for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/okestarpixel.toml $$bench --corner $$corner --out $(BUILD)/signoff/blocks_$${bench}_$$corner || exit 1; \
 	done; done
+
+# each block's shortest bench and the whole frame at the crossings, outside CI
+CROSSINGS := ff_lowv_hot tt_lowv_hot ss_highv_cold ss_low_passives ff_high_passives tt_cold tt_hot sf fs
+CROSSING_BENCHES := range stab kick comp_dff readout frame
+crossings: views
+	@mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	  xargs -P 6 -L 1 sh -c 'signoff sim bench/crossings/crossings.toml $$0 --corner $$1 --out $(BUILD)/crossings/$$0_$$1 \
+	    >$(BUILD)/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@grep -h "^[a-z_]* [a-z_]*:" $(BUILD)/crossings/*.log
 
 test: views pytest signoff pending
 

@@ -21,18 +21,18 @@
 vpix vpix 0 {vdd}
 vsf vsf 0 {vdd}
 
-* row 0 on the bias block's vref: near the threshold, then dark, dim and bright
+* row 0, near the threshold, then dark, dim and bright
 xrow0 pd0 rst clr cds rcl sh en strobe sel0 step vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
 ipd0 pd0 0 pwl(0 {inear} {f3} {inear} {f3+10n} {idark} {f4} {idark} {f4+10n} {idim} {f5} {idim} {f5+10n} {ibright})
 cpd0 pd0 0 40f
 
-* row 1: read after row 0, dim in every frame
+* row 1, dim, read after row 0
 xrow1 pd1 rst clr cds rcl sh en strobe sel1 step vref vim vclamp vbp vcp vcn vbn col colbit vsf vpix 0 pixel
 ipd1 pd1 0 {idim}
 cpd1 pd1 0 40f
 
 * a pixel of a second column near the threshold, its own vref line forcing b = 0 in frame 2 and b = 1 in frame 3
-* frame 1 is not judged, because the column starts from an operating point with every line low
+* frame 1 settles from power-up and is not judged
 xforce pdf rst clr cds rcl sh en strobe sel0 step vref_force vim vclamp vbp vcp vcn vbn col_force colbit_force
 + vsf vpix 0 pixel
 ipdf pdf 0 {inear}

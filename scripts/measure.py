@@ -1,5 +1,3 @@
-"""Figures of the okestarpixel benches, computed from what ngspice printed or wrote."""
-
 import math
 import re
 

@@ -1,5 +1,3 @@
-"""Writes doc/pixel_layout.png from the GDS that `make layout` builds."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Prints the figures of one bench run from the files in $SIGNOFF_DIR."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,9 +1,3 @@
-"""Turns the sequencer's recorded edges into PWL sources for the row-line buffers.
-
-Usage: record_lines.py EVENTS OUTPUT, where EVENTS holds lines of 'name time_ns level'
-as bench/sequencer_record.sv prints them.
-"""
-
 import sys
 from pathlib import Path
 
@@ -58,7 +52,7 @@ def spice_source(name, corners):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__, file=sys.stderr)
+        print("usage: record_lines.py EVENTS OUTPUT, EVENTS holding lines of 'name time_ns level'", file=sys.stderr)
         return 2
     try:
         edges = read_events(Path(argv[1]).read_text())

@@ -1,7 +1,3 @@
-"""Threshold-step bench: the nominal ratio run, then the sample's forced pair, then the figure.
-
-Run by signoff once for each sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set."""
-
 import os
 import re
 import subprocess

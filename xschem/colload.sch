@@ -15,11 +15,11 @@ C {lab_pin.sym} -280 -330 0 0 {name=l1 lab=col}
 C {lab_pin.sym} -280 -270 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -320 -300 0 0 {name=l3 lab=vbl}
 C {lab_pin.sym} -280 -300 0 0 {name=l4 lab=vss}
-T {copy of the w=2 l=1 bias master, 1 ua} -250 -290 0 0 0.2 0.2 {}
+T {copy of the w=2 l=1 bias master, 1 uA} -250 -290 0 0 0.2 0.2 {}
 T {bit line pull-up} 100 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M2 W=0.42 L=10 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 120 -270 0 0 {name=l6 lab=colbit}
 C {lab_pin.sym} 80 -300 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 120 -300 0 0 {name=l8 lab=vdd}
-T {l=10 gives about 1 ua with the gate on vss (0.8 to 1.5 ua over corners)} 150 -290 0 0 0.2 0.2 {}
+T {l=10 gives about 1 uA with the gate on vss (0.8 to 1.5 uA over corners)} 150 -290 0 0 0.2 0.2 {}

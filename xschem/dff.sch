@@ -19,8 +19,8 @@ C {lab_pin.sym} -330 -480 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -370 -450 0 0 {name=l2 lab=strobe}
 C {lab_pin.sym} -330 -420 0 0 {name=l3 lab=strobe_n}
 C {lab_pin.sym} -330 -450 0 0 {name=l4 lab=vdd}
-T {every pfet has l=0.35, because a minimum-length pfet leaks about 1 na at ff_hot}
-T {the nor pull-ups are w=1.26 so that m2 and b hold against the kick of the next stage at ss_cold} -300 -410 0 0 0.2 0.2 {} -300 -440 0 0 0.2 0.2 {}
+T {every pfet has l=0.35, because a minimum-length pfet leaks about 1 nA at ff_hot} -300 -440 0 0 0.2 0.2 {}
+T {the nor pull-ups are w=1.26 so that m2 and b hold against the kick of the next stage at ss_cold} -300 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -350 -300 0 0 {name=M1N W=0.42 L=0.15 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} -330 -330 0 0 {name=l5 lab=strobe_n}
 C {lab_pin.sym} -370 -300 0 0 {name=l6 lab=strobe}
@@ -185,4 +185,4 @@ C {lab_pin.sym} 2370 120 0 0 {name=l125 lab=bit_mid}
 C {lab_pin.sym} 2330 150 0 0 {name=l126 lab=b}
 C {lab_pin.sym} 2370 180 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 2370 150 0 0 {name=l128 lab=vss}
-T {minimum size sinks the 1 ua column pull-up with a few mv drop} 2400 160 0 0 0.2 0.2 {}
+T {minimum size sinks the 1 uA column pull-up with a few mV of drop} 2400 160 0 0 0.2 0.2 {}

@@ -14,7 +14,7 @@ T {integration and subtraction capacitors} -200 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 -230 0 0 {name=C1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} -150 -260 0 0 {name=l1 lab=vi}
 C {lab_pin.sym} -150 -200 0 0 {name=l2 lab=vo}
-T {c_int, 50 fF; bottom plate on the driven vo} -120 -240 0 0 0.2 0.2 {}
+T {c_int, 50 fF, bottom plate on the driven vo} -120 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -230 0 0 {name=C2 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 150 -260 0 0 {name=l3 lab=vi}
 C {lab_pin.sym} 150 -200 0 0 {name=l4 lab=bp}
@@ -31,4 +31,4 @@ C {lab_pin.sym} 170 -30 0 0 {name=l9 lab=step}
 C {lab_pin.sym} 130 0 0 0 {name=l10 lab=b}
 C {lab_pin.sym} 170 30 0 0 {name=l11 lab=bp}
 C {lab_pin.sym} 170 0 0 0 {name=l12 lab=vss}
-T {w=1 keeps the plate on the step line near its 0.7 v top at ss_cold, where vgs is only 1 v} 200 10 0 0 0.2 0.2 {}
+T {w=1 keeps the plate on the step line near its 0.7 V top at ss_cold, where vgs is only 1 V} 200 10 0 0 0.2 0.2 {}

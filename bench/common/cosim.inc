@@ -10,6 +10,17 @@ aclock_bridge [clock_in reset_n_in] [clock_d reset_n_d] clock_bridge
 
 asequencer [clock_d reset_n_d] [rst_d clr_d cds_d sh_d en_d strobe_d step_d rcl_d sel1_d sel0_d] sequence
 aline_bridge [rst_d clr_d cds_d sh_d en_d strobe_d step_d rcl_d sel1_d sel0_d]
-+ [rst_a clr_a cds_a sh_a en_a strobe_a step_a rcl_a sel1_a sel0_a] line_bridge
++ [rst_q clr_q cds_q sh_q en_a strobe_a step_a rcl_a sel1_a sel0_a] line_bridge
+
+* power-on reset
+* The bridge holds every line low until Icarus first runs, while the sequencer's
+* reset drives rst, clr, cds and sh high, so a pulse through OR gates gives the
+* operating point the reset state. Otherwise every integrator of the column starts
+* at a rail and their cascode gates pull the bias lines for tens of microseconds.
+vpower_on power_on 0 pwl(0 {vdd} 300n {vdd} 302n 0)
+xpower_on_rst rst_q power_on 0 0 vdrv vdrv rst_a sky130_fd_sc_hd__or2_1
+xpower_on_clr clr_q power_on 0 0 vdrv vdrv clr_a sky130_fd_sc_hd__or2_1
+xpower_on_cds cds_q power_on 0 0 vdrv vdrv cds_a sky130_fd_sc_hd__or2_1
+xpower_on_sh sh_q power_on 0 0 vdrv vdrv sh_a sky130_fd_sc_hd__or2_1
 .model line_bridge dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 

@@ -4,40 +4,40 @@ Each failure met while the pixel was built, with its cause and its fix. Figures 
 
 ## Benches and co-simulation
 
-- **Frames ran short in co-simulation.** The strobe came 8.8 us after release instead of 10 us. The clock's adc_bridge had separate low and high thresholds, so every edge passed through the unknown state and Verilog counted 0 to x and x to 1 as two rising edges. The bridge now has one threshold at vdd/2.
-- **Time reversal in the Icarus shim.** A clock made inside the Verilog wrapper, or by an XSPICE d_osc, ran 4 times faster, but ngspice rejected time steps after digital events and the shim reported "time reversal" errors, which void a run. The clock is an analog pulse whose edges are breakpoints. A 10 ns edge instead of 2 ns stalled the solver at 22 us, so the edges stay at 2 ns.
-- **Co-simulation made every bench slow.** The frame bench took 2.5 minutes for five frames, most of it spent at clock edges. Only the frame bench co-simulates now. The other benches play the same frame from the sequencer's edges recorded in Icarus (`bench/sequencer_record.sv`, `scripts/record_lines.py`), which is 5 to 7 times faster.
-- **Forcing the comparator disturbed bias.** Pulling vref through 1 kohm against the bias output moved the clamp level by about 4 mV between forced and free frames. The rows' vref line is now switched from bias to the bench source, so bias only ever sees its own line.
-- **C_sub/C_int read 1.1 % low.** The ratio came from integrating the held vi source's current with `meas integ`. After a breakpoint ngspice takes a backward Euler step, so the trapezoid sum of the saved points is not the simulator's charge, and at a 100 ns step the error was 1.1 %. That alone failed the rebuild at the trip point, and the extension read 0.69. vi now floats on 1 pF and the ratio of its two moves (same 0.7 V on either capacitor) is used, which conserves charge exactly.
-- **The supply-ripple bench read another row.** With two rows every frame has two rcl pulses, so the k-th pulse was not frame k's. The measure now counts 2k - 1.
-- **The time step collapsed in one mismatch sample.** The step-line generator was a behavioural current with a hard limit at dv_step and a hard switch on step_go, and one sample of the threshold-step bench stalled at 134 us. Both ends of the generator are now smooth (tanh).
-- **The readout gain was taken against the wrong vo.** The gain came from vo at the end of integration, but the in-pixel CDS only sees what vo gained after the clamp opened 0.5 us after release. A dim frame gains 7.5 mV more than a dark one in that time, so the gain read 1.6 % low and the threshold step read about 1.1 % too negative. The gain now comes from vo at sh fall minus vo at cds fall.
-- **The swing bench judged the comparator, not the integrator.** With the comparator enabled, its en edge draws about 1.5 fC from vo and kicks it by 12 mV, which recovers in 1.5 us. The 1 % fit broke there and read 0.748 V at ss_cold. The kick is a transient that the loop removes before the end of integration (the kick bench reads it at T_int), so the swing bench leaves en low and judges the ramp from 1 us after release, with windows under 0.1 V not judged. ss_cold then reads 1.016 V.
-- **Results vanished between analyses.** nutmeg vectors belong to their plot, so values computed after the transient were gone after `.noise` or a second run. They are kept in variables.
+- Frames ran short in co-simulation. The strobe came 8.8 us after release instead of 10 us. The clock's adc_bridge had separate low and high thresholds, so every edge passed through the unknown state and Verilog counted 0 to x and x to 1 as two rising edges. The bridge now has one threshold at vdd/2.
+- Time reversal in the Icarus shim. A clock made inside the Verilog wrapper, or by an XSPICE d_osc, ran 4 times faster, but ngspice rejected time steps after digital events and the shim reported "time reversal" errors, which void a run. The clock is an analog pulse whose edges are breakpoints. A 10 ns edge instead of 2 ns stalled the solver at 22 us, so the edges stay at 2 ns.
+- Co-simulation made every bench slow. The frame bench took 2.5 minutes for five frames, most of it spent at clock edges. Only the frame bench co-simulates now. The other benches play the same frame from the sequencer's edges recorded in Icarus (`bench/sequencer_record.sv`, `scripts/record_lines.py`), which is 5 to 7 times faster.
+- Forcing the comparator disturbed bias. Pulling vref through 1 kohm against the bias output moved the clamp level by about 4 mV between forced and free frames. The rows' vref line is now switched from bias to the bench source, so bias only ever sees its own line.
+- C_sub/C_int read 1.1 % low. The ratio came from integrating the held vi source's current with `meas integ`. After a breakpoint ngspice takes a backward Euler step, so the trapezoid sum of the saved points is not the simulator's charge, and at a 100 ns step the error was 1.1 %. That alone failed the rebuild at the trip point, and the extension read 0.69. vi now floats on 1 pF and the ratio of its two moves (same 0.7 V on either capacitor) is used, which conserves charge exactly.
+- The supply-ripple bench read another row. With two rows every frame has two rcl pulses, so the k-th pulse was not frame k's. The measure now counts 2k - 1.
+- The time step collapsed in one mismatch sample. The step-line generator was a behavioural current with a hard limit at dv_step and a hard switch on step_go, and one sample of the threshold-step bench stalled at 134 us. Both ends of the generator are now smooth (tanh).
+- The readout gain was taken against the wrong vo. The gain came from vo at the end of integration, but the in-pixel CDS only sees what vo gained after the clamp opened 0.5 us after release. A dim frame gains 7.5 mV more than a dark one in that time, so the gain read 1.6 % low and the threshold step read about 1.1 % too negative. The gain now comes from vo at sh fall minus vo at cds fall.
+- The swing bench judged the comparator, not the integrator. With the comparator enabled, its en edge draws about 1.5 fC from vo and kicks it by 12 mV, which recovers in 1.5 us. The 1 % fit broke there and read 0.748 V at ss_cold. The kick is a transient that the loop removes before the end of integration (the kick bench reads it at T_int), so the swing bench leaves en low and judges the ramp from 1 us after release, with windows under 0.1 V not judged. ss_cold then reads 1.016 V.
+- Results vanished between analyses. nutmeg vectors belong to their plot, so values computed after the transient were gone after `.noise` or a second run. They are kept in variables.
 
 ## Blocks
 
-- **Clamp switches too weak at ss_cold.** An nfet clamp (cds, and rcl in series with sel) was about 9 Mohm at 1.0 V with vdd at 1.71 V, and the double-sampled gain fell to 0.01. A single pfet clamp driven by an in-pixel AOI21 replaced it, and the shared pfet also makes both clamps inject alike.
-- **Readout compressed at the top at ss_cold.** The follower (W=2) and its select switch (W=1) left saturation. The follower is W=4 L=0.5, the select W=2, and C_att was raised so that k = 0.61.
-- **pfet threshold near 1 V.** A vthr buffer with an nfet pair and a pfet mirror could not reach 1.7 V. It is a folded nfet pair with pfet sources. A replica pfet follower for vclamp would have needed its gate near 0 V and was dropped.
-- **ib_cmp and ib_col masters.** The master's drain and gate would be one net, but vbn and ib_cmp (and vbl and ib_col) are separate ports. Each master's gate is driven by an nfet follower.
-- **The ota ran 10 % over budget.** The bench source's 100 Mohm shunt adds about 12 nA, so ib_ota is 140 nA.
-- **Loop gain leaked through the break inductor.** A0 read 10 dB with a 1e9 H break. The breaks are 1e15 H, with the DC hold at 1e9 H, and a copy of the ota loads each feedback node so that breaking at the gate keeps the input capacitance on vi.
-- **vclamp spread from 0.89 V to 1.17 V over corners.** The follower's gate window at ss_cold is about +-20 mV, so vclamp is now a closed loop, vclamp = 0.6 vim + 0.565 vthr. Its first versions settled too slowly (7 mV error after the 64-pixel clamp event), had 48 deg of margin with the clamp switches on and 850 uV rms of noise. More current, a zero resistor, a filtered divider and a longer mirror fixed them (under 0.1 mV, 72 deg or more, 265 uV rms).
-- **The readout reference depended on the signal.** The column sink pulls col down at only 1 uA into 2 pF, so after a bright frame col was still 90 mV above its settled level when the readout clamp let go. The follower's gate then moved 7.5 mV as col settled, and the reference varied by 7 mV with the signal. Two series nfets now discharge col while sel and rcl are both high, so the reference is the same within 0.1 mV in every frame. The threshold step went from -2.4 % to -1.55 % at tt.
-- **Bias mirrors modulated by the supply.** vbp moved 0.28 mVpp for 50 mVpp on vdd because the sink under vbp had its drain following vdd. The sinks under vbp and vcp and the master are cascoded, and vbp now moves 0.024 mVpp. The ib_ota pin sits 0.2 V higher (0.73 V at tt).
-- **The follower's gate heard its own drain.** With ripple on vsf alone the read value moved 0.63 mVpp. The follower's gate floats from the clamp to the signal sample 50 us later, and vsf's ripple over that time reached it through the gate-drain overlap (0.74 % at W=4, measured with a 50 mV step on vsf). The follower is W=1 L=0.5 (0.19 %). W=1 L=0.15 cut the coupling too, but drain-induced barrier lowering then let vsf move col between the two samples.
-- **The flip-flop fell onto its balance point.** In one tt mismatch sample the slave settled at about 0.78 V on b, b_n and its storage node, so the subtraction switch was half on and the step line sank 19 uA. While d fell slowly after en, the master output jumped inside one 39 ns time step and reached the slave's storage node through its pass gate's source and drain, and with steps much longer than the latch's own time constant the simulator never left the balance point (a 2 ns step kept b at 1.8 V). Every pass gate is now a clocked inverter, so the next stage is reached only through gates, and a hold node is always driven from a rail. The comparator also pulls d low directly when en falls (1.4 ns instead of 33 ns).
-- **The flip-flop's master let go at the strobe edge.** At ss_cold one mismatch sample in 30 read b = 0 with d high through the whole strobe. strobe_n falls one local inverter before strobe_p rises, and in that gap the input stack's nfet had turned off while the feedback's nfet was not yet on, so m1 floated, rose, and the master flipped. The feedback device that must hold a node through an edge now takes strobe itself, so it conducts before the input lets go, and the NOR pull-ups are W=1.26 against the next stage's kick. 30 of 30 samples hold at each corner.
-- **The threshold-step command ran without the kit's compatibility mode.** Its own ngspice runs lacked `ngbehavior=hsa`, which the deck benches have, and gave different results in marginal cases. The command now writes `set ngbehavior=hsa` and `set num_threads=1` into its run folder.
-- **The supply ripple between the two samples.** The follower's drain (vsf) moved by 5.5 mV between the signal and the reference samples 3.5 us apart, which alone gave 0.69 mVpp (37 dB). The reference is now sampled 1 us after the readout clamp.
+- Clamp switches too weak at ss_cold. An nfet clamp (cds, and rcl in series with sel) was about 9 Mohm at 1.0 V with vdd at 1.71 V, and the double-sampled gain fell to 0.01. A single pfet clamp driven by an in-pixel AOI21 replaced it, and the shared pfet also makes both clamps inject alike.
+- Readout compressed at the top at ss_cold. The follower (W=2) and its select switch (W=1) left saturation. The follower is W=4 L=0.5, the select W=2, and C_att was raised so that k = 0.61.
+- pfet threshold near 1 V. A vthr buffer with an nfet pair and a pfet mirror could not reach 1.7 V. It is a folded nfet pair with pfet sources. A replica pfet follower for vclamp would have needed its gate near 0 V and was dropped.
+- ib_cmp and ib_col masters. The master's drain and gate would be one net, but vbn and ib_cmp (and vbl and ib_col) are separate ports. Each master's gate is driven by an nfet follower.
+- The ota ran 10 % over budget. The bench source's 100 Mohm shunt adds about 12 nA, so ib_ota is 140 nA.
+- Loop gain leaked through the break inductor. A0 read 10 dB with a 1e9 H break. The breaks are 1e15 H, with the DC hold at 1e9 H, and a copy of the ota loads each feedback node so that breaking at the gate keeps the input capacitance on vi.
+- vclamp spread from 0.89 V to 1.17 V over corners. The follower's gate window at ss_cold is about +-20 mV, so vclamp is now a closed loop, vclamp = 0.6 vim + 0.565 vthr. Its first versions settled too slowly (7 mV error after the 64-pixel clamp event), had 48 deg of margin with the clamp switches on and 850 uV rms of noise. More current, a zero resistor, a filtered divider and a longer mirror fixed them (under 0.1 mV, 72 deg or more, 265 uV rms).
+- The readout reference depended on the signal. The column sink pulls col down at only 1 uA into 2 pF, so after a bright frame col was still 90 mV above its settled level when the readout clamp let go. The follower's gate then moved 7.5 mV as col settled, and the reference varied by 7 mV with the signal. Two series nfets now discharge col while sel and rcl are both high, so the reference is the same within 0.1 mV in every frame. The threshold step went from -2.4 % to -1.55 % at tt.
+- Bias mirrors modulated by the supply. vbp moved 0.28 mVpp for 50 mVpp on vdd because the sink under vbp had its drain following vdd. The sinks under vbp and vcp and the master are cascoded, and vbp now moves 0.024 mVpp. The ib_ota pin sits 0.2 V higher (0.73 V at tt).
+- The follower's gate heard its own drain. With ripple on vsf alone the read value moved 0.63 mVpp. The follower's gate floats from the clamp to the signal sample 50 us later, and vsf's ripple over that time reached it through the gate-drain overlap (0.74 % at W=4, measured with a 50 mV step on vsf). The follower is W=1 L=0.5 (0.19 %). W=1 L=0.15 cut the coupling too, but drain-induced barrier lowering then let vsf move col between the two samples.
+- The flip-flop fell onto its balance point. In one tt mismatch sample the slave settled at about 0.78 V on b, b_n and its storage node, so the subtraction switch was half on and the step line sank 19 uA. While d fell slowly after en, the master output jumped inside one 39 ns time step and reached the slave's storage node through its pass gate's source and drain, and with steps much longer than the latch's own time constant the simulator never left the balance point (a 2 ns step kept b at 1.8 V). Every pass gate is now a clocked inverter, so the next stage is reached only through gates, and a hold node is always driven from a rail. The comparator also pulls d low directly when en falls (1.4 ns instead of 33 ns).
+- The flip-flop's master let go at the strobe edge. At ss_cold one mismatch sample in 30 read b = 0 with d high through the whole strobe. strobe_n falls one local inverter before strobe_p rises, and in that gap the input stack's nfet had turned off while the feedback's nfet was not yet on, so m1 floated, rose, and the master flipped. The feedback device that must hold a node through an edge now takes strobe itself, so it conducts before the input lets go, and the NOR pull-ups are W=1.26 against the next stage's kick. 30 of 30 samples hold at each corner.
+- The threshold-step command ran without the kit's compatibility mode. Its own ngspice runs lacked `ngbehavior=hsa`, which the deck benches have, and gave different results in marginal cases. The command now writes `set ngbehavior=hsa` and `set num_threads=1` into its run folder.
+- The supply ripple between the two samples. The follower's drain (vsf) moved by 5.5 mV between the signal and the reference samples 3.5 us apart, which alone gave 0.69 mVpp (37 dB). The reference is now sampled 1 us after the readout clamp.
 
 ## Open
 
-- **Hold drift at 70 C.** The held sample rises by 30.6 mV in 50 ms at tt and 41.5 mV at ff_hot (stretch row, 10 mV), through the junctions of the sample-and-hold switch. The drift of vo itself is 3.2 to 3.8 mV.
-- **Comparator kick.** en draws about 1.5 fC from vo and kicks it by 12 mV, which the loop removes within 1.5 us. The same edge kicks the shared vref line: with 37 pixels on it, vref stands about 18 mV high at the strobe at ss_cold, and the trip lies 30 to 60 mV above vref.
-- **Sweep placement.** The extension and frame benches place their photocurrents from the swing and trip point measured at each supply on the schematic. A design change that moves S or the trip by more than a few percent needs those estimates renewed, or the dense points miss the trip.
-- **kT/C at the follower's gate.** 0.370 mV at ff_hot against the plan's 0.35 mV budget; the noise row is met.
+- Hold drift at 70 C. The held sample rises by 30.6 mV in 50 ms at tt and 41.5 mV at ff_hot (stretch row, 10 mV), through the junctions of the sample-and-hold switch. The drift of vo itself is 3.2 to 3.8 mV.
+- Comparator kick. en draws about 1.5 fC from vo and kicks it by 12 mV, which the loop removes within 1.5 us. The same edge kicks the shared vref line: with 37 pixels on it, vref stands about 18 mV high at the strobe at ss_cold, and the trip lies 30 to 60 mV above vref.
+- Sweep placement. The extension and frame benches place their photocurrents from the swing and trip point measured at each supply on the schematic. A design change that moves S or the trip by more than a few percent needs those estimates renewed, or the dense points miss the trip.
+- kT/C at the follower's gate. 0.370 mV at ff_hot against the plan's 0.35 mV budget; the noise row is met.
 
 ## Layout
 
