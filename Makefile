@@ -70,3 +70,38 @@ pending:
 
 clean:
 	rm -rf $(BUILD)
+
+# 31 copies of 33 comparators stand for the rest of a column in the array and stability benches
+$(BUILD)/comp_x33.spice: $(BUILD)/xschem/comp.spice scripts/scale_comp.py
+	$(PYTHON) scripts/scale_comp.py 33 $< $@
+
+netlist: $(BUILD)/comp_x33.spice
+
+# the column at full scale, outside CI: 1023 repeated comparators under the kit's plain models,
+# which take about 3 minutes and 1 GB, then the scaled bench at the same corner for comparison
+ARRAY_FULL := $(BUILD)/array_full
+.PHONY: array-full array-trip
+
+array-full: views
+	@mkdir -p $(ARRAY_FULL)
+	$(PYTHON) scripts/scale_comp.py --repeat 33 $(BUILD)/xschem/comp.spice $(ARRAY_FULL)/comp_x33.spice
+	printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(ARRAY_FULL)/.spiceinit
+	sed -e 's#^\.include build/comp_x33.spice#.include $(CURDIR)/$(ARRAY_FULL)/comp_x33.spice#' \
+	  -e 's#^\.include bench/#.include $(CURDIR)/bench/#' bench/common/array_column.inc > $(ARRAY_FULL)/array_column.inc
+	{ echo '* array at full scale, tt, kit plain models'; \
+	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt'; \
+	  echo '.temp 27'; echo '.param vdd=1.8'; \
+	  echo '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'; \
+	  for cell in comp bias colload; do echo ".include $(CURDIR)/$(BUILD)/xschem/$$cell.spice"; done; \
+	  sed -e '1d' -e 's#^\.include bench/common/array_column.inc#.include $(CURDIR)/$(ARRAY_FULL)/array_column.inc#' bench/array.sp; \
+	} > $(ARRAY_FULL)/run.sp
+	cd $(ARRAY_FULL) && /usr/bin/time -v ngspice -b run.sp > run.log 2> time.log
+	signoff sim signoff/okestarpixel.toml array --corner tt --out $(ARRAY_FULL)/scaled > $(ARRAY_FULL)/scaled.log
+	@{ echo "repeated instances, plain models:"; grep -E '^(kick_|vref_kick|decision)' $(ARRAY_FULL)/run.log; \
+	  grep -E 'Maximum resident|Elapsed' $(ARRAY_FULL)/time.log; \
+	  echo "31 scaled copies, signoff models:"; grep -E '^(kick_|vref_kick|decision)' $(ARRAY_FULL)/scaled/spec/array/tt/run.log; \
+	} | tee $(ARRAY_FULL)/summary.txt
+
+# trip of the lone comparator inside the loaded column, outside CI
+array-trip: views
+	signoff sim signoff/okestarpixel.toml array_trip --corner tt --out $(BUILD)/array_trip

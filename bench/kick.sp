@@ -22,7 +22,10 @@ ipd0 pd0 0 {inear}
 cpd0 pd0 0 40f
 
 * frame 1 settles, frame 2 decides 0, frame 3 decides 1, from a bench vref apart from bias
-vforce force 0 pwl(0 1.3 73u 1.3 73.01u 0.45)
+* Frame 3 puts vref between the reset level and vo at the strobe, as in a bright pixel. The
+* comparator's pair is live through the frame, so a vref below the reset level would load vo
+* differently at reset release and move the reset injection, which no pixel sees.
+vforce force 0 pwl(0 {vdd-0.2} 73u {vdd-0.2} 73.01u 0.7)
 rforce force vref_row 1k
 
 .tran 100n 99u

@@ -77,6 +77,91 @@ lgate1 od1 vo1 1e15
 xgate2 vi2 od2 vbp vcp vcn vdd 0 ota
 lgate2 od2 vo2 1e15
 
+* vref buffer with the column's load, 1023 comparators as 31 copies of 33
+.include build/comp_x33.spice
+vref_supply ref_supply 0 {vdd}
+vref_vo_dark ref_vo_dark 0 0.4
+vref_vo_bright ref_vo_bright 0 1.4
+iref_ota ref_supply ref_ib_ota 140n
+rref_ota ref_supply ref_ib_ota 100meg
+iref_cmp ref_supply ref_ib_cmp 100n
+rref_cmp ref_supply ref_ib_cmp 100meg
+iref_col ref_supply ref_ib_col 1u
+rref_col ref_supply ref_ib_col 100meg
+vref_thr ref_thr_src 0 1.24 ac 1
+rref_thr ref_thr_src ref_thr 100meg
+cref_thr ref_thr 0 1p
+xbias_dark ref_ib_ota ref_ib_cmp ref_ib_col ref_thr ref_vbp_d ref_vcp_d ref_vcn_d ref_vbn_d ref_vbl_d ref_vim_d vref_dark ref_vclamp_d ref_supply 0 bias
+xbias_bright ref_ib_ota ref_ib_cmp ref_ib_col ref_thr ref_vbp_b ref_vcp_b ref_vcn_b ref_vbn_b ref_vbl_b ref_vim_b vref_bright ref_vclamp_b ref_supply 0 bias
+cref_vim_d ref_vim_d 0 2p
+cref_vim_b ref_vim_b 0 2p
+cref_wire_d vref_dark 0 2p
+cref_wire_b vref_bright 0 2p
+xref_lone_d ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp
+xref_lone_b ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp
+xref_dark1 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark2 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark3 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark4 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark5 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark6 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark7 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark8 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark9 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark10 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark11 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark12 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark13 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark14 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark15 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark16 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark17 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark18 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark19 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark20 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark21 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark22 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark23 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark24 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark25 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark26 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark27 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark28 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark29 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark30 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_dark31 ref_vo_dark vref_dark ref_vbn_d ref_supply ref_d_d ref_supply 0 comp_x33
+xref_bright1 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright2 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright3 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright4 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright5 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright6 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright7 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright8 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright9 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright10 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright11 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright12 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright13 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright14 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright15 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright16 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright17 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright18 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright19 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright20 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright21 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright22 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright23 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright24 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright25 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright26 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright27 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright28 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright29 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright30 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+xref_bright31 ref_vo_bright vref_bright ref_vbn_b ref_supply ref_d_b ref_supply 0 comp_x33
+
 .control
 op
 let vo_op = v(vo0)
@@ -181,6 +266,36 @@ if ac2.pm_vim_deg < pm_min
 end
 if pm_vthr_deg < pm_min
   let pm_min = pm_vthr_deg
+end
+set pm_loops = "$&pm_min"
+
+* vref buffer, loop gain from its closed loop as for vim
+ac dec 40 1 10g
+let hrd = v(vref_dark)/v(xbias_dark.midpoint)
+let trd = hrd/(1 - hrd)
+let dbrd = db(trd)
+let phrd = 180 + 180/pi*cph(trd)
+meas ac ugf_vref_dark_hz when dbrd=0 fall=1
+meas ac pm_vref_dark_raw find phrd when dbrd=0 fall=1
+let pm_vref_dark_deg = pm_vref_dark_raw - 360*floor((pm_vref_dark_raw + 180)/360)
+echo "pm_vref_dark_deg = $&pm_vref_dark_deg"
+let hrb = v(vref_bright)/v(xbias_bright.midpoint)
+let trb = hrb/(1 - hrb)
+let dbrb = db(trb)
+let phrb = 180 + 180/pi*cph(trb)
+meas ac a0_vref_db find dbrb at=10
+meas ac ugf_vref_bright_hz when dbrb=0 fall=1
+meas ac pm_vref_bright_raw find phrb when dbrb=0 fall=1
+let pm_vref_bright_deg = pm_vref_bright_raw - 360*floor((pm_vref_bright_raw + 180)/360)
+echo "pm_vref_bright_deg = $&pm_vref_bright_deg"
+let tau_vref_us = 1e6/(2*pi*min(ugf_vref_dark_hz, ugf_vref_bright_hz))
+echo "tau_vref_us = $&tau_vref_us"
+let pm_min = $pm_loops
+if pm_vref_dark_deg < pm_min
+  let pm_min = pm_vref_dark_deg
+end
+if pm_vref_bright_deg < pm_min
+  let pm_min = pm_vref_bright_deg
 end
 echo "pm_deg = $&pm_min"
 .endc

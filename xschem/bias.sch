@@ -282,11 +282,11 @@ T {miller capacitor, 30 by 30 for the phase margin at ff_hot} 3630 550 0 0 0.2 0
 T {clamp level buffer} 4160 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 4200 -400 0 0 {name=R1 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 -430 0 0 {name=l185 lab=vt}
-C {lab_pin.sym} 4200 -370 0 0 {name=l186 lab=vref}
+C {lab_pin.sym} 4200 -370 0 0 {name=l186 lab=midpoint}
 C {lab_pin.sym} 4180 -400 0 0 {name=l187 lab=vss}
-T {equal halves give vref = (vim + vthr) / 2} 4230 -410 0 0 0.2 0.2 {}
+T {equal halves put (vim + vthr) / 2 on the midpoint} 4230 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4200 -240 0 0 {name=R2 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4200 -270 0 0 {name=l188 lab=vref}
+C {lab_pin.sym} 4200 -270 0 0 {name=l188 lab=midpoint}
 C {lab_pin.sym} 4200 -210 0 0 {name=l189 lab=vim}
 C {lab_pin.sym} 4180 -240 0 0 {name=l190 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 4200 -80 0 0 {name=R3 W=0.35 L=1599.0 model=res_high_po spiceprefix=X mult=1}
@@ -447,3 +447,32 @@ C {lab_pin.sym} 20 1230 0 0 {name=l291 lab=bn1}
 C {lab_pin.sym} -20 1200 0 0 {name=l292 lab=ib_ota}
 C {lab_pin.sym} 20 1200 0 0 {name=l293 lab=vss}
 T {gives mn1 the same low vds as mn2 and mn3} 50 1210 0 0 0.2 0.2 {}
+T {reference buffer} 7160 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 -400 0 0 {name=MF3 W=24 L=2 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 7220 -430 0 0 {name=lf1 lab=vdd}
+C {lab_pin.sym} 7180 -400 0 0 {name=lf2 lab=fm}
+C {lab_pin.sym} 7220 -370 0 0 {name=lf3 lab=fm}
+C {lab_pin.sym} 7220 -400 0 0 {name=lf4 lab=vdd}
+T {l=2 for the loop gain, the mirror pole stays near 50 mhz} 7250 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 -240 0 0 {name=MF4 W=24 L=2 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 7220 -270 0 0 {name=lf5 lab=vdd}
+C {lab_pin.sym} 7180 -240 0 0 {name=lf6 lab=fm}
+C {lab_pin.sym} 7220 -210 0 0 {name=lf7 lab=vref}
+C {lab_pin.sym} 7220 -240 0 0 {name=lf8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 -80 0 0 {name=MF1 W=40 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 7220 -110 0 0 {name=lf9 lab=fm}
+C {lab_pin.sym} 7180 -80 0 0 {name=lf10 lab=midpoint}
+C {lab_pin.sym} 7220 -50 0 0 {name=lf11 lab=ft}
+C {lab_pin.sym} 7220 -80 0 0 {name=lf12 lab=vss}
+T {wide pair in weak inversion: gm near 100 us gives a time constant of 0.15 us on 15 pf} 7250 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 80 0 0 {name=MF2 W=40 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 7220 50 0 0 {name=lf13 lab=vref}
+C {lab_pin.sym} 7180 80 0 0 {name=lf14 lab=vref}
+C {lab_pin.sym} 7220 110 0 0 {name=lf15 lab=ft}
+C {lab_pin.sym} 7220 80 0 0 {name=lf16 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 240 0 0 {name=MF5 W=120 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 7220 210 0 0 {name=lf17 lab=ft}
+C {lab_pin.sym} 7180 240 0 0 {name=lf18 lab=vbn}
+C {lab_pin.sym} 7220 270 0 0 {name=lf19 lab=vss}
+C {lab_pin.sym} 7220 240 0 0 {name=lf20 lab=vss}
+T {80 vbn units, 8 ua; the line's load is the dominant pole} 7250 250 0 0 0.2 0.2 {}

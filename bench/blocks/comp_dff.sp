@@ -10,6 +10,7 @@ vsup_a vdd sup_a 0
 vsup_b vdd sup_b 0
 vsup_c vdd sup_c 0
 vsup_d vdd sup_d 0
+vsup_e vdd sup_e 0
 vsup_ff vdd sup_ff 0
 vref ref 0 {vref}
 
@@ -41,6 +42,45 @@ vvo_b vo_b 0 pwl 0 {vref-0.02} 5u {vref-0.02} 5.001u {vref+0.02} 10u {vref+0.02}
 xb vo_b ref vbn en_a d_b sup_b 0 comp
 cd_b d_b 0 5f
 
+* own trip: an en pulse every 2 us with vo 2 mV higher before each, then 2 mV lower from above
+vvo_e vo_e_src 0 pwl 0 {vref-0.008}
++ 2.05u {vref-0.008} 2.052u {vref-0.006}
++ 4.05u {vref-0.006} 4.052u {vref-0.004}
++ 6.05u {vref-0.004} 6.052u {vref-0.002}
++ 8.05u {vref-0.002} 8.052u {vref+0.000}
++ 10.05u {vref+0.000} 10.052u {vref+0.002}
++ 12.05u {vref+0.002} 12.052u {vref+0.004}
++ 14.05u {vref+0.004} 14.052u {vref+0.006}
++ 16.05u {vref+0.006} 16.052u {vref+0.008}
++ 18.05u {vref+0.008} 18.052u {vref+0.010}
++ 20.05u {vref+0.010} 20.052u {vref+0.012}
++ 22.05u {vref+0.012} 22.052u {vref+0.014}
++ 24.05u {vref+0.014} 24.052u {vref+0.016}
++ 26.05u {vref+0.016} 26.052u {vref+0.018}
++ 28.05u {vref+0.018} 28.052u {vref+0.020}
++ 30.05u {vref+0.020} 30.052u {vref+0.022}
++ 32.05u {vref+0.022} 32.052u {vref+0.008}
++ 34.05u {vref+0.008} 34.052u {vref+0.006}
++ 36.05u {vref+0.006} 36.052u {vref+0.004}
++ 38.05u {vref+0.004} 38.052u {vref+0.002}
++ 40.05u {vref+0.002} 40.052u {vref+0.000}
++ 42.05u {vref+0.000} 42.052u {vref-0.002}
++ 44.05u {vref-0.002} 44.052u {vref-0.004}
++ 46.05u {vref-0.004} 46.052u {vref-0.006}
++ 48.05u {vref-0.006} 48.052u {vref-0.008}
++ 50.05u {vref-0.008} 50.052u {vref-0.010}
++ 52.05u {vref-0.010} 52.052u {vref-0.012}
++ 54.05u {vref-0.012} 54.052u {vref-0.014}
++ 56.05u {vref-0.014} 56.052u {vref-0.016}
++ 58.05u {vref-0.016} 58.052u {vref-0.018}
++ 60.05u {vref-0.018} 60.052u {vref-0.020}
++ 62.05u {vref-0.020} 62.052u {vref-0.022}
+rvo_e vo_e_src vo_e 10k
+ven_e en_e_src 0 pulse 0 {vdd} 0.5u 2n 2n 1.2u 2u
+xen_e en_e_src en_e rowline
+xe vo_e ref vbn en_e d_e sup_e 0 comp
+cd_e d_e 0 5f
+
 * framed comparator into the flip-flop
 vvo_c vo_c 0 pwl 0 {vref+0.02} 9.5u {vref+0.02} 9.501u {vref-0.02} 14u {vref-0.02} 14.001u {vref+0.02}
 ven_c en_c_src 0 pwl 0 0 2u 0 2.002u {vdd} 3.3u {vdd} 3.302u 0 11u 0 11.002u {vdd} 12.3u {vdd} 12.302u 0
@@ -65,7 +105,7 @@ xpu_diode pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 xpu colbit pu vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 ccol colbit 0 2p
 
-.tran 2n 46u
+.tran 10n 64u
 
 .control
 run
@@ -141,6 +181,32 @@ let kick_en_fc = q_peak*1e15
 echo "kick_fc = $&kick_fc"
 echo "kick_en_fc = $&kick_en_fc"
 
+* own trip offset: the overdrive that decides at the strobe 1 us after en, on either side
+let step = 0
+let own_high_mv = 100
+let own_low_mv = 100
+while step < 32
+  let t_read = 1.5e-6 + 2e-6*step
+  meas tran d_read find v(d_e) at=$&t_read
+  if step < 16
+    if (d_read > vdd_v/2) and (own_high_mv > 99)
+      let own_high_mv = -8 + 2*step
+    end
+  else
+    if (d_read < vdd_v/2) and (own_low_mv > 99)
+      let own_low_mv = 2*(step - 16) - 8
+    end
+  end
+  let step = step + 1
+end
+let own_trip_mv = own_high_mv
+if own_low_mv > own_trip_mv
+  let own_trip_mv = own_low_mv
+end
+echo "own_high_mv = $&own_high_mv"
+echo "own_low_mv = $&own_low_mv"
+echo "own_trip_mv = $&own_trip_mv"
+
 * capture, clear and hold
 meas tran b_set find v(b) at=4u
 meas tran bn_set find v(b_n) at=4u
@@ -159,7 +225,7 @@ let dff_ok = (b_set gt hi) and (bn_set lt lo) and (b_clear lt lo) and (colbit_hi
 echo "dff_ok = $&dff_ok"
 
 * static supply current against vo
-dc vvo_d 0.27 $vo_top 1m
+dc vvo_d 0.27 $vo_top 10m
 let isup_d = i(vsup_d)
 meas dc i_max max isup_d
 meas dc i_low find isup_d at=0.3
@@ -170,7 +236,7 @@ echo "crowbar_na = $&crowbar_na"
 echo "supply_peak_na = $&supply_peak_na"
 
 * static trip point
-dc vvo_d $vo_from $vo_to 50u
+dc vvo_d $vo_from $vo_to 0.5m
 meas dc vo_trip when v(d_d)=v(half)
 let offset_mv = (vo_trip - $vref_value)*1000
 echo "offset_mv = $&offset_mv"

@@ -38,3 +38,11 @@ Each failure met while the pixel was built, with its cause and its fix. Figures 
 - **Comparator kick.** en draws about 1.5 fC from vo and kicks it by 12 mV, which the loop removes within 1.5 us. The same edge kicks the shared vref line: with 37 pixels on it, vref stands about 18 mV high at the strobe at ss_cold, and the trip lies 30 to 60 mV above vref.
 - **Sweep placement.** The extension and frame benches place their photocurrents from the swing and trip point measured at each supply on the schematic. A design change that moves S or the trip by more than a few percent needs those estimates renewed, or the dense points miss the trip.
 - **kT/C at the follower's gate.** 0.370 mV at ff_hot against the plan's 0.35 mV budget; the noise row is met.
+
+## Column scale
+
+- The comparator dumped its pair's charge on the shared vref. With en low it held x low and let the pair's sources float, so the vref transistor sat fully inverted in triode. Enabling moved about 8.5 fC onto vref per bright neighbour at tt, and a column of them lifted vref by hundreds of mV at the strobe (443 mV at tt with the new vref buffer, which cannot sink that charge within 1 us). A first fix kept a 15 nA keep-alive in the tail and added 100 nA on en. Dark neighbours then drew 1.05 fC each, because the mirror forced equal currents and pulled the vref transistor into triode, where the tail's 50 mV step moved its whole channel. Moving vref to the diode side kept that transistor saturated and cut the charge to 0.58 fC, still 60 mV of kick over a column before the buffer. The comparator now runs its pair at about 21 nA through the whole frame and en only opens the output gate, so enabling moves no pair charge at all. The array bench reads 0.004 to 0.044 mV at the three corners.
+- The always-on pair loads vo. Above vref the vo transistor is fully on, and its gate adds about 20 fF to the integrator output for the rest of the ramp. The ota then needs more output current at the bench's fast ramp, and with a W=3 L=1 pair the compare shift read 1.24 mV at ff_hot. A pair of W=1.5 L=1 reads 0.68 mV there, and its offset sigma is about 3.4 mV at tt.
+- The kick bench forced a decision of 1 with vref at 0.45 V for the whole frame, below the reset level. With a live pair that put the vo transistor fully on at reset release and moved the reset injection by 0.5 mV, which no pixel sees because vref always lies above vim. The forced level for a decision of 1 is now 0.7 V, between the reset level and vo at the strobe.
+- The comparator's step decisions slowed to about 1 us with a 16 nA pair and a gain stage on x. The gain stage is gone (x drives the starved output gate directly) and the pair runs at 21 nA, which decides a 20 mV step within 0.65 us at the three corners.
+- The first vref buffer (8 uA, pair W=20 L=1) reached a time constant of 0.22 us on the column at ff_hot. It now runs 12 uA with a W=40 L=2 pair.
