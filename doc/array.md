@@ -1,0 +1,59 @@
+# Comparators on the shared vref
+
+Every pixel of a column compares its vo against the one vref line at the same instant, so the line carries the charge of 1024 comparators whenever they change state. The comparator and the bias block are built so that enabling a column moves no charge onto vref, and whatever does reach the line is restored by a buffer.
+
+## Comparator
+
+The comparator (`xschem/comp.sch`) is a five-transistor pair with a pfet mirror, followed by a current-starved output gate. The tail (about 21 nA from vbn) runs through the whole frame and en never switches the pair. en only opens the output gate, and while en is low d is held low. The pair therefore enters the compare phase in the state it already had, and the en edge reaches neither vref nor the pair.
+
+vref drives the mirror's diode side. Its transistor then stays saturated in weak inversion whether vo lies above or below vref, and its gate charge changes little when vo crosses. vo drives the output side. Above vref that transistor is fully on and loads vo with about 10 fF more for the rest of the ramp, which sets the size of the pair (W=1.5, L=1) against the compare-shift row.
+
+| Port | Direction | Description |
+|---|---|---|
+| vo | in | integrator output |
+| vref | in | shared threshold line |
+| vbn | in | comparator bias line, 100 nA a unit |
+| en | in | row line, opens the output gate |
+| d | out | decision, held low while en is low |
+| vdd, vss | supply | |
+
+The pair draws about 21 nA from the pixel's vdd through the whole frame (38 nW). The output gate draws current only while x passes mid-rail with en high, capped at one vbn unit.
+
+## vref buffer
+
+vref is the midpoint of two equal poly resistors between vim and the vthr buffer, so it follows half of the reset level. A unity-gain follower (MF1 to MF5 in `xschem/bias.sch`) drives the line from that midpoint: an nfet pair (W=40, L=2) in weak inversion with a pfet mirror, and a 12 uA tail from 120 vbn units. The column's load (2 pF of wire and 1024 comparator inputs) is the dominant pole.
+
+## Benches
+
+The array bench (`bench/array.sp`, row array_kick) loads the bias block's vref with 2 pF and the whole column. The 1023 other comparators are 31 copies of a comparator whose devices have 33 times the W, fingers and junction areas, which `scripts/scale_comp.py` writes from the comparator's netlist into `build/comp_x33.spice`. en rises 1 us before the strobe, once with the others dark (vo at 0.4 V) and once with them bright (vo at 1.4 V). A lone comparator sits 20 mV from vref on the side that the others do not take, and must decide right (row array_decision). `vref_kick_mv` is the worse of the two moves of vref from just before en to the strobe.
+
+The stability bench has a section of its own for the buffer: a bias block loaded by 2 pF and the same column, dark and bright, with the loop gain taken from the closed loop.
+
+`make array-trip` sweeps the lone comparator's vo in 1 mV steps from 8 mV below to 12 mV above idle vref in the loaded column and prints the smallest overdrive that decides 1 at the strobe. `make array-full` runs the same deck with 1023 repeated comparator instances under the kit's plain models and prints it beside the scaled run.
+
+## Results
+
+All figures are from the schematic netlists, at commit c4d6532, each run by `signoff sim signoff/okestarpixel.toml BENCH --corner CORNER` (comp_dff with `--samples 30` for the offset and `--samples 0` for the rest).
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| vref at the strobe against idle, worse case (array) | 0.011 mV | 0.004 mV | 0.044 mV | 20 mV |
+| lone comparator's decisions (array) | right | right | right | right |
+| vref buffer phase margin, dark and bright column (stab) | 82.4, 76.6 deg | 81.4, 76.0 deg | 83.2, 77.0 deg | 60 deg |
+| vref buffer time constant from its crossover (stab) | 0.086 us | 0.070 us | 0.106 us | 0.2 us |
+| compare shift (kick) | 0.36 mV | 0.24 mV | 0.68 mV | 1 mV |
+| trip offset sigma over 30 samples (comp_dff) | 3.89 mV | 3.94 mV | 3.97 mV | 10 mV |
+| nominal static trip offset (comp_dff) | -0.25 mV | -0.26 mV | -0.39 mV | |
+| own trip offset, either side, 2 mV steps (comp_dff) | 2 mV | 2 mV | 2 mV | |
+| 20 mV step decided after, up and down (comp_dff) | 579, 421 ns | 583, 358 ns | 565, 485 ns | 1 us |
+| comparator power over the bench frame (comp_dff) | 45 nW | 40 nW | 56 nW | |
+
+The own trip offset is the overdrive that decides at the strobe 1 us after en, including the pull of the en edge, read from a staircase of vo in 2 mV steps. It enters the room on each side of vref in the signal budget with the 3-sigma mismatch offset (about 12 mV) and the array kick.
+
+At tt the pixel's own power was 0.294 uW (power) and the whole pixel with its sequencer rebuilt the signal within 0.099 % (frame), both from the schematic.
+
+`make array-trip` at tt found the lone comparator deciding 1 at the idle vref and 0 at 1 mV below it, with dark and with bright neighbours alike (schematic, scaled column).
+
+`make array-full` did not finish. The repeated-instance deck grew to 6 GB within 8.7 minutes on one thread without printing a result, and the run was stopped to protect the shared machine, so the agreement between the repeated and the scaled column is not recorded.
+
+For comparison, the previous comparator (pair switched off while en is low) in the same array bench with the vref buffer read 443 mV at tt with bright neighbours.
