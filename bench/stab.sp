@@ -14,11 +14,14 @@ vhigh high 0 {vdd}
 * ib_ota is 140 nA because the 100 Mohm shunt of its source adds about 12 nA
 vthr thr_src 0 1.24
 
-* one bias block in the integrate phase with the comparators on, one in reset with the clamps on
-xint thr_src vbp vcp vcn vbn_int vbn_brk_int vbl_int vbl_brk_int vim_int vim_brk_int vt_int vt_brk_int
-+ kn_int kn_brk_int vref vclamp vdd low low high loaded_bias
-xrst thr_src vbp_r vcp_r vcn_r vbn_rst vbn_brk_rst vbl_rst vbl_brk_rst vim_rst vim_brk_rst vt_rst vt_brk_rst
-+ kn_rst kn_brk_rst vref_r vclamp_r vdd high high low loaded_bias
+* bias blocks with their columns: integrating and dark, in reset with the clamps on, integrating and bright
+* the pixel loops below take their bias from the first
+xint thr_src vbp vcp vcn vbn_int vbn_brk_int vbl_int vbl_brk_int vim_int vim_brk_int
++ vt_int vt_brk_int kn_int kn_brk_int vref_int vref_brk_int vclamp_int vdd low low high loaded_bias shift=0
+xrst thr_src vbp_rst vcp_rst vcn_rst vbn_rst vbn_brk_rst vbl_rst vbl_brk_rst vim_rst vim_brk_rst
++ vt_rst vt_brk_rst kn_rst kn_brk_rst vref_rst vref_brk_rst vclamp_rst vdd high high low loaded_bias shift=0
+xbright thr_src vbp_bright vcp_bright vcn_bright vbn_bright vbn_brk_bright vbl_bright vbl_brk_bright vim_bright vim_brk_bright
++ vt_bright vt_brk_bright kn_bright kn_brk_bright vref_bright vref_brk_bright vclamp_bright vdd low low high loaded_bias shift=0.9
 
 * loop probes, a voltage in series and a current into the driven side
 vx_vbn_int vbn_brk_int vbn_int dc 0 ac 0
@@ -31,6 +34,8 @@ vx_vt_int vt_brk_int vt_int dc 0 ac 0
 ix_vt_int 0 vt_int dc 0 ac 0
 vx_kn_int kn_brk_int kn_int dc 0 ac 0
 ix_kn_int 0 kn_int dc 0 ac 0
+vx_vref_int vref_brk_int vref_int dc 0 ac 0
+ix_vref_int 0 vref_int dc 0 ac 0
 vx_vbn_rst vbn_brk_rst vbn_rst dc 0 ac 0
 ix_vbn_rst 0 vbn_rst dc 0 ac 0
 vx_vbl_rst vbl_brk_rst vbl_rst dc 0 ac 0
@@ -41,6 +46,20 @@ vx_vt_rst vt_brk_rst vt_rst dc 0 ac 0
 ix_vt_rst 0 vt_rst dc 0 ac 0
 vx_kn_rst kn_brk_rst kn_rst dc 0 ac 0
 ix_kn_rst 0 kn_rst dc 0 ac 0
+vx_vref_rst vref_brk_rst vref_rst dc 0 ac 0
+ix_vref_rst 0 vref_rst dc 0 ac 0
+vx_vbn_bright vbn_brk_bright vbn_bright dc 0 ac 0
+ix_vbn_bright 0 vbn_bright dc 0 ac 0
+vx_vbl_bright vbl_brk_bright vbl_bright dc 0 ac 0
+ix_vbl_bright 0 vbl_bright dc 0 ac 0
+vx_vim_bright vim_brk_bright vim_bright dc 0 ac 0
+ix_vim_bright 0 vim_bright dc 0 ac 0
+vx_vt_bright vt_brk_bright vt_bright dc 0 ac 0
+ix_vt_bright 0 vt_bright dc 0 ac 0
+vx_kn_bright kn_brk_bright kn_bright dc 0 ac 0
+ix_kn_bright 0 kn_bright dc 0 ac 0
+vx_vref_bright vref_brk_bright vref_bright dc 0 ac 0
+ix_vref_bright 0 vref_bright dc 0 ac 0
 
 * step line driver
 vstep step_src 0 0
@@ -96,13 +115,13 @@ let vo_op = v(vo0)
 let vi_op = v(vi0)
 let vo_rst = v(vo2)
 let i_ota_na = -1e9*i(vddo)
-let i_bias_ua = -0.5e6*i(vdd)
+let i_bias_ua = -1e6*i(vdd)/3
 echo "vo_op_v = $&vo_op"
 echo "vi_op_v = $&vi_op"
 echo "vo_rst_v = $&vo_rst"
 echo "i_ota_na = $&i_ota_na"
 echo "i_bias_ua = $&i_bias_ua"
-foreach line vim_int vref vclamp vbp vcp vcn vbn_int vbl_int vt_int
+foreach line vim_int vref_int vclamp_int vbp vcp vcn vbn_int vbl_int vt_int
   let level = v($line)
   echo "{$line}_v = $&level"
 end
@@ -133,20 +152,20 @@ alter vinj1 acmag=0
 alter vinj2 acmag=0
 
 * bias loops by double injection, T = (Tv Ti - 1)/(Tv + Ti + 2)
-* both blocks are excited at once, since they share nothing but vthr and vdd
-foreach loop vbn vbl vim vt kn
-  foreach case int rst
+* the three blocks are excited at once, since they share nothing but vthr and vdd
+foreach loop vbn vbl vim vt kn vref
+  foreach case int rst bright
     alter vx_{$loop}_{$case} acmag=1
   end
   ac dec 40 1 10g
   set voltage_plot = $curplot
-  foreach case int rst
+  foreach case int rst bright
     let tv_{$case} = -v({$loop}_{$case})/v({$loop}_brk_{$case})
     alter vx_{$loop}_{$case} acmag=0
     alter ix_{$loop}_{$case} acmag=1
   end
   ac dec 40 1 10g
-  foreach case int rst
+  foreach case int rst bright
     let ti = (1 + i(vx_{$loop}_{$case}))/(-i(vx_{$loop}_{$case}))
     let tv = {$voltage_plot}.tv_{$case}
     let t_{$loop}_{$case} = (tv*ti - 1)/(tv + ti + 2)
@@ -164,5 +183,16 @@ foreach loop vbn vbl vim vt kn
   end
 end
 echo "pm_deg = $pm_min"
+
+* vref settles on the column's load with the time constant of its slowest crossover
+let ugf_slowest = ugf_vref_int
+if ugf_vref_rst < ugf_slowest
+  let ugf_slowest = ugf_vref_rst
+end
+if ugf_vref_bright < ugf_slowest
+  let ugf_slowest = ugf_vref_bright
+end
+let tau_vref_us = 1e6/(2*pi*ugf_slowest)
+echo "tau_vref_us = $&tau_vref_us"
 .endc
 .end

@@ -21,8 +21,7 @@ def break_loops(text, name, breaks):
     if len(header) != 1:
         raise ValueError(f"expected one .subckt, found {len(header)}")
     ports = lines[header[0]].split()[2:]
-    added = []
-    found = set()
+    added = {}
     out = []
     for line in lines:
         fields = line.split()
@@ -31,17 +30,17 @@ def break_loops(text, name, breaks):
             if len(fields) <= index:
                 raise ValueError(f"{fields[0]} has no terminal {index}")
             # an inner net that loses a terminal becomes a port too, so the probe reaches both sides
-            if fields[index] not in ports + added:
-                added.append(fields[index])
-            added.append(net)
+            added[fields[0].lower()] = ([] if fields[index] in ports else [fields[index]]) + [net]
             fields[index] = net
-            found.add(fields[0].lower())
             line = " ".join(fields)
         out.append(line)
-    missing = set(breaks) - found
+    missing = set(breaks) - set(added)
     if missing:
         raise ValueError(f"devices not in the netlist: {', '.join(sorted(missing))}")
-    out[header[0]] = " ".join([".subckt", name] + ports + added)
+    new_ports = []
+    for device in breaks:
+        new_ports += [net for net in added[device] if net not in new_ports]
+    out[header[0]] = " ".join([".subckt", name] + ports + new_ports)
     return "\n".join(out) + "\n"
 
 

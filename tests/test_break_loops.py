@@ -29,7 +29,7 @@ def test_drain_and_source_are_distinct():
     result = break_loops(NETLIST, "a", parse_breaks(["XM2.d=x", "XM1.s=y"]))
     assert "XM2 x out vdd vdd" in result
     assert "XM1 out in y vss" in result
-    assert result.splitlines()[1].endswith("vss tail y x")
+    assert result.splitlines()[1].endswith("vss x tail y")
 
 
 def test_inner_net_becomes_port_once():

@@ -4,7 +4,7 @@
 * pixels' admittance at the corner's own operating point. Every loop of bias is
 * opened at a gate (build/loops/bias_loops.spice) and closed again outside by a probe.
 .subckt loaded_bias thr_src vbp vcp vcn vbn vbn_brk vbl vbl_brk vim vim_brk vt vt_brk kn kn_brk
-+ vref vclamp vdd rst cds en
++ vref vref_brk vclamp vdd rst cds en shift=0
 iib_ota vdd ib_ota {ib_ota}
 rib_ota vdd ib_ota 100meg
 cib_ota vdd ib_ota 1p
@@ -17,7 +17,7 @@ cib_col vdd ib_col 1p
 rthr thr_src vthr 100meg
 cthr vthr 0 1p
 xbias ib_ota ib_cmp ib_col vthr vbp vcp vcn vbn vbl vim vref vclamp vdd 0
-+ vbn_brk vbl_brk vim_brk vt vt_brk kn kn_brk bias_loops
++ vbn_brk vbl_brk vim_brk vt vt_brk kn kn_brk vref_brk bias_loops
 
 * wire
 cwire_vim vim 0 2p
@@ -44,7 +44,9 @@ rpixel_step plow pstep 1k
 xpix pd vo rst rst cds plow vdd en plow plow pstep p_vref p_vim p_vclamp p_vbp p_vcp p_vcn p_vbn
 + col colbit vdd vdd 0 pixel_core
 cpd pd 0 40f
-lhold vo pd 1e9
+* shift sets the column's vo apart from vi at dc, dark at 0 and bright above vref
+vshift vo vo_held dc {shift}
+lhold vo_held pd 1e9
 
 * column load
 xcolumn col colbit vbl vdd 0 colload

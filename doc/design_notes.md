@@ -46,3 +46,11 @@ The drawn pixel is 62 um square against an aim of 30 um. Every transistor has it
 The first drawn pixel read a compare shift of 2.86 mV at tt on the extracted netlist (`signoff sim signoff/okestarpixel.toml kick --corner tt`), against 0.025 mV on the schematic and a 1 mV limit. Its b_n link rose at x = 29.4 um, beside the ota's input, and the extraction put 84 aF between b_n and vi but only 4 aF between b and vi, so the latch's complementary outputs no longer cancelled on vi (80 aF at 1.8 V on 50 fF is 2.9 mV). The links of b_n and b now rise at x = 18.9 and 20.3 um, both couplings fall below the extraction's printing threshold, and the shift reads 0.060 mV at tt, 0.053 mV at ss_cold and 0.074 mV at ff_hot.
 
 The extraction also adds 2.7 fF between vi and vo in parallel with C_int, so the integrator's swing for a given charge reads 4 % low at tt (0.389 V for 0.403 V on the schematic in `layout/integrate.sp`). The rebuilt signal takes its gain from the same extracted pixel, so this shifts no rebuild, but the vi tracks want vss tracks beside them.
+
+## Column scale
+
+- The comparator dumped its pair's charge on the shared vref. With en low it held x low and let the pair's sources float, so the vref transistor sat fully inverted in triode. Enabling moved about 8.5 fC onto vref per bright neighbour at tt, and a column of them lifted vref by hundreds of mV at the strobe (443 mV at tt with the new vref buffer, which cannot sink that charge within 1 us). A first fix kept a 15 nA keep-alive in the tail and added 100 nA on en. Dark neighbours then drew 1.05 fC each, because the mirror forced equal currents and pulled the vref transistor into triode, where the tail's 50 mV step moved its whole channel. Moving vref to the diode side kept that transistor saturated and cut the charge to 0.58 fC, still 60 mV of kick over a column before the buffer. The comparator now runs its pair at about 21 nA through the whole frame and en only opens the output gate, so enabling moves no pair charge at all. The array bench reads 0.004 to 0.044 mV at the three corners.
+- The always-on pair loads vo. Above vref the vo transistor is fully on, and its gate adds about 20 fF to the integrator output for the rest of the ramp. The ota then needs more output current at the bench's fast ramp, and with a W=3 L=1 pair the compare shift read 1.24 mV at ff_hot. A pair of W=1.5 L=1 reads 0.68 mV there, and its offset sigma is about 3.4 mV at tt.
+- The kick bench forced a decision of 1 with vref at 0.45 V for the whole frame, below the reset level. With a live pair that put the vo transistor fully on at reset release and moved the reset injection by 0.5 mV, which no pixel sees because vref always lies above vim. The forced level for a decision of 1 is now 0.7 V, between the reset level and vo at the strobe.
+- The comparator's step decisions slowed to about 1 us with a 16 nA pair and a gain stage on x. The gain stage is gone (x drives the starved output gate directly) and the pair runs at 21 nA, which decides a 20 mV step within 0.65 us at the three corners.
+- The first vref buffer (8 uA, pair W=20 L=1) reached a time constant of 0.22 us on the column at ff_hot. It now runs 12 uA with a W=40 L=2 pair.
