@@ -51,7 +51,7 @@ T {c_cds, about 160 ff, with the bottom plate on the driven hold node. the large
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 60 0 0 {name=C3 model=cap_mim_m3_1 W=7.68 L=7.68 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 30 0 0 {name=l21 lab=sf_gate}
 C {lab_pin.sym} 100 90 0 0 {name=l22 lab=vss}
-T {c_att, about 118 ff, sets k near 0.57 with the gate parasitics. a bright gate then stays 0.13 v or more below vdd at 1.71 v, where the clamp pfet leaks}  130 50 0 0 0.2 0.2 {}
+T {c_att, about 118 ff, sets k near 0.57 with the gate parasitics. a bright gate then stays 0.13 v or more below vdd at 1.71 v, where the clamp pfet leaks} 130 50 0 0 0.2 0.2 {}
 T {gate clamp} -300 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 0 {name=M5 W=0.42 L=0.15 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} -280 270 0 0 {name=l23 lab=clamp_n}
