@@ -43,10 +43,10 @@ Each failure met while the pixel was built, with its cause and its fix. Figures 
 
 The figures below come from the schematic, from `signoff sim signoff/okestarpixel.toml BENCH --corner CORNER` on the commit that adds this section, except where a note names an earlier size.
 
-- The minimum-length pfets of the hold gate (m4) and of the clamp (m11) leaked a bright sample through their channels, because their gates sit only 0.1 to 0.2 V above a sample near V_top. At ff and 70 C a W=0.42 L=0.15 pfet passes 42 pA with its source at 1.75 V, and the held sample of a bright pixel fell by 197 mV in 50 ms in the leak bench. The hold pfet is now W=1.0 L=0.3 and the clamp pfet W=0.84 L=0.25, which leave about 1 fA and 4 fA.
-- A dark sample draws gate-induced drain leakage from the hold pfet, whose gate is at vdd while the sample is at 0.47 V (ff, 70 C). The kit gives 27 fA at W=0.42 L=0.15, 14 fA at L=0.5 and 1.7 fA at W=1.0 L=0.3. The kit's value swings between 0 and 100 fA across neighbouring sizes, so this term rests on the model bins and may differ on silicon. L=0.5 on both pfets alone left a held level of about 14 mV at ff_hot for this reason.
-- The drain junctions of the nfet and pfet on a floating node cancel when their leakage is equal. At 70 C the kit gives 71 fA for a W=0.42 nfet drain against 66 fA for a W=0.42 pfet drain, rising by 106 and 66 fA per um of width. The pairs are W=0.73 with W=1.0 on the hold node and W=0.63 with W=0.84 on the follower gate. Before this the clamp pfet's junction alone raised a dark gate by 55 mV in 50 ms at ff_hot.
-- A clamp pfet longer than the minimum is close to its threshold at vclamp (about 1.0 V) with vdd at 1.71 V and -20 C. With W=0.5 L=0.35 the readout bench left the gate at 0.54 V instead of 1.0 V after a bright frame. An nfet (m16) now clamps in parallel and pulls a gate that was kicked below vclamp up to about 0.86 V, where the pfet takes over. The readout bench at ss_cold still leaves the gate 43 to 75 mV below vclamp at the end of its 0.5 us clamp window (col reference spread 5.8 mV, and its c_cds estimate reads 8.8 fF instead of about 150 fF, so its ktc_sf_mv of 0.51 is not valid there). The sequencer holds cds high for 4.5 us or more after the hold node rejoins vo, and the frame bench was run at tt only, so a frame at ss_cold with a pixel held below reset is still to be checked.
+- The minimum-length pfets of the hold gate (m4) and of the clamp (m11) leaked a bright sample through their channels, because their gates sit only 0.1 to 0.2 V above a sample near V_top. At ff and 70 C a W=0.42 L=0.15 pfet passes 42 pA with its source at 1.75 V, and the follower gate of a bright pixel fell by 197 mV in 50 ms in the leak bench. The hold pfet is now W=1.0 L=0.3 and the clamp pfet W=0.84 L=0.25, which leave about 1 fA and 4 fA.
+- A dark sample draws gate-induced drain leakage from the hold pfet, whose gate is at vdd while the sample is at 0.47 V (ff, 70 C). The kit gives 27 fA at W=0.42 L=0.15, 14 fA at L=0.5 and 1.7 fA at W=1.0 L=0.3. The kit's value swings between 0 and 100 fA across neighbouring sizes, so this term rests on the model bins and may differ on silicon. With L=0.5 on both pfets that current alone would give a held level of about 14 mV at ff_hot (an estimate, not a run).
+- The drain junctions of the nfet and pfet on a floating node cancel when their leakage is equal. At 70 C the kit gives 71 fA for a W=0.42 nfet drain against 66 fA for a W=0.42 pfet drain, rising by 106 and 66 fA per um of width. The pairs are W=0.73 with W=1.0 on the hold node and W=0.63 with W=0.84 on the follower gate. Before this a dark gate rose by 55 mV in 50 ms at ff_hot, mostly through the clamp pfet's junction.
+- A clamp pfet longer than the minimum is close to its threshold at vclamp (about 1.0 V) with vdd at 1.71 V and -20 C. With W=0.5 L=0.35 the readout bench left the gate at 0.54 V instead of 1.0 V after a bright frame. An nfet (m16) now clamps in parallel and pulls a gate that was kicked below vclamp up to about 0.86 V, where the pfet takes over. The readout bench at ss_cold still leaves the gate 43 to 75 mV below vclamp at the end of its 0.5 us clamp window (col reference spread 5.8 mV, and its c_cds estimate reads 8.8 fF instead of about 150 fF, so its ktc_sf_mv of 0.51 is not valid there). The sequencer holds cds high for 5 us or more after the hold node rejoins vo, and the frame bench was run at tt only, so a frame at ss_cold with a pixel held below reset is still to be checked.
 - Supply rejection fell when the switches grew. With W=1.68 on both switch pfets it read 33.6 dB at ss_cold, because their overlap and drain junctions couple vdd into the hold node and the gate. Enlarging c_hold to about 115 fF to dilute that coupling also lowered it, from 41.4 to 39.9 dB at ss_cold, because the ota's loop gain at 10 kHz falls with its load. c_hold is now about 25 fF, and c_cds and c_att are about 162 and 118 fF, which dilute the coupling at the gate without loading vo much more. The ripple bench then reads 41.9, 45.3 and 53.1 dB at tt, ss_cold and ff_hot.
 - With k near 0.62 a sample at vdd - 0.2 V put the gate at 1.62 V with vdd at 1.71 V and 70 C, and the held level read 9.1 mV at ss_cold through the clamp pfet. c_att of about 118 fF sets k near 0.57, which keeps the gate at least 0.13 V below vdd, and the held level reads 2.6 mV there.
 - The leak bench judges the held level at gmin = 1e-17 and checks it at 1e-18. At 1e-16 the gmin term between a sample near V_top and a dark one is about 0.25 fA, or 0.2 mV over 57 ms, which is more than 10 % of a figure of 2 mV.
