@@ -70,7 +70,7 @@ CROSSING_BENCHES := range stab kick comp_dff readout frame
 crossings: views
 	@mkdir -p $(BUILD)/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
-	  xargs -P 6 -L 1 sh -c 'signoff sim bench/crossings/crossings.toml $$0 --corner $$1 --out $(BUILD)/crossings/$$0_$$1 \
+	  xargs -P 4 -L 1 sh -c 'signoff sim bench/crossings/crossings.toml $$0 --corner $$1 --schematic --out $(BUILD)/crossings/$$0_$$1 \
 	    >$(BUILD)/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	@grep -h "^[a-z_]* [a-z_]*:" $(BUILD)/crossings/*.log
 

@@ -37,7 +37,7 @@ xforce pdf rst clr cds rcl sh en strobe sel0 step vref_force vim vclamp vbp vcp 
 + vsf vpix 0 pixel
 ipdf pdf 0 {inear}
 cpdf pdf 0 40f
-vforce force 0 pwl(0 1.3 {f3} 1.3 {f3+10n} 0.45)
+vforce force 0 pwl(0 1.1 {f3} 1.1 {f3+10n} 0.7)
 rforce force vref_force 1k
 cforce vref_force 0 2p
 xcolumn_force col_force colbit_force vbl vbias 0 colload

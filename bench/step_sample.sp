@@ -18,7 +18,7 @@ ipd0 pd0 0 pwl(0 {idark} 73u {idark} 73.01u {idim} 109u {idim} 109.01u {inear})
 cpd0 pd0 0 40f
 
 * the pixel's own vref line forces b = 0 until the last frame, then b = 1
-vforce force 0 pwl(0 1.3 145u 1.3 145.01u 0.45)
+vforce force 0 pwl(0 1.1 145u 1.1 145.01u 0.7)
 rforce force vref_row 1k
 cforce vref_row 0 2p
 

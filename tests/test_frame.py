@@ -31,7 +31,7 @@ def ideal_run(bright_extra_v=0.0, bright_bit=1):
         values[f"vocds0_{k}"] = clamp
         values[f"step0_{k}"] = 0.02
         values[f"step1_{k}"] = 0.02 + STEP
-        # row 0 runs the plan, row 1 is dim throughout, the forced pixel stays near the threshold
+        # row 0 runs the schedule above, row 1 is dim throughout, the forced pixel stays near the threshold
         forced_bit = 0 if k <= 2 else 1
         forced_ds = GAIN * ((1 - BEFORE_CLAMP) * VOLT_PER_NA * CURRENTS["near"] - forced_bit * RATIO * STEP)
         for row in (0, 1, "f"):

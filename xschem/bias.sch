@@ -377,11 +377,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 80 0 0 {name=C9 model=cap_mim_m3_1 W=56 L
 C {lab_pin.sym} 5400 50 0 0 {name=l248 lab=ko}
 C {lab_pin.sym} 5400 110 0 0 {name=l249 lab=kz}
 T {miller capacitor, 56 by 56 for the margin with 1024 clamps on} 5430 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 5400 240 0 0 {name=R9 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5400 240 0 0 {name=R9 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 210 0 0 {name=l250 lab=kz}
 C {lab_pin.sym} 5400 270 0 0 {name=l251 lab=vclamp}
 C {lab_pin.sym} 5380 240 0 0 {name=l252 lab=vss}
-T {zero resistor} 5430 230 0 0 0.2 0.2 {}
+T {zero resistor, l=30 holds the margin at 1.71 V and 70 C with the clamps on} 5430 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 400 0 0 {name=C10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5400 370 0 0 {name=l253 lab=vclamp}
 C {lab_pin.sym} 5400 430 0 0 {name=l254 lab=vss}

@@ -34,10 +34,10 @@ Each failure met while the pixel was built, with its cause and its fix. Figures 
 
 ## Open
 
-- Hold drift at 70 C. The held sample rises by 30.6 mV in 50 ms at tt and 41.5 mV at ff_hot (stretch row, 10 mV), through the junctions of the sample-and-hold switch. The drift of vo itself is 3.2 to 3.8 mV.
-- Comparator kick. en draws about 1.5 fC from vo and kicks it by 12 mV, which the loop removes within 1.5 us. The same edge kicks the shared vref line: with 37 pixels on it, vref stands about 18 mV high at the strobe at ss_cold, and the trip lies 30 to 60 mV above vref.
-- Sweep placement. The extension and frame benches place their photocurrents from the swing and trip point measured at each supply on the schematic. A design change that moves S or the trip by more than a few percent needs those estimates renewed, or the dense points miss the trip.
-- kT/C at the follower's gate. 0.370 mV at ff_hot against the plan's 0.35 mV budget; the noise row is met.
+- Threshold step at ff_hot. On the schematic the nominal step reads -0.76 %, -0.67 % and -1.31 % at tt, ss_cold and ff_hot (`signoff sim signoff/okestarpixel.toml step --samples 0 --schematic`), against the specification's 1.5 % for mean and 3 sigma together. The cause is the hold switch's charge injection at the fall of sh, which depends on the held level: the pfet carries a channel only above about 0.8 V and the nfet only below about 1.2 V, so the near-threshold frames (vo near 1.31 V without subtraction and 0.60 V with it) fall on either side of the pfet's knee while the readout gain comes from 0.49 V and 1.03 V. The larger hold pfet (W=1.0 L=0.3, for leakage) made it worse, and the old minimum pfet read -0.83 %. Three attempts at ff_hot, each a single nominal run: c_hold back at about 47 fF gave -1.20 %; a hold pfet of W=0.5 L=0.3 with a W=0.42 nfet gave -0.92 % but a held level of 28 mV at ff_hot and 70 C (limit 7.5 mV), from the kit's gate-induced leakage at that size; a weak local sh inverter (pull-up L=8) that lets the pfet turn off slowly gave -1.12 %. Dummy switches of half size on the hold node, driven in opposite phase, are the next step.
+- The readout clamp at ss_cold. Within its 0.5 us window the clamp leaves a gate that was held below vclamp 43 to 75 mV short of vclamp (readout bench), because both clamp devices are near their thresholds at vclamp with vdd at 1.71 V and -20 C. Pixels held below their clamp level occur only just above the trip. The frame bench at ss_cold rebuilds within 0.64 % on the schematic.
+- Sweep placement. The extension and frame benches place their photocurrents from estimates of S and of the trip at each supply. A design change that moves S or the trip by more than a few percent needs those estimates renewed, or the dense points miss the trip.
+- A bright column at the reset edge. When every integrator of a column falls from near V_top to V_rst at once, the gate-drain overlap of 1024 cascodes pulls vcp from 0.65 V to 0.10 V and vcn from 0.72 V to 0.46 V, and the 150 nA diodes that drive those lines take tens of microseconds to restore them. In a product the readout that follows lasts tens of milliseconds, so the lines recover before the next exposure, but a short bench frame after such an edge is not valid.
 
 ## Layout
 
@@ -48,6 +48,12 @@ The first drawn pixel read a compare shift of 2.86 mV at tt on the extracted net
 The extraction also adds 2.7 fF between vi and vo in parallel with C_int, so the integrator's swing for a given charge reads 4 % low at tt (0.389 V for 0.403 V on the schematic in `layout/integrate.sp`). The rebuilt signal takes its gain from the same extracted pixel, so this shifts no rebuild, but the vi tracks want vss tracks beside them.
 
 ## Column scale
+
+- The bias loops were shown stable on 2 pF only. The stability bench now opens every loop of bias at a gate (a copy of the netlist written by `scripts/break_loops.py`) and closes it with a voltage and a current probe, and each line carries one transistor pixel and 1023 times its current. With 1024 clamps on, the clamp loop read 33 deg at tt. Four times the Miller capacitance (56 by 56 um) and twice the output current (about 50 uA) give 73 deg or more. The same run found the comparator bias follower at 24 deg, because 1024 comparator tails put tens of picofarads on vbn while its follower ran 100 nA. Its load now draws 2 uA and the loop reads 75 deg or more.
+- The vref buffer read 54 deg with a bright column, where every comparator's vo transistor is on. Half the tail current (about 6 uA) and 4 pF on the output give 65 deg or more and a time constant of 0.11 to 0.15 us.
+- The column in the transient benches. One dark pixel runs the same frame behind sense sources, and current-controlled sources draw 1021 times its current from vref, vim, vclamp and the bias lines. In co-simulation the bridge held every row line low until Icarus first ran, so the operating point had every integrator of the column at a rail. A power-on pulse through kit OR gates now gives the operating point the reset state that the sequencer's own reset drives.
+- The subtraction ratio came from the schematic's subnet. It now comes from a pixel of its own in each bench that rebuilds, which integrates to about 1.3 V, latches b = 1, stops and sees 0.7 V on its step line, so the ratio covers the drawn capacitors and their wiring. On the first drawn pixel it read 1.016 at tt, against 0.999 on the schematic.
+- The first drawn pixel read a threshold step of 3.1 % at tt. The extraction put 2.33 fF between b and the follower gate, so b latching at mid-exposure kicked the gate by 22 mV in every subtracted pixel.
 
 - The comparator dumped its pair's charge on the shared vref. With en low it held x low and let the pair's sources float, so the vref transistor sat fully inverted in triode. Enabling moved about 8.5 fC onto vref per bright neighbour at tt, and a column of them lifted vref by hundreds of mV at the strobe (443 mV at tt with the new vref buffer, which cannot sink that charge within 1 us). A first fix kept a 15 nA keep-alive in the tail and added 100 nA on en. Dark neighbours then drew 1.05 fC each, because the mirror forced equal currents and pulled the vref transistor into triode, where the tail's 50 mV step moved its whole channel. Moving vref to the diode side kept that transistor saturated and cut the charge to 0.58 fC, still 60 mV of kick over a column before the buffer. The comparator now runs its pair at about 21 nA through the whole frame and en only opens the output gate, so enabling moves no pair charge at all. The array bench reads 0.004 to 0.044 mV at the three corners.
 - The always-on pair loads vo. Above vref the vo transistor is fully on, and its gate adds about 20 fF to the integrator output for the rest of the ramp. The ota then needs more output current at the bench's fast ramp, and with a W=3 L=1 pair the compare shift read 1.24 mV at ff_hot. A pair of W=1.5 L=1 reads 0.68 mV there, and its offset sigma is about 3.4 mV at tt.
