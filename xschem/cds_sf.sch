@@ -15,12 +15,12 @@ C {iopin.sym} -600 -190 0 0 {name=p8 lab=vsf}
 C {iopin.sym} -600 -160 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 -130 0 0 {name=p10 lab=vss}
 T {sample and hold} -300 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 0 {name=M1 W=0.42 L=0.15 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 0 {name=M1 W=0.42 L=8 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} -280 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -280 -270 0 0 {name=l2 lab=sh_n}
 C {lab_pin.sym} -320 -300 0 0 {name=l3 lab=sh}
 C {lab_pin.sym} -280 -300 0 0 {name=l4 lab=vdd}
-T {minimum inverter, drives the hold pfet gate} -250 -290 0 0 0.2 0.2 {}
+T {weak pull-up, l=8. sh_n rises slowly, so the hold pfet turns off after the nfet and its channel charge returns to vo, which keeps the injection from depending on the held level} -250 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -180 0 0 {name=M2 W=0.42 L=0.15 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} -280 -210 0 0 {name=l5 lab=sh_n}
 C {lab_pin.sym} -280 -150 0 0 {name=l6 lab=vss}
@@ -39,10 +39,10 @@ C {lab_pin.sym} 120 -150 0 0 {name=l14 lab=hold}
 C {lab_pin.sym} 80 -180 0 0 {name=l15 lab=sh_n}
 C {lab_pin.sym} 120 -180 0 0 {name=l16 lab=vdd}
 T {l=0.3 stops the subthreshold leak of a sample near v_top, which at l=0.15 was 38 pa at ff_hot. at w=1 l=0.3 the kit's gidl into a dark sample is 2 fa at ff_hot, against 14 fa at w=0.42 l=0.5} 150 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -240 0 0 {name=C1 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -240 0 0 {name=C1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -270 0 0 {name=l17 lab=hold}
 C {lab_pin.sym} 500 -210 0 0 {name=l18 lab=vss}
-T {c_hold, about 25 ff. the integrator also drives c_cds in series with c_att, and a heavier load lowers its loop gain at the ripple frequency} 530 -250 0 0 0.2 0.2 {}
+T {c_hold, about 47 fF, halves the injection step against 25 fF. the integrator also drives c_cds in series with c_att, and a heavier load lowers its loop gain at the ripple frequency} 530 -250 0 0 0.2 0.2 {}
 T {cds coupling and attenuation} -300 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 60 0 0 {name=C2 model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 30 0 0 {name=l19 lab=sf_gate}
