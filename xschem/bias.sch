@@ -265,12 +265,12 @@ C {lab_pin.sym} 3620 50 0 0 {name=l171 lab=to1}
 C {lab_pin.sym} 3620 110 0 0 {name=l172 lab=vss}
 C {lab_pin.sym} 3580 80 0 0 {name=l173 lab=c1}
 C {lab_pin.sym} 3620 80 0 0 {name=l174 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 240 0 0 {name=MT13 W=20 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 240 0 0 {name=MT13 W=40 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 3620 210 0 0 {name=l175 lab=vt}
 C {lab_pin.sym} 3620 270 0 0 {name=l176 lab=vss}
 C {lab_pin.sym} 3580 240 0 0 {name=l177 lab=to1}
 C {lab_pin.sym} 3620 240 0 0 {name=l178 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MT14 W=52 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MT14 W=104 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 3620 370 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 3620 430 0 0 {name=l180 lab=vt}
 C {lab_pin.sym} 3580 400 0 0 {name=l181 lab=vbp}
@@ -279,6 +279,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 560 0 0 {name=C8 model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 3600 530 0 0 {name=l183 lab=to1}
 C {lab_pin.sym} 3600 590 0 0 {name=l184 lab=vt}
 T {miller capacitor, 30 by 30 for the phase margin at ff_hot} 3630 550 0 0 0.2 0.2 {}
+T {about 8 uA in the output stage, so the long divider resistors on vt cost no margin at the low resistor corner} 3630 410 0 0 0.2 0.2 {}
 T {clamp level buffer} 4160 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 4200 -400 0 0 {name=R1 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 -430 0 0 {name=l185 lab=vt}
