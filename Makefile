@@ -128,7 +128,7 @@ array-full: views
 	sed -e 's#^\.include build/comp_x33.spice#.include $(CURDIR)/$(ARRAY_FULL)/comp_x33.spice#' \
 	  -e 's#^\.include bench/#.include $(CURDIR)/bench/#' bench/common/array_column.inc > $(ARRAY_FULL)/array_column.inc
 	{ echo '* array at full scale, tt, kit plain models'; \
-	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt'; \
+	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice tt'; \
 	  echo '.temp 27'; echo '.param vdd=1.8'; \
 	  echo '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'; \
 	  for cell in comp bias colload; do echo ".include $(CURDIR)/$(BUILD)/xschem/$$cell.spice"; done; \

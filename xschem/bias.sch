@@ -270,7 +270,7 @@ C {lab_pin.sym} 3620 210 0 0 {name=l175 lab=vt}
 C {lab_pin.sym} 3620 270 0 0 {name=l176 lab=vss}
 C {lab_pin.sym} 3580 240 0 0 {name=l177 lab=to1}
 C {lab_pin.sym} 3620 240 0 0 {name=l178 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MT14 W=104 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MT14 W=104 L=4 model=pfet_01v8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 3620 370 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 3620 430 0 0 {name=l180 lab=vt}
 C {lab_pin.sym} 3580 400 0 0 {name=l181 lab=vbp}
@@ -357,13 +357,13 @@ C {lab_pin.sym} 4820 530 0 0 {name=l233 lab=ko}
 C {lab_pin.sym} 4820 590 0 0 {name=l234 lab=vss}
 C {lab_pin.sym} 4780 560 0 0 {name=l235 lab=ka}
 C {lab_pin.sym} 4820 560 0 0 {name=l236 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 -400 0 0 {name=MK8 W=160 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -400 0 0 {name=MK8 W=160 L=2 model=nfet_01v8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 5420 -430 0 0 {name=l237 lab=vclamp}
 C {lab_pin.sym} 5420 -370 0 0 {name=l238 lab=vss}
 C {lab_pin.sym} 5380 -400 0 0 {name=l239 lab=ko}
 C {lab_pin.sym} 5420 -400 0 0 {name=l240 lab=vss}
 T {sinks the charge of 64 clamped gates within the clamp pulse} 5450 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 -240 0 0 {name=MK9 W=320 L=1 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -240 0 0 {name=MK9 W=320 L=1 model=pfet_01v8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 5420 -270 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} 5420 -210 0 0 {name=l242 lab=vclamp}
 C {lab_pin.sym} 5380 -240 0 0 {name=l243 lab=kc}

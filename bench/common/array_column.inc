@@ -6,9 +6,6 @@
 .param ib_ota=150n ib_cmp=100n ib_col=1u vthr_v=1.24 ripple=0
 .param t_enable=2u t_strobe=3u
 
-* the other pixels' share of vim
-cvim_line vim 0 2p
-
 * pixel supply
 vpix vpix 0 {vdd}
 
