@@ -29,10 +29,27 @@ proc vwire {layer x y1 y2 width} {
   rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-proc via1 {x y} { at [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]; sky130::via1_draw }
-proc via2 {x y} { at [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]; sky130::via2_draw }
-proc via3 {x y} { at [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]; sky130::via3_draw }
-proc mcon {x y1 y2} { at [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2; sky130::mcon_draw vert }
+proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+
+# contacts with the longer enclosure along the wire that they join
+proc mcon {x y} { square mcon $x $y 0.085; rect metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}] }
+proc via1 {x y} {
+  square via1 $x $y 0.13
+  rect metal1 [expr {$x - 0.13}] [expr {$y - 0.165}] [expr {$x + 0.13}] [expr {$y + 0.165}]
+  rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+  square via2 $x $y 0.14
+  rect metal2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+  rect metal3 [expr {$x - 0.17}] [expr {$y - 0.21}] [expr {$x + 0.17}] [expr {$y + 0.21}]
+}
+proc via3 {x y} {
+  square via3 $x $y 0.16
+  rect metal3 [expr {$x - 0.17}] [expr {$y - 0.21}] [expr {$x + 0.17}] [expr {$y + 0.21}]
+  square metal4 $x $y 0.165
+}
+proc stack23 {x y} { via2 $x $y; via3 $x $y; rect metal3 [expr {$x - 0.17}] [expr {$y - 0.36}] [expr {$x + 0.17}] [expr {$y + 0.36}] }
+proc stack13 {x y} { via1 $x $y; stack23 $x $y }
 
 proc pin {net layer x y} {
   at [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
@@ -40,355 +57,644 @@ proc pin {net layer x y} {
   port make
 }
 
-# column lines run up on metal 4, row lines across on metal 2 above the rows
+# tap strips along a row: p-tap on vss for nfets, n-tap on vdd for pfets
+proc tapstrip {type x1 x2 y} {
+  at $x1 $y $x2 [expr {$y + 0.17}]
+  if {$type eq "n"} { paint psc } else { paint nsc }
+  rect locali [expr {$x1 - 0.08}] $y [expr {$x2 + 0.08}] [expr {$y + 0.17}]
+  rect [expr {$type eq "n" ? "psd" : "nsd"}] [expr {$x1 - 0.12}] $y [expr {$x2 + 0.12}] [expr {$y + 0.17}]
+}
+
+# device geometry: the generator shifts the diffusion away from the gate contact
+proc diffshift {type} { return [expr {$type eq "n" ? 0.155 : 0.18}] }
+proc gatereach {type} { return [expr {$type eq "n" ? 0.275 : 0.32}] }
+proc sdoffset {l} { return [expr {$l / 2.0 + 0.145}] }
+proc halfwidth {l} { return [expr {$l / 2.0 + 0.29}] }
+
+# blocks: {name type w l left gate right}; sizes are arguments so that a resized leaf needs one edit
+
+proc ota {{input {4 2}} {cascode {4 2}} {pcascode {4 2}} {source {2 4}}} {
+  return [list [concat ota.XM1 n $input vss vi ns] [concat ota.XM2 n $cascode ns vcn vo] \
+    [concat ota.XM3 p $pcascode vo vcp ps] [concat ota.XM4 p $source ps vbp vdd]]
+}
+
+proc tswitch {{switch {0.42 0.15}} {inverter_n {0.42 0.15}} {inverter_p {0.42 0.15}}} {
+  return [list [concat tswitch.XM1 n $switch vo rst mid] [concat tswitch.XM2 n $switch mid rst vi] \
+    [concat tswitch.XM3 n $switch mid rst_n vim] [concat tswitch.XM5 n $inverter_n vss rst rst_n] \
+    [concat tswitch.XM4 p $inverter_p vdd rst rst_n]]
+}
+
+proc subnet {{to_vss {0.42 0.15}} {to_step {1 0.15}}} {
+  return [list [concat subnet.XM1 n $to_vss vss b_n bp] [concat subnet.XM2 n $to_step bp b step]]
+}
+
+proc comp {{pair {1.5 1}} {tail {0.42 6}} {load {1 4}} {gate_p {0.42 0.5}} {gate_en {0.42 0.15}}
+    {pull {0.42 0.15}} {limit {1 2}} {inverter_n {0.42 0.15}} {inverter_p {0.42 0.35}}} {
+  return [list [concat comp.XM1 n $pair x vo tail] [concat comp.XM2 n $pair tail vref a] \
+    [concat comp.XM5 n $tail tail vbn vss] [concat comp.XM3 p $load a a vdd] [concat comp.XM4 p $load vdd a x] \
+    [concat comp.XM13 p $gate_p vdd x pull] [concat comp.XM9 p $gate_en pull en_n d] \
+    [concat comp.XM14 n $pull d x limit] [concat comp.XM15 n $limit limit vbn vss] \
+    [concat comp.XM18 n $inverter_n vss en_n d] [concat comp.XM8 n $inverter_n vss en en_n] \
+    [concat comp.XM7 p $inverter_p vdd en en_n]]
+}
+
+proc dff {{n {0.42 0.15}} {p {0.42 0.35}} {clear_p {1.26 0.35}}} {
+  set devices {}
+  foreach {name type left gate right} {
+    XM1N n vss strobe strobe_n  XM1P p vdd strobe strobe_n  XM2N n vss strobe_n strobe_p  XM2P p vdd strobe_n strobe_p
+    XM3NA n vss strobe_n m_down  XM3NB n m_down d m1  XM3PA p vdd strobe_p m_up  XM3PB p m_up d m1
+    XM4C n vss m1 m2  XM4D n m2 clr vss  XM5NB n m1 m2 mf_down  XM5NA n mf_down strobe vss
+    XM5PA p vdd strobe_n mf_up  XM5PB p mf_up m2 m1
+    XM6NA n vss m2 s_down  XM6NB n s_down strobe_p s1  XM6PA p vdd m2 s_up  XM6PB p s_up strobe_n s1
+    XM8C n vss s1 b  XM8D n b clr vss  XM10NB n s1 b sf_down  XM10NA n sf_down strobe_n vss
+    XM10PA p vdd strobe sf_up  XM10PB p sf_up b s1  XM9N n vss b b_n  XM9P p vdd b b_n
+    XM12 n vss b bit_mid  XM11 n bit_mid sel colbit
+  } {
+    lappend devices [concat dff.$name $type [set $type] $left $gate $right]
+  }
+  lappend devices [concat dff.XM4A p $clear_p vdd m1 m_series] [concat dff.XM4B p $clear_p m_series clr m2]
+  lappend devices [concat dff.XM8A p $clear_p vdd s1 s_series] [concat dff.XM8B p $clear_p s_series clr b]
+  return $devices
+}
+
+proc cds_sf {{hold_n {0.73 0.15}} {hold_p {1.0 0.3}} {clamp_p {0.84 0.25}} {clamp_n {0.63 0.15}}
+    {follower {1 0.5}} {select {2 0.15}} {logic {0.42 0.15}} {discharge {0.42 4}}} {
+  set devices [list [concat cds_sf.XM3 n $hold_n vo sh hold] [concat cds_sf.XM4 p $hold_p vo sh_n hold] \
+    [concat cds_sf.XM16 n $clamp_n vclamp clamp sf_gate] [concat cds_sf.XM11 p $clamp_p vclamp clamp_n sf_gate] \
+    [concat cds_sf.XM12 n $follower vsf sf_gate sf_source] [concat cds_sf.XM13 n $select sf_source sel col] \
+    [concat cds_sf.XM14 n $logic col sel discharge] [concat cds_sf.XM15 n $discharge discharge rcl vss]]
+  foreach {name type left gate right} {
+    XM1 p vdd sh sh_n  XM2 n vss sh sh_n  XM5 n vss cds clamp_n  XM6 n clamp_n rcl and_mid  XM7 n and_mid sel vss
+    XM8 p vdd cds or_mid  XM9 p or_mid rcl clamp_n  XM10 p clamp_n sel or_mid  XM17 p vdd clamp_n clamp  XM18 n vss clamp_n clamp
+  } {
+    lappend devices [concat cds_sf.$name $type $logic $left $gate $right]
+  }
+  return $devices
+}
+
+foreach device [concat [ota] [tswitch] [subnet] [comp] [dff] [cds_sf]] {
+  set dev([lindex $device 0]) [lrange $device 1 end]
+}
+
+# rows: devices side by side, abutted on a shared source or drain of equal width;
+# {feed NET} passes NET through the row in metal 1, {gap D} leaves room, {at X} sets the next centre,
+# and a leading minus mirrors a device
+proc rowplan {items x0} {
+  global dev
+  set flat {}
+  foreach item $items {
+    if {[lindex $item 0] eq "feeds"} {
+      foreach net [lrange $item 1 end] { lappend flat [list feed $net] }
+    } else {
+      lappend flat $item
+    }
+  }
+  set items $flat
+  set placed {}
+  set position -1
+  set previous {}
+  set extra 0
+  set forced ""
+  foreach item $items {
+    incr position
+    switch [lindex $item 0] {
+      gap { set extra [expr {$extra + [lindex $item 1]}]; continue }
+      at { set forced [uplevel #0 [list expr [lindex $item 1]]]; continue }
+      feed {
+        set net [lindex $item 1]
+        switch [lindex $previous 0] {
+          "" { set x [expr {$x0 + 0.13}] }
+          feed { set x [expr {[lindex $previous 1] + 0.4}] }
+          default { set x [expr {[lindex $previous 1] + [lindex $previous 3] / 2.0 + 0.53}] }
+        }
+        set x [snap5 [expr {$x + $extra}]]
+        if {$forced ne ""} { set x $forced; set forced "" }
+        set previous [list feed $x]
+        lappend placed [list feed $net $x]
+        set index($position) $x
+        set extra 0
+        continue
+      }
+    }
+    if {[lindex $item 0] eq "dnw"} {
+      # a device in its own deep n-well, its tap ring the isolated p-well
+      lassign $item kind name box body ring lift
+      if {$lift eq ""} { set lift 0 }
+      lassign $dev($name) type w l left gate right
+      set reach [expr {$box / 2.0 + 0.4}]
+      switch [lindex $previous 0] {
+        "" { set x [expr {$x0 + $reach}] }
+        feed { set x [expr {[lindex $previous 1] + 0.13 + 0.5 + $reach}] }
+        default { set x [expr {[lindex $previous 1] + [halfwidth [lindex $previous 3]] + 0.5 + $reach}] }
+      }
+      set x [snap5 [expr {$x + $extra}]]
+      if {$forced ne ""} { set x $forced; set forced "" }
+      lappend placed [list dnw $name $x $type $w $l $left $gate $right $box $body $ring $lift]
+      set index($position) $x
+      set previous [list device [expr {$x + $reach + 0.5 - 0.29}] 0 0 ""]
+      set extra 0
+      continue
+    }
+    set name [string trimleft $item -]
+    lassign $dev($name) type w l left gate right
+    if {[string index $item 0] eq "-"} { lassign [list $right $left] left right }
+    switch [lindex $previous 0] {
+      "" { set x [expr {$x0 + [halfwidth $l]}]; set shared 0 }
+      feed { set x [expr {[lindex $previous 1] + 0.53 + $l / 2.0}]; set shared 0 }
+      default {
+        lassign $previous kind px pw pl pright
+        set shared [expr {$extra == 0 && $forced eq "" && $pright eq $left && abs($pw - $w) < 1e-6 && [abuts $pl $l]}]
+        set x [expr {$px + ($pl + $l) / 2.0 + ($shared ? 0.29 : 0.85)}]
+      }
+    }
+    set x [snap5 [expr {$x + $extra}]]
+    if {$forced ne ""} {
+      if {$forced < $x - 1e-6} { error "$name cannot sit at $forced, the row reaches $x" }
+      set x $forced
+      set forced ""
+    }
+    lappend placed [list device $name $x $type $w $l $left $gate $right $shared]
+    set index($position) $x
+    set previous [list device $x $w $l $right]
+    set extra 0
+  }
+  global rowindex
+  set rowindex [array get index]
+  return $placed
+}
+
+# a shared contact leaves the gate contacts of both devices side by side: their poly, local
+# interconnect and poly implant heads must keep their spacing, which short gates cannot
+proc abuts {l1 l2} {
+  set pitch [expr {($l1 + $l2) / 2.0 + 0.29}]
+  set poly [expr {$pitch - max(0.165, $l1 / 2.0) - max(0.165, $l2 / 2.0)}]
+  set npc [expr {$pitch - max(0.185, $l1 / 2.0 - 0.115) - max(0.185, $l2 / 2.0 - 0.115)}]
+  return [expr {$poly > 0.2099 && $npc > 0.2699}]
+}
+
+# terminals of a placed row, heights relative to the row's reference line (the diffusion edge on the gate side)
+# each is {net x halfwidth side y kind}; side is gate or sd
+proc rowterminals {placed type} {
+  set terminals {}
+  set g [gatereach $type]
+  foreach item $placed {
+    if {[lindex $item 0] eq "feed"} {
+      lassign $item kind net x
+      if {$net eq "-"} continue
+      lappend terminals [list $net $x 0.13 gate [expr {-$g - 0.145}] feed] [list $net $x 0.13 sd top feed]
+      continue
+    }
+    if {[lindex $item 0] eq "dnw"} {
+      lassign $item kind name x type w l left gate right box body ring lift
+      set sd [sdoffset $l]
+      set centre [expr {$lift + $w / 2.0 - [diffshift $type]}]
+      lappend terminals [list $left [expr {$x - $sd}] 0.13 sd [expr {$lift + $w}] lifted] \
+        [list $right [expr {$x + $sd}] 0.13 sd [expr {$lift + $w}] lifted] \
+        [list $gate $x 0.145 gate [expr {$lift - $g}] gate] [list $body [expr {$x + 0.79}] 0.13 sd $centre ring] \
+        [list $ring [expr {$x + $box / 2.0 + 0.03}] 0.13 sd $centre ring]
+      continue
+    }
+    lassign $item kind name x type w l left gate right shared
+    set sd [sdoffset $l]
+    if {!$shared} { lappend terminals [list $left [expr {$x - $sd}] 0.13 sd $w source] }
+    lappend terminals [list $right [expr {$x + $sd}] 0.13 sd $w source]
+    lappend terminals [list $gate $x [expr {max(0.145, $l / 2.0 - 0.02)}] gate [expr {-$g}] gate]
+  }
+  return $terminals
+}
+
+# the stack bottom up: rows {name n|p down|up x0 items} with a channel below, between and above them;
+# gate contacts of a "down" row face the channel below it
+set trackpitch 0.48
 set colnets {vss vdd vsf col colbit step vref vim vclamp vbp vcp vcn vbn}
 set rownets {rst clr cds rcl sh en strobe sel}
 set i 0
-foreach net $colnets { set colx($net) [expr {0.7 + 1.4 * $i}]; incr i }
-set trackpitch 0.56
+foreach net $colnets { set colx($net) [expr {0.35 + 0.65 * $i}]; incr i }
 
-# a transistor's stubs: net, x, width, start height above the row base, direction
-proc fetstubs {type w l x flip nets} {
-  set ring [expr {$type eq "n" ? 0.715 : 0.74}]
-  set centre [expr {$type eq "n" ? 0.155 : 0.18}]
-  set gateoff [expr {$type eq "n" ? 0.39 : 0.435}]
-  set half [expr {$w / 2.0 + $ring}]
-  set sign [expr {$flip ? -1 : 1}]
-  lassign $nets left gate right
-  set sd [expr {$l / 2.0 + 0.145}]
-  set top [expr {$sign * ($centre + $w / 2.0)}]
-  set bottom [expr {$sign * ($centre - $w / 2.0 - $gateoff)}]
-  set sddir [expr {$flip ? "down" : "up"}]
-  set gdir [expr {$flip ? "up" : "down"}]
-  return [list [list $left [expr {$x - $sd}] 0.23 $top $sddir] \
-    [list $right [expr {$x + $sd}] 0.23 $top $sddir] \
-    [list $gate $x [expr {max(0.29, min($l - 0.04, 0.5))}] $bottom $gdir]]
-}
+proc supply {type} { return [expr {$type eq "n" ? "vss" : "vdd"}] }
 
-# devices of a row side by side, their tap rings 0.3 apart and joined in local interconnect; {gap D} parts them
-proc rowplan {type flip x0 devices} {
-  set x $x0
-  set last 0
-  set placed {}
-  set height 0
-  foreach device $devices {
-    if {[lindex $device 0] eq "gap"} {
-      set x [expr {$x + $last + [lindex $device 1]}]
-      set last 0
-      continue
+proc plan {rows manualnets} {
+  global plan
+  set count [llength $rows]
+  for {set c 0} {$c <= $count} {incr c} { set plan(c$c,terms) {} }
+  set index 0
+  foreach row $rows {
+    lassign $row name type dir x0 items
+    set placed [rowplan $items $x0]
+    global rowindex
+    set plan($name,positions) $rowindex
+    set wmax 0
+    foreach item $placed { if {[lindex $item 0] eq "device"} { set wmax [expr {max($wmax, [lindex $item 4])}] } }
+    set plan($name) [list $type $dir $placed $wmax $index]
+    set gatechannel c[expr {$dir eq "down" ? $index : $index + 1}]
+    set sdchannel c[expr {$dir eq "down" ? $index + 1 : $index}]
+    set plan($name,taps) {}
+    set plan($name,manual) {}
+    foreach terminal [rowterminals $placed $type] {
+      lassign $terminal net x half side y kind
+      set channel [expr {$side eq "gate" ? $gatechannel : $sdchannel}]
+      set from [expr {($channel eq "c$index") ? "above" : "below"}]
+      if {$kind eq "source" && $net eq [supply $type]} { lappend plan($name,taps) $x; continue }
+      if {$net in $manualnets && $kind ne "feed"} { lappend plan($name,manual) [list $net $x $side $y]; continue }
+      lappend plan($channel,terms) [list $net $x $half $from $name $side $y $kind]
     }
-    lassign $device name w l left gate right body well
-    if {$body eq ""} { set body [expr {$type eq "n" ? "vss" : "vdd"}] }
-    set half [expr {$l / 2.0 + 0.8}]
-    set space [expr {$well eq "" ? $half : 2.9}]
-    set fresh [expr {$last == 0 || $well ne ""}]
-    set x [snap5 [expr {$fresh ? $x + $last + $space : $x + $last + $half + 0.3}]]
-    set last [expr {$well eq "" ? $half : 0}]
-    if {$well ne ""} { set x [expr {$x + 2.9}] }
-    set ring [expr {$type eq "n" ? 0.715 : 0.74}]
-    set height [expr {max($height, $well eq "" ? $w + 2 * $ring : 5.8)}]
-    lappend placed [list $name $w $l [expr {$well eq "" ? $x : $x - 2.9}] [list $left $gate $right] $body $fresh $half $well]
+    set xs {}
+    set stripend 0
+    foreach item $placed {
+      if {[lindex $item 0] eq "dnw"} {
+        set reach [expr {[lindex $item 9] / 2.0 + 0.4}]
+        lappend xs [expr {[lindex $item 2] - $reach}] [expr {[lindex $item 2] + $reach}]
+      } elseif {[lindex $item 0] eq "device"} {
+        set stripend [expr {max($stripend, [lindex $item 2] + [halfwidth [lindex $item 5]])}]
+        lassign $item kind dname x type w l
+        lappend xs [expr {$x - [halfwidth $l]}] [expr {$x + [halfwidth $l]}]
+      } else {
+        lappend xs [expr {[lindex $item 2] - 0.13}] [expr {[lindex $item 2] + 0.13}]
+      }
+    }
+    set plan($name,extent) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    set plan($name,stripend) $stripend
+    puts "row $name: [format %.2f [lindex $plan($name,extent) 0]] to [format %.2f [lindex $plan($name,extent) 1]], width $wmax"
+    puts "  [lmap item $placed {format %s@%.2f [lindex $item 1] [lindex $item 2]}]"
+    incr index
   }
-  return [list $placed $height]
+  set plan(count) $count
+  global reachlist
+  foreach reach $reachlist {
+    lassign $reach net channel x
+    lappend plan($channel,terms) [list $net $x 0.13 none - sd 0 reach]
+  }
+
+  # a net with one terminal needs no wire; one that stays among the sources and drains of a row
+  # joins over the row's diffusion in metal 2
+  global colx rowchannel
+  for {set c 0} {$c <= $count} {incr c} {
+    foreach term $plan(c$c,terms) {
+      lassign $term net x half from row side y kind
+      lappend seen($net) [list $c $row $x [expr {$side eq "sd" && $kind eq "source"}]]
+      if {$kind eq "reach"} { lappend seen($net) [list $c - $x 0] }
+    }
+  }
+  foreach row $rows { set plan([lindex $row 0],jumpers) {} }
+  set local {}
+  foreach net [array names seen] {
+    if {[info exists colx($net)] || [info exists rowchannel($net)]} continue
+    set rowsof [lsort -unique [lmap t $seen($net) {lindex $t 1}]]
+    set sources [lsort -unique [lmap t $seen($net) {lindex $t 3}]]
+    if {[llength $seen($net)] == 1} { lappend drop $net; continue }
+    if {[llength $rowsof] == 1 && $sources eq "1"} {
+      set xs [lsort -real [lmap t $seen($net) {lindex $t 2}]]
+      lappend local [list $net [lindex $rowsof 0] [lindex $xs 0] [lindex $xs end] $xs]
+    }
+  }
+  foreach candidate [lsort -real -index 2 $local] {
+    lassign $candidate net row lo hi xs
+    if {[info exists jumperend($row)] && $lo < $jumperend($row) + 0.75} continue
+    set jumperend($row) $hi
+    lappend plan($row,jumpers) [list $net $lo $hi $xs]
+    lappend drop $net
+  }
+  if {[info exists drop]} {
+    for {set c 0} {$c <= $count} {incr c} {
+      set plan(c$c,terms) [lsearch -all -inline -not -regexp $plan(c$c,terms) "^([join $drop |]) "]
+    }
+  }
 }
 
-# the whole stack bottom up: {chan NAME}, {row NAME n|p FLIP X0 DEVICES}, {space DY}
-proc build {y0 stack reaches links} {
-  global colx trackpitch
-  # stubs of every row, sorted into the channels below and above it
-  set below ""
-  set pending {}
-  foreach item $stack {
-    switch [lindex $item 0] {
-      chan {
-        set name [lindex $item 1]
-        set side($name,below) {}
-        set side($name,above) {}
-        foreach stub $pending { lappend side($name,below) $stub }
-        set pending {}
-        set below $name
-      }
-      row {
-        lassign $item kind name type flip x0 devices
-        lassign [rowplan $type $flip $x0 $devices] placed height
-        set plan($name) [list $placed $height]
-        puts "row $name: [lindex $placed end 3] wide, $height high"
-        set up {}
-        set down {}
-        foreach device $placed {
-          lassign $device dname w l x nets body fresh half well
-          set half2 [expr {$w / 2.0 + ($type eq "n" ? 0.715 : 0.74)}]
-          foreach stub [fetstubs $type $w $l $x $flip $nets] {
-            if {[lindex $stub 4] eq "up"} { lappend up [concat $name $stub] } else { lappend down [concat $name $stub] }
-          }
-          set gdir [expr {$flip ? "up" : "down"}]
-          if {$fresh} {
-            set bx [expr {$x - $half + 0.085}]
-            set by [expr {$flip ? $half2 - 0.3 : 0.3 - $half2}]
-            lappend $gdir [list $name $body $bx 0.23 $by $gdir tap]
-          }
-          if {$well ne ""} {
-            set by [expr {$flip ? 2.2 : -2.2}]
-            lappend $gdir [list $name $well [expr {$x - 2.53}] 0.23 $by $gdir tap]
-          }
+# every net that has pieces in several channels must be joined by feeds, a column line or a hand wire
+proc links {rows joined} {
+  global plan colx rowchannel
+  set nets {}
+  for {set c 0} {$c <= $plan(count)} {incr c} {
+    foreach term $plan(c$c,terms) {
+      set net [lindex $term 0]
+      lappend where($net) $c
+      if {$net ni $nets} { lappend nets $net }
+    }
+  }
+  foreach net [array names rowchannel] {
+    lappend where($net) [string range $rowchannel($net) 1 end]
+    if {$net ni $nets} { lappend nets $net }
+  }
+  set index 0
+  foreach row $rows {
+    foreach item [lindex $row 4] {
+      if {[lindex $item 0] eq "feed"} { lappend feeds([lindex $item 1]) $index }
+      if {[lindex $item 0] eq "feeds"} { foreach net [lrange $item 1 end] { lappend feeds($net) $index } }
+    }
+    incr index
+  }
+  set broken {}
+  foreach net $nets {
+    if {[info exists colx($net)] || $net in $joined} continue
+    set channels [lsort -unique -integer $where($net)]
+    set reached [lindex $channels 0]
+    set grew 1
+    while {$grew} {
+      set grew 0
+      if {[info exists feeds($net)]} {
+        foreach row $feeds($net) {
+          if {($row in $reached) != (($row + 1) in $reached)} { lappend reached $row [expr {$row + 1}]; set grew 1 }
         }
-        foreach stub $down { lappend side($below,above) $stub }
-        set pending $up
       }
+      set reached [lsort -unique -integer $reached]
+    }
+    set missing {}
+    foreach c $channels { if {$c ni $reached} { lappend missing c$c } }
+    if {[llength $missing]} { lappend broken [list $net [lindex $channels 0] [lindex $channels end]] }
+  }
+  if {[llength $broken]} { puts "unjoined: $broken" }
+  return $broken
+}
+
+# tracks of one channel: nets in order of their left ends, a net that a stub from below meets under any net from above
+proc tracks {channel reaches pitch} {
+  global plan colx rowchannel
+  array set span {}
+  foreach term $plan($channel,terms) {
+    lassign $term net x
+    if {![info exists span($net)]} { set span($net) [list $x $x] }
+    lassign $span($net) lo hi
+    set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+  }
+  foreach link $plan(links) {
+    lassign $link net x low high
+    if {[info exists span($net)] && [string range $channel 1 end] >= $low && [string range $channel 1 end] <= $high} {
+      lappend reaches [list $net $channel $x]
     }
   }
-  if {[llength $pending]} { error "the stack must end with a channel" }
-
-  # tracks of each channel: nets from the left, a net from below under any net from above that it meets
-  foreach item $stack {
-    if {[lindex $item 0] ne "chan"} continue
-    set name [lindex $item 1]
-    array unset span
-    array unset under
-    foreach which {below above} {
-      foreach stub $side($name,$which) {
-        lassign $stub row net x
-        if {![info exists span($net)]} { set span($net) [list $x $x] }
-        lassign $span($net) lo hi
-        set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-      }
+  foreach reach $reaches {
+    lassign $reach net where x
+    if {$where ne $channel} continue
+    if {![info exists span($net)]} { set span($net) [list $x $x] }
+  }
+  foreach net [array names span] {
+    set extra {}
+    if {[info exists colx($net)]} { lappend extra $colx($net) }
+    if {[info exists rowchannel($net)] && $rowchannel($net) eq $channel} { lappend extra 0 $pitch }
+    foreach reach $reaches { if {[lindex $reach 0] eq $net && [lindex $reach 1] eq $channel} { lappend extra [lindex $reach 2] } }
+    foreach x $extra {
+      lassign $span($net) lo hi
+      set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
     }
-    foreach net [array names span] {
-      set extra {}
-      if {[info exists colx($net)]} { lappend extra $colx($net) }
-      foreach reach $reaches { if {[lindex $reach 0] eq $net && [lindex $reach 1] eq $name} { lappend extra [lindex $reach 2] } }
-      foreach link $links { if {[lindex $link 0] eq $net} { lappend extra [lindex $link 1] } }
-      foreach x $extra {
-        lassign $span($net) lo hi
-        set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-      }
-      set under($net) {}
-    }
-    foreach low $side($name,below) {
-      foreach high $side($name,above) {
-        lassign $low r1 net1 x1 w1
-        lassign $high r2 net2 x2 w2
-        if {$net1 ne $net2 && abs($x1 - $x2) < ($w1 + $w2) / 2.0 + 0.28} { lappend under($net2) $net1 }
-      }
-    }
-    set order [lsort -command {apply {{a b} {upvar 1 span span; expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}}}} [array names span]]
-    set done {}
-    set track 0
-    while {[llength $done] < [llength $order]} {
-      set edge -1e9
-      set now {}
-      foreach net $order {
-        if {$net in $done} continue
-        set ready 1
-        foreach other $under($net) { if {$other ni $done} { set ready 0 } }
-        if {!$ready || [lindex $span($net) 0] < $edge} continue
-        lappend now $net
-        set tracks($name,$net) $track
-        set edge [expr {[lindex $span($net) 1] + 0.7}]
-      }
-      if {![llength $now]} { error "channel $name: the nets [lsearch -all -inline -not $order $done] block each other" }
-      lappend done {*}$now
-      incr track
-    }
-    set count($name) $track
-    puts "channel $name: $track tracks"
-    foreach net [array names span] {
-      set spans($name,$net) $span($net)
-      global netspan
-      lappend netspan($net) [list $name [format %.2f [lindex $span($net) 0]] [format %.2f [lindex $span($net) 1]]]
+    set under($net) {}
+  }
+  foreach low $plan($channel,terms) {
+    if {[lindex $low 3] ne "below"} continue
+    foreach high $plan($channel,terms) {
+      if {[lindex $high 3] ne "above"} continue
+      lassign $low net1 x1
+      lassign $high net2 x2
+      if {$net1 ne $net2 && abs($x1 - $x2) < 0.3999} { lappend under($net2) $net1 }
     }
   }
+  set order [lsort -command {apply {{a b} {upvar 1 span span; expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}}}} [array names span]]
+  set done {}
+  set track 0
+  set assigned {}
+  while {[llength $done] < [llength $order]} {
+    set edge -1e9
+    set now {}
+    foreach net $order {
+      if {$net in $done} continue
+      set ready 1
+      foreach other $under($net) { if {$other ni $done} { set ready 0 } }
+      if {!$ready || [lindex $span($net) 0] < $edge} continue
+      lappend now $net
+      lappend assigned [list $net $track {*}$span($net)]
+      set edge [expr {[lindex $span($net) 1] + 0.75}]
+    }
+    if {![llength $now]} {
+      set left [lmap net $order {expr {$net in $done ? [continue] : $net}}]
+      foreach net $left { puts "  $net under [lmap other $under($net) {expr {$other in $done ? [continue] : $other}}]" }
+      error "channel $channel: $left block each other"
+    }
+    lappend done {*}$now
+    incr track
+  }
+  set plan($channel,tracks) $assigned
+  set plan($channel,count) $track
+  puts "channel $channel: $track tracks: [lmap t $assigned {format "%s@%d(%.1f-%.1f)" {*}$t}]"
+}
 
-  # heights bottom up, then devices, stubs and tracks
+# metal 3 links up the stack for nets with pieces in several channels, in lanes from x = LANE,
+# each as close as it can stand to the net's terminals; lanes are shared by links that do not overlap
+proc joinrows {rows manualnets lane limit} {
+  global plan
+  plan $rows $manualnets
+  set links {}
+  foreach item [lsort -index 0 [links $rows {}]] {
+    lassign $item net low high
+    set xs {}
+    for {set c $low} {$c <= $high} {incr c} {
+      foreach term $plan(c$c,terms) { if {[lindex $term 0] eq $net} { lappend xs [lindex $term 1] } }
+    }
+    set xs [lsort -real $xs]
+    set target [lindex $xs [expr {[llength $xs] / 2}]]
+    set best ""
+    for {set k 0} {$lane + 0.7 * $k <= $limit} {incr k} {
+      set x [expr {$lane + 0.7 * $k}]
+      set free 1
+      if {[info exists used($k)]} {
+        foreach span $used($k) { if {$low <= [lindex $span 1] && $high >= [lindex $span 0]} { set free 0 } }
+      }
+      if {$free && ($best eq "" || abs($x - $target) < abs([lindex $best 1] - $target))} { set best [list $k $x] }
+    }
+    if {$best eq ""} { error "no lane left for $net" }
+    lassign $best k x
+    lappend used($k) [list $low $high]
+    lappend links [list $net $x $low $high]
+  }
+  set plan(links) $links
+  foreach link $links { puts "link [lindex $link 0] at [lindex $link 1], c[lindex $link 2] to c[lindex $link 3]" }
+}
+
+# heights bottom up, then devices, taps, wells, stubs and tracks
+proc draw {rows y0 reaches pitch} {
+  global plan colx trackpitch spine
+  set count $plan(count)
   set y $y0
-  global tracky
-  foreach item $stack {
-    switch [lindex $item 0] {
-      space { set y [expr {$y + [lindex $item 1]}] }
-      chan {
-        set name [lindex $item 1]
-        set base($name) $y
-        set y [expr {$y + max(1.0, 0.5 + $trackpitch * $count($name))}]
-        set top($name) $y
-      }
-      row {
-        lassign $item kind name type flip
-        lassign $plan($name) placed height
-        foreach device $placed {
-          lassign $device dname w l x nets body fresh half
-          set g [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 w $w l $l topc $flip botc [expr {!$flip}]]
-          set yc [snap5 [expr {$y + 0.1 + $height / 2.0}]]
-          getcell $g child 0 0 parent [snap5 $x]um [snap5 $yc]um
-          identify $dname
-          if {[lindex $device 8] ne ""} {
-            # deep n-well: the transistor's own tap ring is the isolated p-well
-            at [expr {$x - 2.5}] [expr {$yc - 2.5}] [expr {$x + 2.5}] [expr {$yc + 2.5}]
-            sky130::deep_nwell_draw
-          }
-        }
-        set rowcentre($name) [snap5 [expr {$y + 0.1 + $height / 2.0}]]
-        set previous ""
-        foreach device $placed {
-          lassign $device dname w l x nets body fresh half well
-          set half2 [expr {$w / 2.0 + ($type eq "n" ? 0.715 : 0.74)}]
-          if {$previous ne "" && $type eq "p"} {
-            set reach [expr {min($join, $half2) + 0.18}]
-            rect nwell [expr {$previous}] [expr {$rowcentre($name) - $reach}] [expr {$x - $half}] [expr {$rowcentre($name) + $reach}]
-          }
-          if {!$fresh} {
-            set bridge [expr {min($join, $half2) - 0.05}]
-            rect locali [expr {$previous - 0.01}] [expr {$rowcentre($name) - $bridge}] [expr {$x - $half + 0.01}] [expr {$rowcentre($name) + $bridge}]
-          }
-          set join $half2
-          set previous [expr {$x + $half}]
-        }
-        set rowheight($name) $height
-        set y [expr {$y + $height + 0.2}]
-      }
+  for {set c 0} {$c <= $count} {incr c} {
+    tracks c$c $reaches $pitch
+    set facing 0
+    if {$c > 0 && [lindex $plan([lindex $rows [expr {$c - 1}] 0]) 1] eq "down"} { incr facing }
+    if {$c < $count && [lindex $plan([lindex $rows $c 0]) 1] eq "up"} { incr facing }
+    set least [lindex {0.6 0.8 1.3} $facing]
+    if {$c == 0 || $c == $count} { set least [expr {$facing ? 0.8 : 0.3}] }
+    set n $plan(c$c,count)
+    set height [expr {$n ? 0.64 + ($n - 1) * $trackpitch : 0}]
+    set height [expr {max($height, $least)}]
+    set plan(c$c,base) $y
+    set plan(c$c,top) [expr {$y + $height}]
+    set y [expr {$y + $height}]
+    if {$c == $count} break
+    set name [lindex $rows $c 0]
+    lassign $plan($name) type dir placed wmax
+    set g [gatereach $type]
+    if {$dir eq "down"} {
+      set ref [snap5 [expr {$y + $g + 0.145}]]
+      set top [expr {$ref + $wmax}]
+    } else {
+      set ref [snap5 [expr {$y + $wmax}]]
+      set top [expr {$ref + $g + 0.145}]
     }
+    set plan($name,ref) $ref
+    set plan($name,bottom) $y
+    set plan($name,top) $top
+    set y $top
   }
-  global rownets rowy
-  set i 0
-  foreach net $rownets { set rowy($net) [expr {$y + 0.5 + 0.6 * $i}]; incr i }
-  foreach item $stack {
-    if {[lindex $item 0] ne "chan"} continue
-    set name [lindex $item 1]
-    foreach key [array names spans $name,*] {
-      set net [lindex [split $key ,] 1]
-      set ty [expr {$base($name) + 0.4 + $trackpitch * $tracks($key)}]
-      set tracky($name,$net) $ty
-      lassign $spans($key) lo hi
-      hwire metal2 $ty [expr {$lo - 0.2}] [expr {$hi + 0.2}] 0.38
-      if {[info exists colx($net)]} {
-        via2 $colx($net) $ty
-        via3 $colx($net) $ty
-        rect metal3 [expr {$colx($net) - 0.2}] [expr {$ty - 0.31}] [expr {$colx($net) + 0.2}] [expr {$ty + 0.31}]
+  set plan(height) $y
+  for {set c 0} {$c <= $count} {incr c} { puts [format "c%d %.2f-%.2f" $c $plan(c$c,base) $plan(c$c,top)] }
+  foreach row $rows { set name [lindex $row 0]; puts [format "%s %.2f-%.2f" $name $plan($name,bottom) $plan($name,top)] }
+
+  foreach row $rows {
+    set name [lindex $row 0]
+    lassign $plan($name) type dir placed wmax index
+    set ref $plan($name,ref)
+    set sign [expr {$dir eq "down" ? 1 : -1}]
+    set shift [diffshift $type]
+    lassign $plan($name,extent) xlo xhi
+
+    # devices
+    foreach item $placed {
+      if {[lindex $item 0] ne "device"} continue
+      lassign $item kind dname x type w l
+      set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 w $w l $l guard 0 \
+        topc [expr {$dir eq "up"}] botc [expr {$dir eq "down"}]]
+      set origin [expr {$ref + $sign * ($w / 2.0 - $shift)}]
+      getcell $cell child 0 0 parent [snap5 $x]um [snap5 $origin]um
+      identify $dname
+    }
+
+    foreach item $placed {
+      if {[lindex $item 0] ne "dnw"} continue
+      lassign $item kind dname x type w l left gate right box body ring lift
+      set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 w $w l $l guard 1 \
+        topc [expr {$dir eq "up"}] botc [expr {$dir eq "down"}]]
+      set origin [snap5 [expr {$ref + $sign * ($lift + $w / 2.0 - $shift)}]]
+      getcell $cell child 0 0 parent [snap5 $x]um ${origin}um
+      identify $dname
+      set half [expr {$box / 2.0}]
+      at [expr {$x - $half}] [expr {$origin - $half}] [expr {$x + $half}] [expr {$origin + $half}]
+      sky130::deep_nwell_draw
+      set plan($name,dnw) [list [expr {$x - $half}] [expr {$origin - $half}] [expr {$x + $half}] [expr {$origin + $half}]]
+    }
+
+    # tap strip on the side of the sources, joined to each supply terminal in local interconnect
+    set strip [expr {$ref + $sign * ($wmax + 0.27) - ($dir eq "down" ? 0 : 0.17)}]
+    set plan($name,strip) $strip
+    set from [expr {$type eq "n" ? $spine(vss) - 0.1 : $spine(vdd) - 0.1}]
+    tapstrip $type $from [expr {$plan($name,stripend) - 0.12}] $strip
+    mcon $spine([supply $type]) [expr {$strip + 0.085}]
+    foreach item $placed {
+      if {[lindex $item 0] ne "device"} continue
+      lassign $item kind dname x type w l left gate right
+      foreach net [list $left $right] offset [list -1 1] {
+        if {$net ne [supply $type]} continue
+        set tx [expr {$x + $offset * [sdoffset $l]}]
+        rect locali [expr {$tx - 0.085}] [expr {$ref + $sign * ($w - 0.1)}] [expr {$tx + 0.085}] [expr {$strip + 0.085}]
       }
     }
-    foreach which {below above} {
-      foreach stub $side($name,$which) {
-        lassign $stub row net x width start dir tap
-        set ty $tracky($name,$net)
-        set from [expr {$rowcentre($row) + $start}]
-        if {$tap ne ""} { mcon $x [expr {$from - 0.2}] [expr {$from + 0.2}] }
-        vwire metal1 $x $from $ty $width
+    if {$type eq "p"} {
+      set edge [expr {$ref - $sign * ($g + 0.145 + 0.15)}]
+      rect nwell [expr {$from - 0.35}] [expr {$strip + 0.085 + $sign * 0.31}] [expr {$xhi + 0.2}] $edge
+    }
+
+    foreach jumper $plan($name,jumpers) {
+      lassign $jumper net lo hi xs
+      set y [expr {$ref + $sign * 0.21}]
+      hwire metal2 $y [expr {$lo - 0.18}] [expr {$hi + 0.18}] 0.26
+      foreach x $xs { via1 $x $y }
+    }
+
+    # feeds straight through the row
+    foreach item $placed {
+      if {[lindex $item 0] ne "feed" || [lindex $item 1] eq "-"} continue
+      vwire metal1 [lindex $item 2] $plan($name,bottom) $plan($name,top) 0.26
+    }
+
+    # terminals kept for hand wiring, in absolute heights
+    set manual {}
+    foreach term $plan($name,manual) {
+      lassign $term net x side y
+      lappend manual [list $net $x $side [expr {$ref + $sign * $y}]]
+    }
+    set plan($name,manual) $manual
+  }
+
+  for {set c 0} {$c <= $count} {incr c} {
+    foreach track $plan(c$c,tracks) {
+      lassign $track net index lo hi
+      set ty [expr {$plan(c$c,base) + 0.32 + $trackpitch * $index}]
+      set plan(c$c,$net) $ty
+      hwire metal2 $ty [expr {max(0, $lo - 0.2)}] [expr {min($pitch, $hi + 0.2)}] 0.26
+      if {[info exists colx($net)]} { stack23 $colx($net) $ty }
+    }
+    foreach term $plan(c$c,terms) {
+      lassign $term net x half from row side y kind
+      if {$kind eq "reach"} continue
+      lassign $plan($row) type dir
+      set ref $plan($row,ref)
+      set sign [expr {$dir eq "down" ? 1 : -1}]
+      if {$y eq "top"} {
+        set yend [expr {$from eq "below" ? $plan($row,top) : $plan($row,bottom)}]
+      } else {
+        set yend [expr {$ref + $sign * $y}]
+      }
+      if {$kind eq "ring"} { mcon $x $yend }
+      set ty $plan(c$c,$net)
+      set beyond [expr {$from eq "below" ? $ty + 0.165 : $ty - 0.165}]
+      vwire metal1 $x $yend $beyond 0.26
+      set near ""
+      if {[info exists vias(c$c,$net)]} {
+        foreach other $vias(c$c,$net) { if {abs($other - $x) < 0.43} { set near $other } }
+      }
+      if {$near eq ""} {
         via1 $x $ty
+        lappend vias(c$c,$net) $x
+      } else {
+        rect metal1 [expr {min($x, $near) - 0.13}] [expr {$ty - 0.165}] [expr {max($x, $near) + 0.13}] [expr {$ty + 0.165}]
       }
     }
   }
-  foreach link $links {
-    lassign $link net x
+
+  foreach link $plan(links) {
+    lassign $link net x low high
     set ys {}
-    foreach key [array names tracky *,$net] { lappend ys $tracky($key) }
+    for {set c $low} {$c <= $high} {incr c} { if {[info exists plan(c$c,$net)]} { lappend ys $plan(c$c,$net) } }
     set ys [lsort -real $ys]
-    if {[llength $ys] < 1} { error "link $net at $x meets no track" }
-    if {[info exists rowy($net)]} { lappend ys $rowy($net) }
-    vwire metal3 $x [expr {[lindex $ys 0] - 0.15}] [expr {[lindex $ys end] + 0.15}] 0.3
-    foreach ty $ys { via2 $x $ty }
+    vwire metal3 $x [expr {[lindex $ys 0] - 0.21}] [expr {[lindex $ys end] + 0.21}] 0.3
+    foreach y $ys { via2 $x $y }
   }
-  return [expr {$y + 0.5 + 0.6 * [llength $rownets]}]
 }
 
-# blocks, as parts of rows: {name w l left gate right ?body? ?well?}
+# floorplan: the transistor stack at the left under the column lines, C_int and C_sub in a column
+# at the right edge below the photodiode window, C_cds between the window and the column lines
+set pitch 50.0
+set spine(vss) 0.35
+set spine(vdd) 1.0
+set start 1.45
+set manualnets {vi sf_gate hold}
 
-proc ota_n {} {
-  return {{ota.XM2 4 2 vo vcn ns} {ota.XM1 4 2 ns vi vss}}
-}
-proc ota_p {} {
-  return {{ota.XM3 4 2 vo vcp ps} {ota.XM4 2 4 ps vbp vdd}}
-}
+set readout 22.0
+set rows [list \
+  [list r1 n down $start {tswitch.XM5 tswitch.XM1 tswitch.XM3 {at 11} -ota.XM2 -ota.XM1 {at 31} {dnw tswitch.XM2 5.0 vim vdd 1.6}}] \
+  [list r2 p up $start {tswitch.XM4 ota.XM3 ota.XM4 comp.XM7 comp.XM9 comp.XM13 comp.XM3 comp.XM4}] \
+  [list r3 n down $start {subnet.XM1 subnet.XM2 dff.XM12 dff.XM11 comp.XM5 comp.XM1 comp.XM2 -comp.XM8 comp.XM18 comp.XM14 comp.XM15}] \
+  [list r4 p up $start {dff.XM1P dff.XM2P dff.XM3PA dff.XM3PB dff.XM4A dff.XM4B dff.XM5PA dff.XM5PB
+    -cds_sf.XM1 cds_sf.XM8 cds_sf.XM9 cds_sf.XM10 -cds_sf.XM17 {at $readout} cds_sf.XM4 {gap 0.5} -cds_sf.XM11}] \
+  [list r5 n down $start {dff.XM1N dff.XM2N dff.XM3NA dff.XM3NB dff.XM4C dff.XM4D dff.XM5NB dff.XM5NA
+    -cds_sf.XM2 cds_sf.XM5 cds_sf.XM6 cds_sf.XM7 cds_sf.XM18 cds_sf.XM14 cds_sf.XM15 {at $readout} cds_sf.XM3 {gap 0.5} -cds_sf.XM16 cds_sf.XM12 cds_sf.XM13}] \
+  [list r6 p up $start {dff.XM6PA dff.XM6PB dff.XM8A dff.XM8B dff.XM10PA dff.XM10PB dff.XM9P}] \
+  [list r7 n down $start {dff.XM6NA dff.XM6NB dff.XM8C dff.XM8D dff.XM10NB dff.XM10NA dff.XM9N}]]
+array set rowchannel {rst c0 en c2 sh c4 cds c4 rcl c4 sel c4 strobe c4 clr c4}
 
-proc tswitch_n {} {
-  return {{tswitch.XM5 0.42 0.15 vss rst rst_n} {tswitch.XM3 0.42 0.15 vim rst_n mid}
-    {tswitch.XM1 0.42 0.15 mid rst vo}}
-}
-proc tswitch_well {} {
-  return {{tswitch.XM2 0.42 0.15 mid rst vi vim vdd}}
-}
-proc tswitch_p {} {
-  return {{tswitch.XM4 0.42 0.15 vdd rst rst_n}}
-}
 
-proc subnet_n {} {
-  return {{subnet.XM2 1 0.15 step b bp} {subnet.XM1 0.42 0.15 bp b_n vss}}
-}
 
-proc comp_n1 {} {
-  return {{comp.XM5 1 2 vss vbn tail} {comp.XM16 1 0.15 tail en source_vo} {comp.XM1 3 1 source_vo vo a}
-    {comp.XM2 3 1 x vref source_ref} {comp.XM17 1 0.15 source_ref en tail} {comp.XM12 1 0.15 sink_en en vss}}
-}
-proc comp_n2 {} {
-  return {{comp.XM11 1 2 sink_en vbn y} {comp.XM14 0.42 0.15 d y limit} {comp.XM15 1 2 limit vbn vss}
-    {comp.XM8 0.42 0.15 vss en en_n} {comp.XM9 0.42 0.15 x en_n vss} {comp.XM18 0.42 0.15 vss en_n d}}
-}
-proc comp_p {} {
-  return {{comp.XM3 1 4 vdd a a} {comp.XM4 1 4 x a vdd} {comp.XM10 1 1 vdd x y}
-    {comp.XM13 0.42 0.5 vdd y d} {comp.XM7 0.42 0.35 vdd en en_n}}
-}
-
-proc dff_n {} {
-  return {{dff.XM1N 0.42 0.15 vss strobe strobe_n} {dff.XM2N 0.42 0.15 strobe_p strobe_n vss}
-    {dff.XM3NA 0.42 0.15 vss strobe_n m_down} {dff.XM3NB 0.42 0.15 m_down d m1}
-    {dff.XM4C 0.42 0.15 m2 m1 vss} {dff.XM4D 0.42 0.15 vss clr m2}
-    {dff.XM5NB 0.42 0.15 m1 m2 mf_down} {dff.XM5NA 0.42 0.15 mf_down strobe vss}
-    {dff.XM6NA 0.42 0.15 vss m2 s_down} {dff.XM6NB 0.42 0.15 s_down strobe_p s1}
-    {dff.XM8C 0.42 0.15 b s1 vss} {dff.XM8D 0.42 0.15 vss clr b}
-    {dff.XM10NB 0.42 0.15 s1 b sf_down} {dff.XM10NA 0.42 0.15 sf_down strobe_n vss}
-    {dff.XM9N 0.42 0.15 b_n b vss} {dff.XM12 0.42 0.15 vss b bit_mid} {dff.XM11 0.42 0.15 bit_mid sel colbit}}
-}
-proc dff_p1 {} {
-  return {{dff.XM1P 0.42 0.35 vdd strobe strobe_n} {dff.XM2P 0.42 0.35 strobe_p strobe_n vdd}
-    {dff.XM3PA 0.42 0.35 vdd strobe_p m_up} {dff.XM3PB 0.42 0.35 m_up d m1}
-    {dff.XM4A 1.26 0.35 vdd m1 m_series} {dff.XM4B 1.26 0.35 m_series clr m2}
-    {dff.XM5PA 0.42 0.35 vdd strobe_n mf_up} {dff.XM5PB 0.42 0.35 mf_up m2 m1}}
-}
-proc dff_p2 {} {
-  return {{dff.XM6PA 0.42 0.35 vdd m2 s_up} {dff.XM6PB 0.42 0.35 s_up strobe_n s1}
-    {dff.XM8A 1.26 0.35 vdd s1 s_series} {dff.XM8B 1.26 0.35 s_series clr b}
-    {dff.XM10PA 0.42 0.35 vdd strobe sf_up} {dff.XM10PB 0.42 0.35 sf_up b s1}
-    {dff.XM9P 0.42 0.35 b_n b vdd}}
-}
-
-proc cds_sf_n {} {
-  return {{cds_sf.XM2 0.42 0.15 vss sh sh_n} {cds_sf.XM3 0.42 0.15 hold sh vo}
-    {cds_sf.XM5 0.42 0.15 vss cds clamp_n} {cds_sf.XM6 0.42 0.15 clamp_n rcl and_mid} {cds_sf.XM7 0.42 0.15 and_mid sel vss}
-    {cds_sf.XM12 1 0.5 vsf sf_gate sf_source} {cds_sf.XM13 2 0.15 sf_source sel col} {cds_sf.XM14 0.42 0.15 col sel discharge}
-    {cds_sf.XM15 0.42 4 discharge rcl vss}}
-}
-proc cds_sf_p {} {
-  return {{cds_sf.XM1 0.42 0.15 vdd sh sh_n} {cds_sf.XM4 0.42 0.15 hold sh_n vo}
-    {cds_sf.XM8 0.42 0.15 vdd cds or_mid} {cds_sf.XM9 0.42 0.15 or_mid rcl clamp_n} {cds_sf.XM10 0.42 0.15 clamp_n sel or_mid}
-    {cds_sf.XM11 0.42 0.15 vclamp clamp_n sf_gate}}
-}
-
-# floorplan: rows bottom up, then links between channels and drops to the row lines
-# b and b_n rise far from the ota's input, so that the latch couples equally little into vi
-set stack [list {chan c0} \
-  [list row r1 n 0 0.5 [concat [comp_n1] {{gap 1}} [subnet_n] [tswitch_n] [ota_n] {{gap 0.8}} [tswitch_well]]] \
-  {chan c1} \
-  [list row r2 p 1 0.5 [concat [comp_p] {{gap 1}} [tswitch_p] [ota_p]]] \
-  {chan c2} \
-  [list row r3 n 0 0.5 [concat [comp_n2] {{gap 1}} [cds_sf_n]]] \
-  {chan c3} \
-  [list row r4 p 1 0.5 [concat [cds_sf_p] {{gap 1}} [dff_p1] {{gap 1}} [dff_p2]]] \
-  {chan c4} \
-  [list row r5 n 0 0.5 [dff_n]] \
-  {chan c5}]
-
-set links {
-  {sink_en 1.4} {strobe_n 2.8} {sh_n 4.2} {y 5.6} {a 7.0} {cds 8.4} {en 9.8} {clamp_n 11.2}
-  {x 12.6} {en_n 14.0} {d 15.4} {m2 16.8} {strobe_p 18.2} {b_n 18.9} {m1 19.6} {b 20.3} {vo 21.0}
-  {rst 22.4} {rst_n 23.8} {sh 23.8} {rcl 25.2} {sf_gate 28.0} {s1 30.8} {sel 32.2} {clr 33.6}
-  {strobe 35.0} {vi 39.5}
-}
-
-set pitch 62.0
-set reaches {{vss c0 57.0} {vss c2 57.0} {vi c1 47.2} {vo c1 57.5} {bp c1 58.5} {hold c3 59.0} {sf_gate c3 47.0} {vss c4 58.0}}
-set top [build 0.3 $stack $reaches $links]
-if {$top > $pitch} { error "the rows need [format %.2f $top] um, more than the pitch" }
-
-# capacitors: mirrored ones have the bottom-plate strip on their left
-proc mim {name w cx cy mirrored} {
+# capacitors: the generator puts the bottom plate's contact strip on the right, or on the left when mirrored
+proc mim {name w left bottom mirrored} {
+  set cx [expr {$left + $w / 2.0 + ($mirrored ? -0.73 : 0.73)}]
+  set cy [expr {$bottom + $w / 2.0}]
   set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
   if {$mirrored} {
     getcell $g 180 child 0 0 parent [snap5 $cx]um [snap5 $cy]um
@@ -396,77 +702,174 @@ proc mim {name w cx cy mirrored} {
     getcell $g child 0 0 parent [snap5 $cx]um [snap5 $cy]um
   }
   identify $name
-  set sign [expr {$mirrored ? -1 : 1}]
-  set mid [expr {$cx - $sign * 0.73}]
-  return [list [expr {$mid - $w / 2.0 + 0.195}] [expr {$mid + $w / 2.0 - 0.195}] [expr {$mid + $sign * ($w / 2.0 + 1.4)}]]
+  set right [expr {$left + $w}]
+  set top [expr {$bottom + $w}]
+  set strip [expr {$mirrored ? $left - 1.4 : $right + 1.4}]
+  return [dict create left $left right $right bottom $bottom top $top strip $strip \
+    plate [list [expr {$mirrored ? $left - 1.66 : $left - 0.2}] [expr {$bottom - 0.2}] [expr {$mirrored ? $right + 0.2 : $right + 1.66}] [expr {$top + 0.2}]]]
 }
 
-proc stack {x y} {
-  via2 $x $y
-  via3 $x $y
-  rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
+# the integration and subtraction capacitors with their dummies, bottom up, in a column at the right edge
+set capleft [expr {$pitch - 6.66}]
+set column {}
+foreach {name mirrored} {subnet.XD1 0 subnet.XC1 0 subnet.XC2 0 subnet.XD2 1} {
+  lappend column $name $mirrored
 }
+set stripx [expr {$pitch - 0.41}]
+set reachlist [list [list vo c1 $stripx] [list bp c2 $stripx] [list vss c0 $stripx] [list vss c3 [expr {$capleft - 1.4}]]]
 
-proc capacitors {} {
-  global tracky
-  # integration and subtraction capacitors between shorted dummies
-  set cx 52.0
-  foreach {name cy} {subnet.XD1 3.2 subnet.XC1 9.6 subnet.XC2 16.0 subnet.XD2 22.4} {
-    set plate($name) [concat [mim $name 4.85 $cx $cy 0] $cy]
+joinrows $rows $manualnets 9.0 [expr {$readout - 1.0}]
+if {[catch {draw $rows 0 {} $pitch} message]} { puts $::errorInfo; error $message }
+puts "stack height [format %.2f $plan(height)]"
+
+# manual terminals by device: the x of a source or drain on NET, or of the gate
+proc terminal {row net side} {
+  global plan
+  foreach term $plan($row,manual) {
+    lassign $term tnet x tside y
+    if {$tnet eq $net && $tside eq $side} { return [list $x $y] }
   }
-  foreach {name chan} {subnet.XD1 c0 subnet.XD2 c2} {
-    lassign $plate($name) left right strip cy
-    hwire metal4 $cy $right $strip 1.0
-    hwire metal4 $cy $strip 57.25 0.6
-    vwire metal4 57.0 [expr {min($cy, $tracky($chan,vss))}] [expr {max($cy, $tracky($chan,vss))}] 0.5
-    stack 57.0 $tracky($chan,vss)
-  }
-  lassign $plate(subnet.XC1) left right strip low
-  lassign $plate(subnet.XC2) left2 right2 strip2 high
-  hwire metal4 $low 47.05 $left 1.0
-  hwire metal4 $high 47.05 $left2 1.0
-  vwire metal4 47.2 [expr {min($low, $tracky(c1,vi))}] [expr {max($high, $tracky(c1,vi))}] 0.5
-  stack 47.2 $tracky(c1,vi)
-  hwire metal4 $low $strip 57.75 0.6
-  vwire metal4 57.5 [expr {min($low, $tracky(c1,vo))}] [expr {max($low, $tracky(c1,vo))}] 0.5
-  stack 57.5 $tracky(c1,vo)
-  hwire metal4 $high $strip2 58.75 0.6
-  vwire metal4 58.5 [expr {min($high, $tracky(c1,bp))}] [expr {max($high, $tracky(c1,bp))}] 0.5
-  stack 58.5 $tracky(c1,bp)
-
-  # readout capacitors: C_cds, then C_hold and C_att on one vss plate
-  set cx 53.0
-  lassign [mim cds_sf.XC2 6.2 $cx 29.5 0] cds_left cds_right cds_strip
-  lassign [mim cds_sf.XC1 4.85 $cx 36.6 1] hold_left hold_right hold_strip
-  lassign [mim cds_sf.XC3 4.75 $cx 43.0 0] att_left att_right att_strip
-  rect metal3 49.9 39.0 55.0 40.6
-  hwire metal4 29.5 46.85 $cds_left 0.6
-  hwire metal4 43.0 46.85 $att_left 0.6
-  vwire metal4 47.0 29.2 43.3 0.5
-  stack 47.0 $tracky(c3,sf_gate)
-  hwire metal4 36.6 $hold_right 59.25 0.6
-  hwire metal4 29.5 $cds_strip 59.25 0.6
-  vwire metal4 59.0 29.2 36.9 0.5
-  stack 59.0 $tracky(c3,hold)
-  hwire metal4 43.0 $att_strip 58.25 0.6
-  vwire metal4 58.0 [expr {min(43.0, $tracky(c4,vss))}] 43.3 0.5
-  stack 58.0 $tracky(c4,vss)
+  error "no $side terminal of $net in $row"
 }
-capacitors
 
-# lines across the cell and the ports at its edges
+# a via stack from a terminal's metal 1 up to metal 4; a gate contact is first widened away from
+# the diffusion, because its own metal 1 is too short for a via
+proc rise {row net side {out 0}} {
+  global plan
+  lassign [terminal $row $net $side] x y
+  lassign $plan($row) type dir placed wmax
+  set sign [expr {$dir eq "down" ? 1 : -1}]
+  if {$side eq "gate"} {
+    set y [expr {$y - $sign * 0.05}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.165}] [expr {$x + 0.145}] [expr {$y + 0.165}]
+  } elseif {$out > 0} {
+    vwire metal1 $x $y [expr {$y + $sign * ($out + 0.165)}] 0.26
+    set y [expr {$y + $sign * $out}]
+  } else {
+    set y [expr {$y - $sign * 0.21}]
+  }
+  stack13 $x $y
+  return [list $x $y]
+}
+
+set S $pitch
+set bottom0 0.5
+set step 6.39
+set caps {}
+set index 0
+foreach {name mirrored} $column {
+  set cap($name) [mim $name 4.85 $capleft [expr {$bottom0 + $step * $index}] $mirrored]
+  incr index
+}
+
+# dummies: both plates on vss, joined over the strip, and tied through a track below
+foreach name {subnet.XD1 subnet.XD2} {
+  set d $cap($name)
+  set cy [expr {([dict get $d bottom] + [dict get $d top]) / 2.0}]
+  hwire metal4 $cy [dict get $d strip] [expr {([dict get $d left] + [dict get $d right]) / 2.0}] 1.0
+}
+via2 $stripx $plan(c0,vss)
+via2 [expr {$capleft - 1.4}] $plan(c3,vss)
+
+# bottom plates of C_int and C_sub drop to their tracks at the strip
+via2 $stripx $plan(c1,vo)
+via2 $stripx $plan(c2,bp)
+foreach {name net} {subnet.XC1 vo subnet.XC2 bp} {
+  set d $cap($name)
+  set y $plan([expr {$net eq "vo" ? "c1" : "c2"}],$net)
+  if {$y < [dict get $d bottom] + 0.01 || $y > [dict get $d top] - 0.01} { error "$net track at $y misses its plate" }
+}
+
+# top plates of C_int and C_sub meet on a strap left of the column, and vi comes in from below
+set strapx [expr {$capleft - 0.5}]
+lassign [rise r1 vi gate] gx gy
+lassign [rise r1 vi sd 0.5] dx dy
+set ci $cap(subnet.XC1)
+set cs $cap(subnet.XC2)
+set cimid [expr {([dict get $ci bottom] + [dict get $ci top]) / 2.0}]
+set csmid [expr {([dict get $cs bottom] + [dict get $cs top]) / 2.0}]
+foreach y [list $cimid $csmid] { hwire metal4 $y $strapx [expr {$capleft + 0.6}] 1.0 }
+vwire metal4 $strapx [expr {$dy - 0.25}] [expr {$csmid + 0.5}] 0.5
+vwire metal4 $gx [expr {$gy - 0.165}] [expr {$dy + 0.25}] 0.33
+hwire metal4 $dy [expr {$gx - 0.165}] $strapx 0.5
+pin pd metal4 $strapx [expr {($cimid + $csmid) / 2.0}]
+
+# vss under vi's run to the strap, from D1's bottom plate, parted around the deep n-well's stack
+set d1 [dict get $cap(subnet.XD1) plate]
+set low [expr {$dy - 0.6}]
+set high [expr {min($dy + 0.55, [dict get $ci bottom] - 1.4)}]
+rect metal3 [expr {$gx + 0.5}] $low [expr {$dx - 0.47}] $high
+rect metal3 [expr {$dx + 0.47}] $low [expr {[lindex $d1 0] + 0.2}] $high
+rect metal3 [expr {$dx - 0.77}] [expr {$dy + 0.7}] [expr {$dx + 0.77}] [expr {$dy + 1.15}]
+rect metal3 [expr {$dx - 0.77}] $low [expr {$dx - 0.47}] [expr {$dy + 1.15}]
+rect metal3 [expr {$dx + 0.47}] $low [expr {$dx + 0.77}] [expr {$dy + 1.15}]
+
+# readout capacitors: C_att below C_cds, both with sf_gate on top; C_hold left of C_cds's strip
+set att [mim cds_sf.XC3 7.68 [expr {$capleft - 1.64 - 1.98 - 7.68}] [dict get $cap(subnet.XD2) bottom] 0]
+set cds [mim cds_sf.XC2 9.0 [expr {[dict get $att right] - 9.0 + 0.9}] [expr {max([dict get $att top] + 1.6, $plan(c4,top) + 2.5)}] 1]
+set hold [mim cds_sf.XC1 3.5 [expr {[dict get $cds strip] - 0.26 - 1.34 - 3.5 - 0.2}] [expr {[dict get $cds bottom] + 3.3}] 1]
+via2 [dict get $att strip] $plan(c3,vss)
+set d2 [dict get $cap(subnet.XD2) plate]
+set ap [dict get $att plate]
+rect metal3 [expr {[lindex $ap 2] - 0.1}] [expr {max([lindex $ap 1], [lindex $d2 1])}] [expr {[lindex $d2 0] + 0.1}] [expr {min([lindex $ap 3], [lindex $d2 3])}]
+puts "C_att [dict get $att left]-[dict get $att right] x [dict get $att bottom]-[dict get $att top]"
+puts "C_cds [dict get $cds left]-[dict get $cds right] x [dict get $cds bottom]-[dict get $cds top]"
+puts "C_hold [dict get $hold left]-[dict get $hold right] x [dict get $hold bottom]-[dict get $hold top]"
+
+# sf_gate: the clamp pair's shared drain and the follower's gate on one metal 4 spine to C_att and C_cds
+lassign [rise r4 sf_gate sd] s1x s1y
+lassign [rise r5 sf_gate sd] s2x s2y
+lassign [rise r5 sf_gate gate] s3x s3y
+set spine_sf [expr {($s1x + $s2x) / 2.0}]
+hwire metal4 $s1y $s1x $spine_sf 0.33
+hwire metal4 $s2y $s2x $spine_sf 0.33
+hwire metal4 $s3y $spine_sf $s3x 0.33
+set sfy [expr {([dict get $att top] + [dict get $att bottom]) / 2.0 + 1.5}]
+vwire metal4 $spine_sf [expr {min($s1y, $sfy) - 0.165}] [expr {max($s2y, $s3y) + 0.165}] 0.45
+hwire metal4 $sfy $spine_sf [expr {[dict get $att left] + 1.0}] 0.5
+set joinx [expr {([dict get $att left] + [dict get $att right]) / 2.0}]
+vwire metal4 $joinx [expr {[dict get $att top] - 1.0}] [expr {[dict get $cds bottom] + 1.0}] 0.6
+
+# hold: the sample switch's two drains on a spine up to C_hold, whose plate meets C_cds's strip
+lassign [rise r4 hold sd] h1x h1y
+lassign [rise r5 hold sd] h2x h2y
+set spine_h [expr {($h1x + $h2x) / 2.0}]
+set holdy [expr {([dict get $hold bottom] + [dict get $hold top]) / 2.0}]
+set under [expr {[dict get $hold bottom] - 0.9}]
+set into [expr {([dict get $hold left] + [dict get $hold right]) / 2.0}]
+vwire metal4 $spine_h [expr {$h1y - 0.165}] [expr {$under + 0.25}] 0.45
+hwire metal4 $under $spine_h $into 0.5
+vwire metal4 $into $under [expr {[dict get $hold bottom] + 1.0}] 0.5
+hwire metal4 $holdy [expr {[dict get $hold right] - 1.0}] [dict get $cds strip] 0.5
+
+# vss under the sensitive metal 4: C_att's and C_hold's bottom plates reach under the spines,
+# which cross the row lines between the two readout rows
+rect metal3 [expr {$spine_sf - 0.6}] [expr {$s1y + 0.66}] [expr {$spine_sf + 0.98}] [expr {min($s2y, $s3y) - 0.66}]
+rect metal3 [expr {$spine_h - 0.6}] [expr {$h1y + 0.66}] [expr {$spine_h + 0.6}] [expr {$h2y - 0.66}]
+set attplate [dict get $att plate]
+rect metal3 [expr {$spine_sf + 0.6}] [expr {$sfy - 0.7}] [lindex $attplate 0] [expr {$sfy + 0.7}]
+set holdplate [dict get $hold plate]
+rect metal3 [expr {$spine_h - 0.6}] [expr {$h2y + 0.7}] [expr {$spine_h + 0.6}] [expr {$under + 0.6}]
+rect metal3 [expr {$spine_h - 0.6}] [expr {$under - 0.6}] [expr {$into + 0.6}] [expr {[lindex $holdplate 1] + 0.1}]
+rect metal3 [expr {$joinx - 0.6}] [lindex $attplate 3] [expr {$joinx + 0.6}] [expr {[dict get $cds bottom] - 1.4}]
+set tie [expr {$s3x + 0.17 + 0.4}]
+rect metal3 $tie [expr {$sfy + 0.7}] [expr {$tie + 0.6}] [lindex $holdplate 1]
+
+# column lines up the cell in metal 4, row lines across it in metal 2, each labelled at its edge
 foreach net $colnets {
   vwire metal4 $colx($net) 0 $pitch 0.3
   pin $net metal4 $colx($net) 0.3
 }
-foreach net $rownets {
-  hwire metal2 $rowy($net) 0 $pitch 0.3
-  pin $net metal2 0.3 $rowy($net)
+foreach net {vss vdd} {
+  vwire metal1 $spine($net) 0 $plan(height) 0.26
+  stack13 $spine($net) [expr {($plan(r1,bottom) + $plan(r1,top)) / 2.0 + ($net eq "vss" ? 0 : 1.0)}]
 }
-pin pd metal4 47.2 [expr {$tracky(c1,vi) + 1.0}]
+foreach net $rownets {
+  pin $net metal2 0.3 $plan($rowchannel($net),$net)
+}
 
 # the photodiode window stays free of devices and of metal above metal 1
-set window {51.8 45.8 60.3 54.3}
+set window [list [expr {$pitch - 8.1}] [expr {$pitch - 8.1}] $pitch $pitch]
 at 0 0 $pitch $pitch
 property FIXED_BBOX [box values]
 
