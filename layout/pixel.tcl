@@ -137,60 +137,31 @@ foreach device [concat [ota] [tswitch] [subnet] [comp] [dff] [cds_sf]] {
 }
 
 # rows: devices side by side, abutted on a shared source or drain of equal width;
-# {feed NET} passes NET through the row in metal 1, {gap D} leaves room, {at X} sets the next centre,
-# and a leading minus mirrors a device
+# {gap D} leaves room, {at X} sets the next centre, and a leading minus mirrors a device
 proc rowplan {items x0} {
   global dev
-  set flat {}
-  foreach item $items {
-    if {[lindex $item 0] eq "feeds"} {
-      foreach net [lrange $item 1 end] { lappend flat [list feed $net] }
-    } else {
-      lappend flat $item
-    }
-  }
-  set items $flat
   set placed {}
-  set position -1
   set previous {}
   set extra 0
   set forced ""
   foreach item $items {
-    incr position
     switch [lindex $item 0] {
       gap { set extra [expr {$extra + [lindex $item 1]}]; continue }
       at { set forced [uplevel #0 [list expr [lindex $item 1]]]; continue }
-      feed {
-        set net [lindex $item 1]
-        switch [lindex $previous 0] {
-          "" { set x [expr {$x0 + 0.13}] }
-          feed { set x [expr {[lindex $previous 1] + 0.4}] }
-          default { set x [expr {[lindex $previous 1] + [lindex $previous 3] / 2.0 + 0.53}] }
-        }
-        set x [snap5 [expr {$x + $extra}]]
-        if {$forced ne ""} { set x $forced; set forced "" }
-        set previous [list feed $x]
-        lappend placed [list feed $net $x]
-        set index($position) $x
-        set extra 0
-        continue
-      }
     }
     if {[lindex $item 0] eq "dnw"} {
       # a device in its own deep n-well, its tap ring the isolated p-well
       lassign $item kind name box body ring lift
-      if {$lift eq ""} { set lift 0 }
       lassign $dev($name) type w l left gate right
       set reach [expr {$box / 2.0 + 0.4}]
-      switch [lindex $previous 0] {
-        "" { set x [expr {$x0 + $reach}] }
-        feed { set x [expr {[lindex $previous 1] + 0.13 + 0.5 + $reach}] }
-        default { set x [expr {[lindex $previous 1] + [halfwidth [lindex $previous 3]] + 0.5 + $reach}] }
+      if {![llength $previous]} {
+        set x [expr {$x0 + $reach}]
+      } else {
+        set x [expr {[lindex $previous 1] + [halfwidth [lindex $previous 3]] + 0.5 + $reach}]
       }
       set x [snap5 [expr {$x + $extra}]]
       if {$forced ne ""} { set x $forced; set forced "" }
       lappend placed [list dnw $name $x $type $w $l $left $gate $right $box $body $ring $lift]
-      set index($position) $x
       set previous [list device [expr {$x + $reach + 0.5 - 0.29}] 0 0 ""]
       set extra 0
       continue
@@ -198,14 +169,13 @@ proc rowplan {items x0} {
     set name [string trimleft $item -]
     lassign $dev($name) type w l left gate right
     if {[string index $item 0] eq "-"} { lassign [list $right $left] left right }
-    switch [lindex $previous 0] {
-      "" { set x [expr {$x0 + [halfwidth $l]}]; set shared 0 }
-      feed { set x [expr {[lindex $previous 1] + 0.53 + $l / 2.0}]; set shared 0 }
-      default {
-        lassign $previous kind px pw pl pright
-        set shared [expr {$extra == 0 && $forced eq "" && $pright eq $left && abs($pw - $w) < 1e-6 && [abuts $pl $l]}]
-        set x [expr {$px + ($pl + $l) / 2.0 + ($shared ? 0.29 : 0.85)}]
-      }
+    if {![llength $previous]} {
+      set x [expr {$x0 + [halfwidth $l]}]
+      set shared 0
+    } else {
+      lassign $previous kind px pw pl pright
+      set shared [expr {$extra == 0 && $forced eq "" && $pright eq $left && abs($pw - $w) < 1e-6 && [abuts $pl $l]}]
+      set x [expr {$px + ($pl + $l) / 2.0 + ($shared ? 0.29 : 0.85)}]
     }
     set x [snap5 [expr {$x + $extra}]]
     if {$forced ne ""} {
@@ -214,12 +184,9 @@ proc rowplan {items x0} {
       set forced ""
     }
     lappend placed [list device $name $x $type $w $l $left $gate $right $shared]
-    set index($position) $x
     set previous [list device $x $w $l $right]
     set extra 0
   }
-  global rowindex
-  set rowindex [array get index]
   return $placed
 }
 
@@ -238,12 +205,6 @@ proc rowterminals {placed type} {
   set terminals {}
   set g [gatereach $type]
   foreach item $placed {
-    if {[lindex $item 0] eq "feed"} {
-      lassign $item kind net x
-      if {$net eq "-"} continue
-      lappend terminals [list $net $x 0.13 gate [expr {-$g - 0.145}] feed] [list $net $x 0.13 sd top feed]
-      continue
-    }
     if {[lindex $item 0] eq "dnw"} {
       lassign $item kind name x type w l left gate right box body ring lift
       set sd [sdoffset $l]
@@ -281,21 +242,18 @@ proc plan {rows manualnets} {
   foreach row $rows {
     lassign $row name type dir x0 items
     set placed [rowplan $items $x0]
-    global rowindex
-    set plan($name,positions) $rowindex
     set wmax 0
     foreach item $placed { if {[lindex $item 0] eq "device"} { set wmax [expr {max($wmax, [lindex $item 4])}] } }
     set plan($name) [list $type $dir $placed $wmax $index]
     set gatechannel c[expr {$dir eq "down" ? $index : $index + 1}]
     set sdchannel c[expr {$dir eq "down" ? $index + 1 : $index}]
-    set plan($name,taps) {}
     set plan($name,manual) {}
     foreach terminal [rowterminals $placed $type] {
       lassign $terminal net x half side y kind
       set channel [expr {$side eq "gate" ? $gatechannel : $sdchannel}]
       set from [expr {($channel eq "c$index") ? "above" : "below"}]
-      if {$kind eq "source" && $net eq [supply $type]} { lappend plan($name,taps) $x; continue }
-      if {$net in $manualnets && $kind ne "feed"} { lappend plan($name,manual) [list $net $x $side $y]; continue }
+      if {$kind eq "source" && $net eq [supply $type]} continue
+      if {$net in $manualnets} { lappend plan($name,manual) [list $net $x $side $y]; continue }
       lappend plan($channel,terms) [list $net $x $half $from $name $side $y $kind]
     }
     set xs {}
@@ -304,18 +262,15 @@ proc plan {rows manualnets} {
       if {[lindex $item 0] eq "dnw"} {
         set reach [expr {[lindex $item 9] / 2.0 + 0.4}]
         lappend xs [expr {[lindex $item 2] - $reach}] [expr {[lindex $item 2] + $reach}]
-      } elseif {[lindex $item 0] eq "device"} {
+      } else {
         set stripend [expr {max($stripend, [lindex $item 2] + [halfwidth [lindex $item 5]])}]
         lassign $item kind dname x type w l
         lappend xs [expr {$x - [halfwidth $l]}] [expr {$x + [halfwidth $l]}]
-      } else {
-        lappend xs [expr {[lindex $item 2] - 0.13}] [expr {[lindex $item 2] + 0.13}]
       }
     }
     set plan($name,extent) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     set plan($name,stripend) $stripend
-    puts "row $name: [format %.2f [lindex $plan($name,extent) 0]] to [format %.2f [lindex $plan($name,extent) 1]], width $wmax"
-    puts "  [lmap item $placed {format %s@%.2f [lindex $item 1] [lindex $item 2]}]"
+    puts [format "row %s: %.2f to %.2f um" $name {*}$plan($name,extent)]
     incr index
   }
   set plan(count) $count
@@ -361,54 +316,24 @@ proc plan {rows manualnets} {
   }
 }
 
-# every net that has pieces in several channels must be joined by feeds, a column line or a hand wire
-proc links {rows joined} {
+# nets with pieces in several channels, other than the column lines that every piece reaches
+proc links {} {
   global plan colx rowchannel
-  set nets {}
   for {set c 0} {$c <= $plan(count)} {incr c} {
-    foreach term $plan(c$c,terms) {
-      set net [lindex $term 0]
-      lappend where($net) $c
-      if {$net ni $nets} { lappend nets $net }
-    }
+    foreach term $plan(c$c,terms) { lappend where([lindex $term 0]) $c }
   }
-  foreach net [array names rowchannel] {
-    lappend where($net) [string range $rowchannel($net) 1 end]
-    if {$net ni $nets} { lappend nets $net }
-  }
-  set index 0
-  foreach row $rows {
-    foreach item [lindex $row 4] {
-      if {[lindex $item 0] eq "feed"} { lappend feeds([lindex $item 1]) $index }
-      if {[lindex $item 0] eq "feeds"} { foreach net [lrange $item 1 end] { lappend feeds($net) $index } }
-    }
-    incr index
-  }
-  set broken {}
-  foreach net $nets {
-    if {[info exists colx($net)] || $net in $joined} continue
+  foreach net [array names rowchannel] { lappend where($net) [string range $rowchannel($net) 1 end] }
+  set loose {}
+  foreach net [lsort [array names where]] {
+    if {[info exists colx($net)]} continue
     set channels [lsort -unique -integer $where($net)]
-    set reached [lindex $channels 0]
-    set grew 1
-    while {$grew} {
-      set grew 0
-      if {[info exists feeds($net)]} {
-        foreach row $feeds($net) {
-          if {($row in $reached) != (($row + 1) in $reached)} { lappend reached $row [expr {$row + 1}]; set grew 1 }
-        }
-      }
-      set reached [lsort -unique -integer $reached]
-    }
-    set missing {}
-    foreach c $channels { if {$c ni $reached} { lappend missing c$c } }
-    if {[llength $missing]} { lappend broken [list $net [lindex $channels 0] [lindex $channels end]] }
+    if {[llength $channels] > 1} { lappend loose [list $net [lindex $channels 0] [lindex $channels end]] }
   }
-  if {[llength $broken]} { puts "unjoined: $broken" }
-  return $broken
+  return $loose
 }
 
 # tracks of one channel: nets in order of their left ends, a net that a stub from below meets under any net from above
-proc tracks {channel reaches pitch} {
+proc tracks {channel pitch} {
   global plan colx rowchannel
   array set span {}
   foreach term $plan($channel,terms) {
@@ -417,16 +342,12 @@ proc tracks {channel reaches pitch} {
     lassign $span($net) lo hi
     set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
   }
+  set reaches {}
   foreach link $plan(links) {
     lassign $link net x low high
     if {[info exists span($net)] && [string range $channel 1 end] >= $low && [string range $channel 1 end] <= $high} {
       lappend reaches [list $net $channel $x]
     }
-  }
-  foreach reach $reaches {
-    lassign $reach net where x
-    if {$where ne $channel} continue
-    if {![info exists span($net)]} { set span($net) [list $x $x] }
   }
   foreach net [array names span] {
     set extra {}
@@ -474,16 +395,28 @@ proc tracks {channel reaches pitch} {
   }
   set plan($channel,tracks) $assigned
   set plan($channel,count) $track
-  puts "channel $channel: $track tracks: [lmap t $assigned {format "%s@%d(%.1f-%.1f)" {*}$t}]"
+  puts "channel $channel: $track tracks"
 }
 
-# metal 3 links up the stack for nets with pieces in several channels, in lanes from x = LANE,
-# each as close as it can stand to the net's terminals; lanes are shared by links that do not overlap
-proc joinrows {rows manualnets lane limit} {
+# metal 3 links up the stack for nets with pieces in several channels, in lanes from x = LANE to LIMIT,
+# each as close as it can stand to the net's terminals; lanes are shared by links that do not overlap,
+# and a blocked zone {row x1 x2} keeps links that cross that row out of its lanes
+proc joinrows {rows manualnets lane limit {blocked {}}} {
   global plan
   plan $rows $manualnets
   set links {}
-  foreach item [lsort -index 0 [links $rows {}]] {
+  set broken [links]
+  set broken [lsort -integer -decreasing -command {apply {{a b} {expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $broken]
+  # links hemmed in by a blocked zone choose first
+  set first {}
+  set later {}
+  foreach item $broken {
+    set hemmed 0
+    foreach zone $blocked { if {[lindex $item 1] <= [lindex $zone 0] && [lindex $zone 0] < [lindex $item 2]} { set hemmed 1 } }
+    if {$hemmed} { lappend first $item } else { lappend later $item }
+  }
+  set broken [concat $first $later]
+  foreach item $broken {
     lassign $item net low high
     set xs {}
     for {set c $low} {$c <= $high} {incr c} {
@@ -492,9 +425,13 @@ proc joinrows {rows manualnets lane limit} {
     set xs [lsort -real $xs]
     set target [lindex $xs [expr {[llength $xs] / 2}]]
     set best ""
-    for {set k 0} {$lane + 0.7 * $k <= $limit} {incr k} {
-      set x [expr {$lane + 0.7 * $k}]
+    for {set k 0} {$lane + 0.65 * $k <= $limit} {incr k} {
+      set x [expr {$lane + 0.65 * $k}]
       set free 1
+      foreach zone $blocked {
+        lassign $zone row x1 x2
+        if {$low <= $row && $row < $high && $x >= $x1 && $x <= $x2} { set free 0 }
+      }
       if {[info exists used($k)]} {
         foreach span $used($k) { if {$low <= [lindex $span 1] && $high >= [lindex $span 0]} { set free 0 } }
       }
@@ -506,22 +443,23 @@ proc joinrows {rows manualnets lane limit} {
     lappend links [list $net $x $low $high]
   }
   set plan(links) $links
-  foreach link $links { puts "link [lindex $link 0] at [lindex $link 1], c[lindex $link 2] to c[lindex $link 3]" }
+  foreach link $links { puts [format "link %s at %.2f, c%d to c%d" {*}$link] }
 }
 
 # heights bottom up, then devices, taps, wells, stubs and tracks
-proc draw {rows y0 reaches pitch} {
+proc draw {rows y0 pitch} {
   global plan colx trackpitch spine
   set count $plan(count)
   set y $y0
   for {set c 0} {$c <= $count} {incr c} {
-    tracks c$c $reaches $pitch
+    tracks c$c $pitch
     set facing 0
     if {$c > 0 && [lindex $plan([lindex $rows [expr {$c - 1}] 0]) 1] eq "down"} { incr facing }
     if {$c < $count && [lindex $plan([lindex $rows $c 0]) 1] eq "up"} { incr facing }
     set least [lindex {0.6 0.8 1.3} $facing]
     if {$c == 0 || $c == $count} { set least [expr {$facing ? 0.8 : 0.3}] }
     set n $plan(c$c,count)
+    if {[info exists plan(c$c,spare)]} { incr n $plan(c$c,spare) }
     set height [expr {$n ? 0.64 + ($n - 1) * $trackpitch : 0}]
     set height [expr {max($height, $least)}]
     set plan(c$c,base) $y
@@ -544,8 +482,6 @@ proc draw {rows y0 reaches pitch} {
     set y $top
   }
   set plan(height) $y
-  for {set c 0} {$c <= $count} {incr c} { puts [format "c%d %.2f-%.2f" $c $plan(c$c,base) $plan(c$c,top)] }
-  foreach row $rows { set name [lindex $row 0]; puts [format "%s %.2f-%.2f" $name $plan($name,bottom) $plan($name,top)] }
 
   foreach row $rows {
     set name [lindex $row 0]
@@ -607,12 +543,6 @@ proc draw {rows y0 reaches pitch} {
       foreach x $xs { via1 $x $y }
     }
 
-    # feeds straight through the row
-    foreach item $placed {
-      if {[lindex $item 0] ne "feed" || [lindex $item 1] eq "-"} continue
-      vwire metal1 [lindex $item 2] $plan($name,bottom) $plan($name,top) 0.26
-    }
-
     # terminals kept for hand wiring, in absolute heights
     set manual {}
     foreach term $plan($name,manual) {
@@ -636,11 +566,7 @@ proc draw {rows y0 reaches pitch} {
       lassign $plan($row) type dir
       set ref $plan($row,ref)
       set sign [expr {$dir eq "down" ? 1 : -1}]
-      if {$y eq "top"} {
-        set yend [expr {$from eq "below" ? $plan($row,top) : $plan($row,bottom)}]
-      } else {
-        set yend [expr {$ref + $sign * $y}]
-      }
+      set yend [expr {$ref + $sign * $y}]
       if {$kind eq "ring"} { mcon $x $yend }
       set ty $plan(c$c,$net)
       set beyond [expr {$from eq "below" ? $ty + 0.165 : $ty - 0.165}]
@@ -676,10 +602,14 @@ set spine(vdd) 1.0
 set start 1.45
 set manualnets {vi sf_gate hold}
 
+# the ota's input sits at the left end of vi's run to the column, the readout's hold and sf_gate
+# devices next to the readout capacitors
+set ota 16.4
+set tswitch 31.0
 set readout 22.0
 set rows [list \
-  [list r1 n down $start {tswitch.XM5 tswitch.XM1 tswitch.XM3 {at 11} -ota.XM2 -ota.XM1 {at 31} {dnw tswitch.XM2 5.0 vim vdd 1.6}}] \
-  [list r2 p up $start {tswitch.XM4 ota.XM3 ota.XM4 comp.XM7 comp.XM9 comp.XM13 comp.XM3 comp.XM4}] \
+  [list r1 n down $start {{at 11.5} tswitch.XM5 tswitch.XM1 tswitch.XM3 {at $ota} -ota.XM2 -ota.XM1 {at $tswitch} {dnw tswitch.XM2 5.0 vim vdd 1.6}}] \
+  [list r2 p up $start {comp.XM7 comp.XM9 comp.XM13 comp.XM3 comp.XM4 ota.XM3 ota.XM4 tswitch.XM4}] \
   [list r3 n down $start {subnet.XM1 subnet.XM2 dff.XM12 dff.XM11 comp.XM5 comp.XM1 comp.XM2 -comp.XM8 comp.XM18 comp.XM14 comp.XM15}] \
   [list r4 p up $start {dff.XM1P dff.XM2P dff.XM3PA dff.XM3PB dff.XM4A dff.XM4B dff.XM5PA dff.XM5PB
     -cds_sf.XM1 cds_sf.XM8 cds_sf.XM9 cds_sf.XM10 -cds_sf.XM17 {at $readout} cds_sf.XM4 {gap 0.5} -cds_sf.XM11}] \
@@ -688,8 +618,6 @@ set rows [list \
   [list r6 p up $start {dff.XM6PA dff.XM6PB dff.XM8A dff.XM8B dff.XM10PA dff.XM10PB dff.XM9P}] \
   [list r7 n down $start {dff.XM6NA dff.XM6NB dff.XM8C dff.XM8D dff.XM10NB dff.XM10NA dff.XM9N}]]
 array set rowchannel {rst c0 en c2 sh c4 cds c4 rcl c4 sel c4 strobe c4 clr c4}
-
-
 
 # capacitors: the generator puts the bottom plate's contact strip on the right, or on the left when mirrored
 proc mim {name w left bottom mirrored} {
@@ -710,17 +638,19 @@ proc mim {name w left bottom mirrored} {
 }
 
 # the integration and subtraction capacitors with their dummies, bottom up, in a column at the right edge
-set capleft [expr {$pitch - 6.66}]
-set column {}
-foreach {name mirrored} {subnet.XD1 0 subnet.XC1 0 subnet.XC2 0 subnet.XD2 1} {
-  lappend column $name $mirrored
-}
-set stripx [expr {$pitch - 0.41}]
+set capleft [expr {$pitch - 6.76}]
+set column {subnet.XD1 0 subnet.XC1 0 subnet.XC2 0 subnet.XD2 1}
+set stripx [expr {$pitch - 0.51}]
 set reachlist [list [list vo c1 $stripx] [list bp c2 $stripx] [list vss c0 $stripx] [list vss c3 [expr {$capleft - 1.4}]]]
 
-joinrows $rows $manualnets 9.0 [expr {$readout - 1.0}]
-if {[catch {draw $rows 0 {} $pitch} message]} { puts $::errorInfo; error $message }
+# the row lines' channel below the readout keeps a spare track on top for a vss guard
+set plan(c4,spare) 1
+
+# links stay clear of the ota's input and of vi's run along the first row
+joinrows $rows $manualnets 8.8 [expr {$readout - 1.0}] [list [list 0 [expr {$ota + 0.8}] $pitch] [list 1 [expr {$ota + 0.8}] $pitch]]
+draw $rows 0 $pitch
 puts "stack height [format %.2f $plan(height)]"
+if {$plan(height) > $pitch} { error "the rows need [format %.2f $plan(height)] um, more than the pitch" }
 
 # manual terminals by device: the x of a source or drain on NET, or of the gate
 proc terminal {row net side} {
@@ -752,13 +682,10 @@ proc rise {row net side {out 0}} {
   return [list $x $y]
 }
 
-set S $pitch
-set bottom0 0.5
-set step 6.39
-set caps {}
+# C_int and C_sub between their dummies, 1.54 um apart, the least that the bottom plates allow
 set index 0
 foreach {name mirrored} $column {
-  set cap($name) [mim $name 4.85 $capleft [expr {$bottom0 + $step * $index}] $mirrored]
+  set cap($name) [mim $name 4.85 $capleft [expr {0.5 + 6.39 * $index}] $mirrored]
   incr index
 }
 
@@ -812,9 +739,6 @@ via2 [dict get $att strip] $plan(c3,vss)
 set d2 [dict get $cap(subnet.XD2) plate]
 set ap [dict get $att plate]
 rect metal3 [expr {[lindex $ap 2] - 0.1}] [expr {max([lindex $ap 1], [lindex $d2 1])}] [expr {[lindex $d2 0] + 0.1}] [expr {min([lindex $ap 3], [lindex $d2 3])}]
-puts "C_att [dict get $att left]-[dict get $att right] x [dict get $att bottom]-[dict get $att top]"
-puts "C_cds [dict get $cds left]-[dict get $cds right] x [dict get $cds bottom]-[dict get $cds top]"
-puts "C_hold [dict get $hold left]-[dict get $hold right] x [dict get $hold bottom]-[dict get $hold top]"
 
 # sf_gate: the clamp pair's shared drain and the follower's gate on one metal 4 spine to C_att and C_cds
 lassign [rise r4 sf_gate sd] s1x s1y
@@ -848,10 +772,14 @@ rect metal3 [expr {$spine_sf - 0.6}] [expr {$s1y + 0.66}] [expr {$spine_sf + 0.9
 rect metal3 [expr {$spine_h - 0.6}] [expr {$h1y + 0.66}] [expr {$spine_h + 0.6}] [expr {$h2y - 0.66}]
 set attplate [dict get $att plate]
 rect metal3 [expr {$spine_sf + 0.6}] [expr {$sfy - 0.7}] [lindex $attplate 0] [expr {$sfy + 0.7}]
+rect metal3 [expr {$spine_sf + 0.6}] [expr {$sfy - 0.7}] [expr {$spine_sf + 0.98}] [expr {$s1y + 0.76}]
 set holdplate [dict get $hold plate]
 rect metal3 [expr {$spine_h - 0.6}] [expr {$h2y + 0.7}] [expr {$spine_h + 0.6}] [expr {$under + 0.6}]
 rect metal3 [expr {$spine_h - 0.6}] [expr {$under - 0.6}] [expr {$into + 0.6}] [expr {[lindex $holdplate 1] + 0.1}]
 rect metal3 [expr {$joinx - 0.6}] [lindex $attplate 3] [expr {$joinx + 0.6}] [expr {[dict get $cds bottom] - 1.4}]
+set guard [expr {$plan(c4,base) + 0.32 + $trackpitch * $plan(c4,count)}]
+hwire metal2 $guard [expr {$readout - 1.0}] [expr {[lindex $plan(r5,extent) 1] + 0.3}] 0.26
+via2 $spine_h $guard
 set tie [expr {$s3x + 0.17 + 0.4}]
 rect metal3 $tie [expr {$sfy + 0.7}] [expr {$tie + 0.6}] [lindex $holdplate 1]
 
@@ -861,15 +789,14 @@ foreach net $colnets {
   pin $net metal4 $colx($net) 0.3
 }
 foreach net {vss vdd} {
-  vwire metal1 $spine($net) 0 $plan(height) 0.26
+  vwire metal1 $spine($net) 0 $pitch 0.26
   stack13 $spine($net) [expr {($plan(r1,bottom) + $plan(r1,top)) / 2.0 + ($net eq "vss" ? 0 : 1.0)}]
 }
 foreach net $rownets {
   pin $net metal2 0.3 $plan($rowchannel($net),$net)
 }
 
-# the photodiode window stays free of devices and of metal above metal 1
-set window [list [expr {$pitch - 8.1}] [expr {$pitch - 8.1}] $pitch $pitch]
+# cell boundary; the photodiode window is its top right 8.1 um square, where nothing is drawn
 at 0 0 $pitch $pitch
 property FIXED_BBOX [box values]
 

@@ -41,7 +41,7 @@ Each failure met while the pixel was built, with its cause and its fix. Figures 
 
 ## Layout
 
-The drawn pixel is 62 um square against an aim of 30 um. Every transistor has its own tap ring from the kit's generator, and every connection runs as a metal 1 stub into a metal 2 track of a channel between rows, so the five channels take more height than the five rows. Shared diffusion for the series stacks of the flip-flop and the comparator, abutted taps instead of rings, and a second track layer in the channels are the ways to a smaller pitch.
+The first drawn pixel was 62 um square against an aim of 30 um. Every transistor has its own tap ring from the kit's generator, and every connection runs as a metal 1 stub into a metal 2 track of a channel between rows, so the five channels take more height than the five rows. Shared diffusion for the series stacks of the flip-flop and the comparator, abutted taps instead of rings, and a second track layer in the channels are the ways to a smaller pitch.
 
 The first drawn pixel read a compare shift of 2.86 mV at tt on the extracted netlist (`signoff sim signoff/okestarpixel.toml kick --corner tt`), against 0.025 mV on the schematic and a 1 mV limit. Its b_n link rose at x = 29.4 um, beside the ota's input, and the extraction put 84 aF between b_n and vi but only 4 aF between b and vi, so the latch's complementary outputs no longer cancelled on vi (80 aF at 1.8 V on 50 fF is 2.9 mV). The links of b_n and b now rise at x = 18.9 and 20.3 um, both couplings fall below the extraction's printing threshold, and the shift reads 0.060 mV at tt, 0.053 mV at ss_cold and 0.074 mV at ff_hot.
 
@@ -66,3 +66,20 @@ The figures below come from the schematic, from `signoff sim signoff/okestarpixe
 - Supply rejection fell when the switches grew. With W=1.68 on both switch pfets it read 33.6 dB at ss_cold, because their overlap and drain junctions couple vdd into the hold node and the gate. Enlarging c_hold to about 115 fF to dilute that coupling also lowered it, from 41.4 to 39.9 dB at ss_cold, because the ota's loop gain at 10 kHz falls with its load. c_hold is now about 25 fF, and c_cds and c_att are about 162 and 118 fF, which dilute the coupling at the gate without loading vo much more. The ripple bench then reads 41.9, 45.3 and 53.1 dB at tt, ss_cold and ff_hot.
 - With k near 0.62 a sample at vdd - 0.2 V put the gate at 1.62 V with vdd at 1.71 V and 70 C, and the held level read 9.1 mV at ss_cold through the clamp pfet. c_att of about 118 fF sets k near 0.57, which keeps the gate at least 0.13 V below vdd, and the held level reads 2.6 mV there.
 - The leak bench judges the held level at gmin = 1e-17 and checks it at 1e-18. At 1e-16 the gmin term between a sample near V_top and a dark one is about 0.25 fA, or 0.2 mV over 57 ms, which is more than 10 % of a figure of 2 mV.
+
+## Redrawn layout
+
+The pixel was redrawn for the comparator that keeps its pair biased and for the hold and clamp switches of the readout. The figures below come from `signoff run signoff/pixel.toml`, `signoff extract signoff/pixel.toml` and the `signoff sim` runs named in `doc/layout.md`, on the extracted pixel.
+
+- The old floorplan overflowed. With the new devices and capacitors, one tap ring a device and five rows needed 64 um. The devices now have no rings, each row shares one tap strip in local interconnect, and the tracks stand at 0.48 um.
+- Minimum-length devices cannot share a contact. Two gates of 0.15 um on a shared contact left their poly contact heads 0.11 um apart (0.21 um needed). Only pairs whose heads keep their spacing share one, about 0.35 um of gate length or more on both.
+- Metal 1 feeds through the rows deadlocked the channel router. A feed and a row line's stub from the other side often met within a via's width, in both orders, so no track order existed. Nets that span channels now rise on metal 3 links, which land on the tracks from above and constrain nothing.
+- A metal 2 jumper over the first row reached the deep n-well switch, whose diffusion sits 1.6 um higher, and its via landed on that switch's gate stub: LVS found rst shorted to mid. Devices in their own deep n-well are left out of the jumpers.
+- The hold wire crossed C_hold's own bottom-plate strip and put hold on vss, so LVS counted three capacitors for five. The wire now enters C_hold's plate from below.
+- The vss sheet under vi's run crossed the rst link and shorted rst to vss. Links are now kept out of the lanes over the ota's input and the run.
+- The linear swing read 0.723 V at ss_cold (limit 0.75 V) against 1.016 V on the schematic. The comparator's pair stays biased, so its node x toggles whenever vo crosses vref, and the comparator's x and a ran in tracks above the ota's input device, 13 and 19 aF from vi. That stepped vo by 1.2 mV at the crossing and broke the 1 % window. The comparator's pfets moved away from the ota's input and the links keep out of its lanes, and the swing reads 1.015 V.
+- Kept off the ota's input, the links ran out of lanes. The links that a blocked zone hems in now choose first, and the lanes stand 0.65 um apart.
+- strobe, the row line next to the readout row, coupled 0.14 fF into sf_gate and 0.09 fF into hold, through C_cds's bottom plate and the follower gate's via stack. C_cds stands 2.5 um above the row lines and a vss guard track lies between the row lines and the readout row: 45 and 54 aF.
+- A metal 3 shield under the sf_gate and hold spines was left floating when the rows moved, and the extraction put 0.79 fF from it to sf_gate and 0.73 fF to hold. A bar now joins it to C_att's bottom plate, and the extraction lists no unnamed net.
+- The column's wide bottom plates came 0.33 um from the next pixel's column-line drops, under the 0.4 um that Magic's deck asks beside wide metal 3 (met3.3d), which only a 2 x 2 array shows. The column moved 0.1 um in.
+- The pitch is 50 um against the 30 um aim. The first drawn floorplan with the new devices needed 64 um. Rows without rings joined by metal 1 feeds could not be routed. Rows joined by metal 3 links need 50 um: the channels take about 31 um of the height (64 tracks), and the right 20 um hold the capacitor column, C_att and C_cds, which keep 1.34 um of metal 3 clearance and must not cover the row lines, and the window. Channels that run over the short devices of the ota's rows, rows that mix nfets and pfets so that a gate's input and output share a channel, and C_att over the transistors are the ways to a smaller pitch.

@@ -1,6 +1,6 @@
 # Pixel layout
 
-The pixel is drawn by one Magic script, `layout/pixel.tcl`, from the kit's own device generators. `make layout` runs it in batch and writes `build/layout/pixel.gds`, together with the LVS netlist `build/layout/pixel.spice` (the `pixel` and `pixel_core` levels of `spice/pixel.spice` above the six leaf netlists). The cell is a square of 62 um pitch. The pitch misses the 30 um aim; the cause is in `doc/design_notes.md`.
+The pixel is drawn by one Magic script, `layout/pixel.tcl`, from the kit's own device generators. `make layout` runs it in batch and writes `build/layout/pixel.gds`, together with the LVS netlist `build/layout/pixel.spice` (the `pixel` and `pixel_core` levels of `spice/pixel.spice` above the six leaf netlists). The cell is a square of 50 um pitch, 2500 um2, against 62 um for the first drawn pixel. The pitch misses the 30 um aim; the reasons are in `doc/design_notes.md`.
 
 ![pixel layout](pixel_layout.png)
 
@@ -8,29 +8,57 @@ The plot is written by `make plot` (`scripts/plot_layout.py`, run by `$PYTHON_EX
 
 ## Floorplan
 
-Transistors sit in five rows across the left 48 um of the cell, each with its own tap ring. The rings of neighbouring devices are joined in local interconnect, so each group of a row has one body contact. Gate contacts face one routing channel and the source and drain contacts the other. Every connection is a metal 1 stub into a metal 2 track of the channel, and metal 3 verticals join the channels.
+Transistors stand in seven rows across the left of the cell, bottom up. The devices have no tap rings of their own. Each row has one tap strip in local interconnect on the side of its sources and drains, and every supply source joins that strip in local interconnect. The strips end on two metal 1 spines at the left edge (vss at x = 0.35 um, vdd at x = 1.0 um), which run the full height so that pixels abut into a column. Gate contacts face one channel and sources and drains the other. Every other connection is a metal 1 stub into a metal 2 track of a channel, at a track pitch of 0.48 um. A net that stays among the sources and drains of one row is joined over the row's diffusion in metal 2, and a net with pieces in several channels rises on a metal 3 link in a lane between x = 8.8 and 21 um. Two devices share a contact only when both gates are long enough for their contact heads to keep their spacing (the kit's generator puts them side by side).
 
-| Row, bottom up | Devices | Gate contacts |
-|---|---|---|
-| r1, nfet | comp (pair, tail, enable), subnet switches, tswitch nfets, ota nfets, the tswitch vi-side nfet in its deep n-well | down |
-| r2, pfet | comp loads and inverters, tswitch inverter, ota pfets | up |
-| r3, nfet | comp output stage, cds_sf nfets | down |
-| r4, pfet | cds_sf pfets, dff pfets | up |
-| r5, nfet | dff nfets and bit driver | down |
+| Row | Type | Devices, left to right | Gate contacts |
+|---|---|---|---|
+| r1 | nfet | tswitch inverter and series nfets, ota nfets (input at x = 18.7 um), the vi-side tswitch nfet in its deep n-well at x = 31 um | down |
+| r2 | pfet | comp pfets, ota pfets, tswitch inverter pfet | up |
+| r3 | nfet | subnet switches, dff bit driver, comp nfets | down |
+| r4 | pfet | dff master pfets, cds_sf logic pfets, hold pfet, clamp pfet | up |
+| r5 | nfet | dff master nfets, cds_sf logic nfets, hold nfet, clamp nfet, follower, select | down |
+| r6 | pfet | dff slave pfets | up |
+| r7 | nfet | dff slave nfets | down |
 
-The capacitors stand in a column at the right edge, away from the transistors. The links of b and b_n rise at x = 20.3 and 18.9 um, far from the ota's input, because a b_n link beside it put 84 aF on vi. C_int and C_sub are stacked between two shorted dummies tied to vss, and their top plates (vi, the net pd) meet on a metal 4 strap at their left side. The bottom plates leave on the right side (vo and the subtraction node), so that no switching line crosses the top-plate strap. C_cds, C_hold and C_att sit above them, with C_hold and C_att on one vss plate. The vi-side nfet of tswitch sits in a 5 um deep n-well, tied to vdd, with its own tap ring as the isolated p-well on vim. Every pfet is at least 4.5 um from it.
+C_int, C_sub and their two dummies stand in a column at the right edge, bottom up D1, C_int, C_sub, D2, 1.54 um apart, and no transistor lies nearer than 9 um to C_int or C_sub. Their top plates (vi, the net pd) meet on a metal 4 strap at x = 42.7 um on the column's left. The bottom plates leave on the right, where vo and the subtraction node drop in a via onto their tracks. Both plates of each dummy are tied to vss.
 
-The photodiode window is the square from (51.8, 45.8) to (60.3, 54.3) um, 72.25 um2, above the capacitor column. It holds no device and no metal at all.
+C_att stands left of the dummy D2 and C_cds above it, both with sf_gate on their top plates, which meet on a metal 4 bar. C_hold stands left of C_cds and its top plate meets C_cds's bottom-plate strip (hold). No transistor and no switching wire lies under C_cds, whose bottom plate is hold; C_att and C_hold have vss bottom plates and the readout devices lie beside them.
+
+The vi-side nfet of tswitch sits in a 5 um deep n-well, tied to vdd, with its own tap ring as the isolated p-well on vim. No other n-well lies within 4.5 um of the deep n-well.
+
+The photodiode window is the square from (41.9, 41.9) to (50, 50) um, 65.6 um2, at the top right corner above the capacitor column. It holds no device and no metal at all.
+
+## Shielding
+
+vi, sf_gate and hold are wired by hand in metal 4 from a via stack on each device terminal, over vss in metal 3:
+
+- vi runs from the ota's input gate past the deep n-well switch to the strap along the first row, over a vss sheet that continues D1's bottom plate. Links and the comparator's pfets keep clear of the ota's input, because the comparator's pair stays biased and its output node x toggles whenever vo crosses vref.
+- sf_gate joins the two clamp drains and the follower's gate on one spine and runs to C_att over a vss sheet that continues C_att's bottom plate.
+- hold joins the two sample-switch drains on a second spine, 1.06 um from the first, and rises into C_hold from below over a vss sheet that continues C_hold's bottom plate.
+
+The row lines cross under both spines between r4 and r5, where the vss sheets cover them, and a vss guard track lies between the top row line (strobe) and the readout row. C_cds stands 2.5 um above the row lines.
+
+The extraction (`signoff extract signoff/pixel.toml`, `build/extracted/pixel.spice`) gives these couplings from switching nets. A switching net that is not listed has no coupling to the node in the extraction.
+
+| Node | Largest couplings from switching nets (aF) |
+|---|---|
+| sf_gate | sel 95, clamp 68, strobe 45, rcl 42, cds 41, sh 38, clr 38, clamp_n 29, en 19, col 13, sh_n 9, bp 4, d 1 |
+| hold | sh_n 71, strobe 54, col 41, sh 40, sel 30, rcl 28, clamp 11, clr 10, cds 10, clamp_n 10, m1 5 |
+| pd (vi) | rst 182, mid 170, rst_n 13, en 3 |
+
+No latch, comparator or subtraction-bit net couples to any of the three. rst and mid are the reset switch's own gate and middle node. rst falls before the clamp opens, so its charge is stored with the reset level, and mid is held at vim by the third nfet through integration. The 2.7 fF from pd to the subtraction node and the 2.8 fF from pd to vo are the fringes of C_sub and C_int themselves.
 
 ## Ports
 
-Column lines run vertically on metal 4 at a pitch of 1.4 um from x = 0.7 um, and row lines horizontally on metal 2 in a band at the top of the cell at a pitch of 0.6 um. Each is labelled where it meets the cell's bottom or left edge, and runs the full cell, so that pixels abut into a column and rows join across columns.
+Column lines run vertically on metal 4 at a pitch of 0.65 um from x = 0.35 um, and row lines horizontally on metal 2 as tracks of the channels. Each is labelled where it meets the cell's bottom or left edge, and runs the full cell, so that pixels abut into a column and rows join across columns.
 
 | Port | Layer | Position (um) |
 |---|---|---|
-| vss, vdd, vsf, col, colbit, step, vref, vim, vclamp, vbp, vcp, vcn, vbn | metal 4, vertical | x = 0.7, 2.1, ..., 17.5 in this order |
-| rst, clr, cds, rcl, sh, en, strobe, sel | metal 2, horizontal | y = 56.58, 57.18, ..., 60.78 in this order |
-| pd | metal 4 | on the top-plate strap at x = 47.2 |
+| vss, vdd, vsf, col, colbit, step, vref, vim, vclamp, vbp, vcp, vcn, vbn | metal 4, vertical | x = 0.35, 1.0, ..., 8.15 in this order |
+| rst | metal 2, horizontal | y = 0.32 |
+| en | metal 2, horizontal | y = 18.165 |
+| sel, cds, rcl, clr, sh, strobe | metal 2, horizontal | y = 29.33, 29.81, 30.29, 30.77, 32.69, 34.13 |
+| pd | metal 4 | on the top-plate strap at x = 42.74 |
 
 pd is the photodiode's node and stays inside the cell; it is labelled on the strap that joins the capacitors' top plates.
 
@@ -38,12 +66,15 @@ pd is the photodiode's node and stays inside the cell; it is labelled on the str
 
 | Check | Run | Result |
 |---|---|---|
-| DRC in KLayout's and Magic's decks, LVS, extraction, a row on the pixel alone at tt, ss_cold and ff_hot, the layout fault | `signoff run signoff/pixel.toml` | SIGNOFF PASS |
+| DRC in KLayout's and Magic's decks, LVS, extraction, the row below at tt, ss_cold and ff_hot, the layout fault | `signoff run signoff/pixel.toml` | SIGNOFF PASS |
 | window free of devices and metal | a KLayout region query on `build/layout/pixel.gds` | only the boundary layer inside |
-| swing on the extracted pixel in the models configuration | `signoff sim signoff/okestarpixel.toml swing --corner tt` | 1.125 V at tt (the row is judged at ss_cold, 1.016 V on the schematic) |
-| output noise on the extracted pixel | `signoff sim signoff/okestarpixel.toml noise --corner tt` | 0.586 mV (limit 1 mV) |
-| compare shift on the extracted pixel | `signoff sim signoff/okestarpixel.toml kick --corner tt`, `ss_cold`, `ff_hot` | 0.060, 0.053 and 0.074 mV (limit 1 mV) |
+| abutment | Magic's full DRC on a 2 x 2 array of the cell | no error |
+| compare shift, extracted pixel | `signoff sim signoff/okestarpixel.toml kick --corner tt` | 0.242 mV (limit 1 mV) |
+| threshold step, extracted pixel, nominal | `signoff sim signoff/okestarpixel.toml step --corner tt --samples 0` | step_pct -0.460 %, subnet_ratio_nominal 0.9966 |
+| linear swing, extracted pixel | `signoff sim signoff/okestarpixel.toml swing --corner ss_cold` | 1.015 V (limit 0.75 V) |
 
-The row of `signoff/pixel.toml` is the swing of the extracted pixel's integrator for 2 nA over 10 us (`layout/integrate.sp`, 0.4 V on 50 fF). It read 0.389 V at tt, 0.336 V at ss_cold and 0.454 V at ff_hot; the schematic gave 0.403 V at tt. The spread follows the MIM corners, and the 4 % loss at tt is the 2.7 fF of wiring between vi and vo that the extraction adds to C_int.
+The row of `signoff/pixel.toml` is the swing of the extracted pixel's integrator for 2 nA over 10 us (`layout/integrate.sp`, 0.4 V on 50 fF). It read 0.383 V at tt, 0.332 V at ss_cold and 0.443 V at ff_hot, against 0.405 V at tt for the schematic (`signoff sim signoff/pixel.toml integrate --corner tt --schematic`). The spread follows the MIM corners, and the 5 % loss at tt is the 2.8 fF of fringe between vi and vo that the extraction adds to C_int.
 
-Every bench that instantiates `pixel` simulates the extracted netlist, and signoff maps the probes `xrow0.xcore.b` and the like onto its flat names. The noise bench instantiates `pixel` and holds the integrator's DC point through a bench inductor from the node `xrow0.vo`, which ngspice joins to the pixel's inner vo. The stability bench and the loaded column of `bench/common/column_ac.inc` still build their loops from the leaf schematics (`pixel_core`), so their figures are the schematic's. The layout matches comp.sch and cds_sf.sch as of commit df49bc8, which main still carries.
+The simulation runs above take bias, colload and the drivers from their schematics and the pixel from its extraction. The same kick bench on the schematic with estimated wire loads reads 0.404 mV at tt (`signoff sim signoff/okestarpixel.toml kick --corner tt --schematic`). The threshold step was run nominally only, not over its 30 mismatch samples, and the frame, noise and ripple benches were not run on this layout.
+
+Every bench that instantiates `pixel` simulates the extracted netlist, and signoff maps the probes `xrow0.xcore.b` and the like onto its flat names. The stability bench and the loaded column of `bench/common/column_ac.inc` still build their loops from the leaf schematics (`pixel_core`), so their figures are the schematic's. The layout matches comp.sch and cds_sf.sch as of commit fff314c of main.
