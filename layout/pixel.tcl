@@ -118,13 +118,14 @@ proc dff {{n {0.42 0.15}} {p {0.42 0.35}} {clear_p {1.26 0.35}}} {
 }
 
 proc cds_sf {{hold_n {0.73 0.15}} {hold_p {1.0 0.3}} {clamp_p {0.84 0.25}} {clamp_n {0.63 0.15}}
-    {follower {1 0.5}} {select {2 0.15}} {logic {0.42 0.15}} {discharge {0.42 4}}} {
+    {follower {1 0.5}} {select {2 0.15}} {logic {0.42 0.15}} {discharge {0.42 4}} {sh_pullup {0.42 8}}} {
   set devices [list [concat cds_sf.XM3 n $hold_n vo sh hold] [concat cds_sf.XM4 p $hold_p vo sh_n hold] \
+    [concat cds_sf.XM1 p $sh_pullup vdd sh sh_n] \
     [concat cds_sf.XM16 n $clamp_n vclamp clamp sf_gate] [concat cds_sf.XM11 p $clamp_p vclamp clamp_n sf_gate] \
     [concat cds_sf.XM12 n $follower vsf sf_gate sf_source] [concat cds_sf.XM13 n $select sf_source sel col] \
     [concat cds_sf.XM14 n $logic col sel discharge] [concat cds_sf.XM15 n $discharge discharge rcl vss]]
   foreach {name type left gate right} {
-    XM1 p vdd sh sh_n  XM2 n vss sh sh_n  XM5 n vss cds clamp_n  XM6 n clamp_n rcl and_mid  XM7 n and_mid sel vss
+    XM2 n vss sh sh_n  XM5 n vss cds clamp_n  XM6 n clamp_n rcl and_mid  XM7 n and_mid sel vss
     XM8 p vdd cds or_mid  XM9 p or_mid rcl clamp_n  XM10 p clamp_n sel or_mid  XM17 p vdd clamp_n clamp  XM18 n vss clamp_n clamp
   } {
     lappend devices [concat cds_sf.$name $type $logic $left $gate $right]
@@ -135,6 +136,10 @@ proc cds_sf {{hold_n {0.73 0.15}} {hold_p {1.0 0.3}} {clamp_p {0.84 0.25}} {clam
 foreach device [concat [ota] [tswitch] [subnet] [comp] [dff] [cds_sf]] {
   set dev([lindex $device 0]) [lrange $device 1 end]
 }
+
+# capacitor sides: C_int and C_sub, then C_hold, C_cds and C_att
+set subnetcap 4.85
+array set readoutcap {hold 4.85 cds 9.0 att 7.68}
 
 # rows: devices side by side, abutted on a shared source or drain of equal width;
 # {gap D} leaves room, {at X} sets the next centre, and a leading minus mirrors a device
@@ -612,10 +617,10 @@ set rows [list \
   [list r2 p up $start {comp.XM7 comp.XM9 comp.XM13 comp.XM3 comp.XM4 ota.XM3 ota.XM4 tswitch.XM4}] \
   [list r3 n down $start {subnet.XM1 subnet.XM2 dff.XM12 dff.XM11 comp.XM5 comp.XM1 comp.XM2 -comp.XM8 comp.XM18 comp.XM14 comp.XM15}] \
   [list r4 p up $start {dff.XM1P dff.XM2P dff.XM3PA dff.XM3PB dff.XM4A dff.XM4B dff.XM5PA dff.XM5PB
-    -cds_sf.XM1 cds_sf.XM8 cds_sf.XM9 cds_sf.XM10 -cds_sf.XM17 {at $readout} cds_sf.XM4 {gap 0.5} -cds_sf.XM11}] \
+    cds_sf.XM8 cds_sf.XM9 cds_sf.XM10 -cds_sf.XM17 {at $readout} cds_sf.XM4 {gap 0.5} -cds_sf.XM11}] \
   [list r5 n down $start {dff.XM1N dff.XM2N dff.XM3NA dff.XM3NB dff.XM4C dff.XM4D dff.XM5NB dff.XM5NA
     -cds_sf.XM2 cds_sf.XM5 cds_sf.XM6 cds_sf.XM7 cds_sf.XM18 cds_sf.XM14 cds_sf.XM15 {at $readout} cds_sf.XM3 {gap 0.5} -cds_sf.XM16 cds_sf.XM12 cds_sf.XM13}] \
-  [list r6 p up $start {dff.XM6PA dff.XM6PB dff.XM8A dff.XM8B dff.XM10PA dff.XM10PB dff.XM9P}] \
+  [list r6 p up $start {dff.XM6PA dff.XM6PB dff.XM8A dff.XM8B dff.XM10PA dff.XM10PB dff.XM9P cds_sf.XM1}] \
   [list r7 n down $start {dff.XM6NA dff.XM6NB dff.XM8C dff.XM8D dff.XM10NB dff.XM10NA dff.XM9N}]]
 array set rowchannel {rst c0 en c2 sh c4 cds c4 rcl c4 sel c4 strobe c4 clr c4}
 
@@ -638,7 +643,7 @@ proc mim {name w left bottom mirrored} {
 }
 
 # the integration and subtraction capacitors with their dummies, bottom up, in a column at the right edge
-set capleft [expr {$pitch - 6.76}]
+set capleft [expr {$pitch - 1.91 - $subnetcap}]
 set column {subnet.XD1 0 subnet.XC1 0 subnet.XC2 0 subnet.XD2 1}
 set stripx [expr {$pitch - 0.51}]
 set reachlist [list [list vo c1 $stripx] [list bp c2 $stripx] [list vss c0 $stripx] [list vss c3 [expr {$capleft - 1.4}]]]
@@ -685,7 +690,7 @@ proc rise {row net side {out 0}} {
 # C_int and C_sub between their dummies, 1.54 um apart, the least that the bottom plates allow
 set index 0
 foreach {name mirrored} $column {
-  set cap($name) [mim $name 4.85 $capleft [expr {0.5 + 6.39 * $index}] $mirrored]
+  set cap($name) [mim $name $subnetcap $capleft [expr {0.5 + ($subnetcap + 1.54) * $index}] $mirrored]
   incr index
 }
 
@@ -732,9 +737,9 @@ rect metal3 [expr {$dx - 0.77}] $low [expr {$dx - 0.47}] [expr {$dy + 1.15}]
 rect metal3 [expr {$dx + 0.47}] $low [expr {$dx + 0.77}] [expr {$dy + 1.15}]
 
 # readout capacitors: C_att below C_cds, both with sf_gate on top; C_hold left of C_cds's strip
-set att [mim cds_sf.XC3 7.68 [expr {$capleft - 1.64 - 1.98 - 7.68}] [dict get $cap(subnet.XD2) bottom] 0]
-set cds [mim cds_sf.XC2 9.0 [expr {[dict get $att right] - 9.0 + 0.9}] [expr {max([dict get $att top] + 1.6, $plan(c4,top) + 2.5)}] 1]
-set hold [mim cds_sf.XC1 3.5 [expr {[dict get $cds strip] - 0.26 - 1.34 - 3.5 - 0.2}] [expr {[dict get $cds bottom] + 3.3}] 1]
+set att [mim cds_sf.XC3 $readoutcap(att) [expr {$capleft - 1.64 - 1.98 - $readoutcap(att)}] [dict get $cap(subnet.XD2) bottom] 0]
+set cds [mim cds_sf.XC2 $readoutcap(cds) [expr {[dict get $att right] - $readoutcap(cds) + 0.9}] [expr {max([dict get $att top] + 1.6, $plan(c4,top) + 2.5)}] 1]
+set hold [mim cds_sf.XC1 $readoutcap(hold) [expr {[dict get $cds strip] - 0.26 - 1.34 - $readoutcap(hold) - 0.2}] [expr {[dict get $cds bottom] + 3.3}] 1]
 via2 [dict get $att strip] $plan(c3,vss)
 set d2 [dict get $cap(subnet.XD2) plate]
 set ap [dict get $att plate]

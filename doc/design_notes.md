@@ -85,7 +85,7 @@ The pixel was redrawn for the comparator that keeps its pair biased and for the 
 - The vss sheet under vi's run crossed the rst link and shorted rst to vss. Links are now kept out of the lanes over the ota's input and the run.
 - The linear swing read 0.723 V at ss_cold (limit 0.75 V) against 1.016 V on the schematic. The comparator's pair stays biased, so its node x toggles whenever vo crosses vref, and the comparator's x and a ran in tracks above the ota's input device, 13 and 19 aF from vi. That stepped vo by 1.2 mV at the crossing and broke the 1 % window. The comparator's pfets moved away from the ota's input and the links keep out of its lanes, and the swing reads 1.015 V.
 - Kept off the ota's input, the links ran out of lanes. The links that a blocked zone hems in now choose first, and the lanes stand 0.65 um apart.
-- strobe, the row line next to the readout row, coupled 0.14 fF into sf_gate and 0.09 fF into hold, through C_cds's bottom plate and the follower gate's via stack. C_cds stands 2.5 um above the row lines and a vss guard track lies between the row lines and the readout row: 45 and 54 aF.
+- strobe, the row line next to the readout row, coupled 0.14 fF into sf_gate and 0.09 fF into hold, through C_cds's bottom plate and the follower gate's via stack. C_cds stands 2.5 um above the row lines and a vss guard track lies between the row lines and the readout row, which leaves 45 and 55 aF.
 - A metal 3 shield under the sf_gate and hold spines was left floating when the rows moved, and the extraction put 0.79 fF from it to sf_gate and 0.73 fF to hold. A bar now joins it to C_att's bottom plate, and the extraction lists no unnamed net.
 - The column's wide bottom plates came 0.33 um from the next pixel's column-line drops, under the 0.4 um that Magic's deck asks beside wide metal 3 (met3.3d), which only a 2 x 2 array shows. The column moved 0.1 um in.
 - The pitch is 50 um against the 30 um aim. The first drawn floorplan with the new devices needed 64 um. Rows without rings joined by metal 1 feeds could not be routed. Rows joined by metal 3 links need 50 um: the channels take about 31 um of the height (64 tracks), and the right 20 um hold the capacitor column, C_att and C_cds, which keep 1.34 um of metal 3 clearance and must not cover the row lines, and the window. Channels that run over the short devices of the ota's rows, rows that mix nfets and pfets so that a gate's input and output share a channel, and C_att over the transistors are the ways to a smaller pitch.

@@ -1,6 +1,6 @@
 # Pixel layout
 
-The pixel is drawn by one Magic script, `layout/pixel.tcl`, from the kit's own device generators. `make layout` runs it in batch and writes `build/layout/pixel.gds`, together with the LVS netlist `build/layout/pixel.spice` (the `pixel` and `pixel_core` levels of `spice/pixel.spice` above the six leaf netlists). The cell is a square of 50 um pitch, 2500 um2, against 62 um for the first drawn pixel. The pitch misses the 30 um aim; the reasons are in `doc/design_notes.md`.
+The pixel is drawn by one Magic script, `layout/pixel.tcl`, from the kit's own device generators. `make layout` runs it in batch and writes `build/layout/pixel.gds`, together with the LVS netlist `build/layout/pixel.spice` (the `pixel` and `pixel_core` levels of `spice/pixel.spice` above the six leaf netlists). The cell is a square of 50 um pitch, 2500 um2, against 62 um for the first drawn pixel. The pitch misses the 30 um aim, for the reasons given in `doc/design_notes.md`.
 
 ![pixel layout](pixel_layout.png)
 
@@ -8,7 +8,7 @@ The plot is written by `make plot` (`scripts/plot_layout.py`, run by `$PYTHON_EX
 
 ## Floorplan
 
-Transistors stand in seven rows across the left of the cell, bottom up. The devices have no tap rings of their own. Each row has one tap strip in local interconnect on the side of its sources and drains, and every supply source joins that strip in local interconnect. The strips end on two metal 1 spines at the left edge (vss at x = 0.35 um, vdd at x = 1.0 um), which run the full height so that pixels abut into a column. Gate contacts face one channel and sources and drains the other. Every other connection is a metal 1 stub into a metal 2 track of a channel, at a track pitch of 0.48 um. A net that stays among the sources and drains of one row is joined over the row's diffusion in metal 2, and a net with pieces in several channels rises on a metal 3 link in a lane between x = 8.8 and 21 um. Two devices share a contact only when both gates are long enough for their contact heads to keep their spacing (the kit's generator puts them side by side).
+Transistors stand in seven rows across the left of the cell, bottom up. The devices have no tap rings of their own. Each row has one tap strip in local interconnect on the side of its sources and drains, and every supply source joins that strip in local interconnect. The strips end on two metal 1 spines at the left edge (vss at x = 0.35 um, vdd at x = 1.0 um), which run the full height so that pixels abut into a column. Gate contacts face one channel and sources and drains the other. Every other connection is a metal 1 stub into a metal 2 track of a channel, at a track pitch of 0.48 um. A net that stays among the sources and drains of one row is joined over the row's diffusion in metal 2, and a net with pieces in several channels rises on a metal 3 link in a lane between x = 8.8 and 21 um. Two devices share a contact only when both gates are long enough for their contact heads to keep their spacing (the kit's generator puts them side by side). Device and capacitor sizes are arguments of each block's procedure in the script, so that a resized leaf needs one edit.
 
 | Row | Type | Devices, left to right | Gate contacts |
 |---|---|---|---|
@@ -17,12 +17,12 @@ Transistors stand in seven rows across the left of the cell, bottom up. The devi
 | r3 | nfet | subnet switches, dff bit driver, comp nfets | down |
 | r4 | pfet | dff master pfets, cds_sf logic pfets, hold pfet, clamp pfet | up |
 | r5 | nfet | dff master nfets, cds_sf logic nfets, hold nfet, clamp nfet, follower, select | down |
-| r6 | pfet | dff slave pfets | up |
+| r6 | pfet | dff slave pfets, the long pull-up of sh_n | up |
 | r7 | nfet | dff slave nfets | down |
 
 C_int, C_sub and their two dummies stand in a column at the right edge, bottom up D1, C_int, C_sub, D2, 1.54 um apart, and no transistor lies nearer than 9 um to C_int or C_sub. Their top plates (vi, the net pd) meet on a metal 4 strap at x = 42.7 um on the column's left. The bottom plates leave on the right, where vo and the subtraction node drop in a via onto their tracks. Both plates of each dummy are tied to vss.
 
-C_att stands left of the dummy D2 and C_cds above it, both with sf_gate on their top plates, which meet on a metal 4 bar. C_hold stands left of C_cds and its top plate meets C_cds's bottom-plate strip (hold). No transistor and no switching wire lies under C_cds, whose bottom plate is hold; C_att and C_hold have vss bottom plates and the readout devices lie beside them.
+C_att stands left of the dummy D2 and C_cds above it, both with sf_gate on their top plates, which meet on a metal 4 bar. C_hold stands left of C_cds and its top plate meets C_cds's bottom-plate strip (hold). No transistor and no switching wire lies under C_cds, whose bottom plate is hold. C_att and C_hold have vss bottom plates, and the readout devices lie beside them.
 
 The vi-side nfet of tswitch sits in a 5 um deep n-well, tied to vdd, with its own tap ring as the isolated p-well on vim. No other n-well lies within 4.5 um of the deep n-well.
 
@@ -42,8 +42,8 @@ The extraction (`signoff extract signoff/pixel.toml`, `build/extracted/pixel.spi
 
 | Node | Largest couplings from switching nets (aF) |
 |---|---|
-| sf_gate | sel 95, clamp 68, strobe 45, rcl 42, cds 41, sh 38, clr 38, clamp_n 29, en 19, col 13, sh_n 9, bp 4, d 1 |
-| hold | sh_n 71, strobe 54, col 41, sh 40, sel 30, rcl 28, clamp 11, clr 10, cds 10, clamp_n 10, m1 5 |
+| sf_gate | sel 72, clamp 67, clr 60, strobe 45, rcl 39, sh 38, cds 36, clamp_n 29, en 19, col 13, sh_n 6, bp 4, d 1 |
+| hold | sh_n 58, strobe 55, col 41, sh 40, rcl 28, clr 27, sel 25, clamp 11, cds 11, clamp_n 10, m1 5 |
 | pd (vi) | rst 182, mid 170, rst_n 13, en 3 |
 
 No latch, comparator or subtraction-bit net couples to any of the three. rst and mid are the reset switch's own gate and middle node. rst falls before the clamp opens, so its charge is stored with the reset level, and mid is held at vim by the third nfet through integration. The 2.7 fF from pd to the subtraction node and the 2.8 fF from pd to vo are the fringes of C_sub and C_int themselves.
@@ -60,7 +60,7 @@ Column lines run vertically on metal 4 at a pitch of 0.65 um from x = 0.35 um, a
 | sel, cds, rcl, clr, sh, strobe | metal 2, horizontal | y = 29.33, 29.81, 30.29, 30.77, 32.69, 34.13 |
 | pd | metal 4 | on the top-plate strap at x = 42.74 |
 
-pd is the photodiode's node and stays inside the cell; it is labelled on the strap that joins the capacitors' top plates.
+pd is the photodiode's node and stays inside the cell. It is labelled on the strap that joins the capacitors' top plates.
 
 ## Checks
 
@@ -69,12 +69,12 @@ pd is the photodiode's node and stays inside the cell; it is labelled on the str
 | DRC in KLayout's and Magic's decks, LVS, extraction, the row below at tt, ss_cold and ff_hot, the layout fault | `signoff run signoff/pixel.toml` | SIGNOFF PASS |
 | window free of devices and metal | a KLayout region query on `build/layout/pixel.gds` | only the boundary layer inside |
 | abutment | Magic's full DRC on a 2 x 2 array of the cell | no error |
-| compare shift, extracted pixel | `signoff sim signoff/okestarpixel.toml kick --corner tt` | 0.242 mV (limit 1 mV) |
-| threshold step, extracted pixel, nominal | `signoff sim signoff/okestarpixel.toml step --corner tt --samples 0` | step_pct -0.460 %, subnet_ratio_nominal 0.9966 |
-| linear swing, extracted pixel | `signoff sim signoff/okestarpixel.toml swing --corner ss_cold` | 1.015 V (limit 0.75 V) |
+| compare shift, extracted pixel | `signoff sim signoff/okestarpixel.toml kick --corner tt` | 0.236 mV (limit 1 mV) |
+| threshold step, extracted pixel, nominal | `signoff sim signoff/okestarpixel.toml step --corner tt --samples 0` | step_pct -0.561 %, subnet_ratio_nominal 0.9966 |
+| linear swing, extracted pixel | `signoff sim signoff/okestarpixel.toml swing --corner ss_cold` | 1.016 V (limit 0.75 V) |
 
 The row of `signoff/pixel.toml` is the swing of the extracted pixel's integrator for 2 nA over 10 us (`layout/integrate.sp`, 0.4 V on 50 fF). It read 0.383 V at tt, 0.332 V at ss_cold and 0.443 V at ff_hot, against 0.405 V at tt for the schematic (`signoff sim signoff/pixel.toml integrate --corner tt --schematic`). The spread follows the MIM corners, and the 5 % loss at tt is the 2.8 fF of fringe between vi and vo that the extraction adds to C_int.
 
-The simulation runs above take bias, colload and the drivers from their schematics and the pixel from its extraction. The same kick bench on the schematic with estimated wire loads reads 0.404 mV at tt (`signoff sim signoff/okestarpixel.toml kick --corner tt --schematic`). The threshold step was run nominally only, not over its 30 mismatch samples, and the frame, noise and ripple benches were not run on this layout.
+The simulation runs above take bias, colload and the drivers from their schematics and the pixel from its extraction. The same kick bench on the schematic with estimated wire loads reads 0.152 mV at tt (`signoff sim signoff/okestarpixel.toml kick --corner tt --schematic`). The threshold step was run nominally only, not over its 30 mismatch samples, and the frame, noise and ripple benches were not run on this layout.
 
-Every bench that instantiates `pixel` simulates the extracted netlist, and signoff maps the probes `xrow0.xcore.b` and the like onto its flat names. The stability bench and the loaded column of `bench/common/column_ac.inc` still build their loops from the leaf schematics (`pixel_core`), so their figures are the schematic's. The layout matches comp.sch and cds_sf.sch as of commit fff314c of main.
+Every bench that instantiates `pixel` simulates the extracted netlist, and signoff maps the probes `xrow0.xcore.b` and the like onto its flat names. The stability bench and the loaded column of `bench/common/column_ac.inc` still build their loops from the leaf schematics (`pixel_core`), so their figures are the schematic's. The layout matches comp.sch and cds_sf.sch as of commit 6ad54e8 of main (C_hold of 4.85 um and the sh_n pull-up of L = 8 um).
