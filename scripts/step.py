@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+PIXEL = "spice/pixel.spice"
 # single-exposure swing S at tt from the swing bench on the schematic
 FULL_SCALE_TT_V = 1.149
 
@@ -28,6 +29,9 @@ def assemble(body, header, netlist, nominal):
     lines.append(f".include {netlist}")
     for line in body.splitlines()[1:]:
         match = re.match(r"^\.include\s+(\S+)\s*$", line)
+        # the netlist holds the pixel, drawn or not, so the deck's own copy is left out
+        if match and match.group(1) == PIXEL:
+            continue
         if match and not match.group(1).startswith("/"):
             line = f".include {ROOT / match.group(1)}"
         lines.append(line)

@@ -16,8 +16,9 @@ DECK = "* title\n.include spice/pixel.spice\n.include /abs/other.inc\nr1 a 0 1k\
 def test_assemble_puts_header_and_netlist_after_the_title():
     lines = step.assemble(DECK, "/h.spice", "/n.spice", nominal=False).splitlines()
     assert lines[:3] == ["* title", ".include /h.spice", ".include /n.spice"]
-    assert lines[3] == f".include {ROOT / 'spice/pixel.spice'}"
-    assert lines[4] == ".include /abs/other.inc"
+    # the pixel comes from the netlist, drawn or not, never from the deck's own include
+    assert not any("spice/pixel.spice" in line for line in lines)
+    assert lines[3] == ".include /abs/other.inc"
     assert "MC_MM_SWITCH" not in "\n".join(lines)
 
 
