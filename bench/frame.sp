@@ -10,9 +10,10 @@
 .param ib_ota=150n ib_cmp=100n ib_col=1u vthr_v=1.24 ripple=0
 .param dvstep=0.7 tramp=7.8u
 .param inear=1.8n idark=0.05n idim=1.2n
-* bright frame at 1.3 times the single-exposure full well C_int*S/T_int, with S from the swing bench at the corner's supply
-.param swing_est={vdd < 1.75 ? 1.02 : (vdd > 1.85 ? 1.28 : 1.15)}
-.param ibright={1.3*50f*swing_est/20u}
+* bright frame at 1.3 times the single-exposure full well C_int*S/T_int
+* C_int*S is estimated for the corner's supply from the range bench and the corner's capacitors
+.param charge_est={vdd < 1.75 ? 50f : (vdd > 1.85 ? 54.7f : 53f)}
+.param ibright={1.3*charge_est/20u}
 
 * frames start every 36 us, the first integration at 6.1 us
 .param f2=37u f3=73u f4=109u f5=145u

@@ -21,19 +21,19 @@ The pair draws about 21 nA from the pixel's vdd through the whole frame (38 nW).
 
 ## vref buffer
 
-vref is the midpoint of two equal poly resistors between vim and the vthr buffer, so it follows half of the reset level. A unity-gain follower (MF1 to MF5 in `xschem/bias.sch`) drives the line from that midpoint: an nfet pair (W=40, L=2) in weak inversion with a pfet mirror, and a 12 uA tail from 120 vbn units. The column's load (2 pF of wire and 1024 comparator inputs) is the dominant pole.
+vref is the midpoint of two equal poly resistors between vim and the vthr buffer, so it follows half of the reset level. A unity-gain follower (MF1 to MF5 in `xschem/bias.sch`) drives the line from that midpoint: an nfet pair (W=40, L=2) in weak inversion with a pfet mirror, and a tail of about 6 uA from 60 vbn units. Its output carries 4 pF of its own (CF1) besides the column's load (2 pF of wire and 1024 comparator inputs), and that node is the dominant pole. With 12 uA and no capacitor of its own the buffer read 54 deg with a bright column, where every comparator's vo transistor is on.
 
 ## Benches
 
 The array bench (`bench/array.sp`, row array_kick) loads the bias block's vref with 2 pF and the whole column. The 1023 other comparators are 31 copies of a comparator whose devices have 33 times the W, fingers and junction areas, which `scripts/scale_comp.py` writes from the comparator's netlist into `build/comp_x33.spice`. en rises 1 us before the strobe, once with the others dark (vo at 0.4 V) and once with them bright (vo at 1.4 V). A lone comparator sits 20 mV from vref on the side that the others do not take, and must decide right (row array_decision). `vref_kick_mv` is the worse of the two moves of vref from just before en to the strobe.
 
-The stability bench has a section of its own for the buffer: a bias block loaded by 2 pF and the same column, dark and bright, with the loop gain taken from the closed loop.
+The stability bench opens the buffer's loop at the gate of MF2, like every other loop of bias, with the column dark, bright and in reset on the line (one transistor pixel and 1023 times its current).
 
 `make array-trip` sweeps the lone comparator's vo in 1 mV steps from 8 mV below to 12 mV above idle vref in the loaded column and prints the smallest overdrive that decides 1 at the strobe. `make array-full` runs the same deck with 1023 repeated comparator instances under the kit's plain models and prints it beside the scaled run.
 
 ## Results
 
-All figures are from the schematic netlists, at commit c4d6532, each run by `signoff sim signoff/okestarpixel.toml BENCH --corner CORNER` (comp_dff with `--samples 30` for the offset and `--samples 0` for the rest).
+The figures of this table are from the schematic netlists at commit c4d6532, before the buffer took its present tail and capacitor, each run by `signoff sim signoff/okestarpixel.toml BENCH --corner CORNER` (comp_dff with `--samples 30` for the offset and `--samples 0` for the rest).
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
