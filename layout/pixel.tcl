@@ -232,7 +232,7 @@ proc rowterminals {placed type} {
 # the stack bottom up: rows {name n|p down|up x0 items} with a channel below, between and above them;
 # gate contacts of a "down" row face the channel below it
 set trackpitch 0.48
-set colnets {vss vdd vsf col colbit step vref vim vclamp vbp vcp vcn vbn}
+set colnets {vss vdd vbp vcp vsf col colbit step vclamp vref vim vbn vcn}
 set rownets {rst clr cds rcl sh en strobe sel}
 set i 0
 foreach net $colnets { set colx($net) [expr {0.35 + 0.65 * $i}]; incr i }
