@@ -56,11 +56,11 @@ Column lines run vertically on metal 4 at a pitch of 0.65 um from x = 0.35 um, a
 |---|---|---|
 | vss, vdd, vbp, vcp, vsf, col, colbit, step, vclamp, vref, vim, vbn, vcn | metal 4, vertical | x = 0.35, 1.0, ..., 8.15 in this order |
 | rst | metal 2, horizontal | y = 0.32 |
-
-vbp and vcp lie between vdd and vsf, so the column's own coupling onto them follows the supply. With vbp beside vclamp and vcp beside vcn, each pixel put about 7 fF from ground-referenced nets onto each of them, and the column's 1024 pixels then moved the ota current with the supply ripple (supply rejection 12.6 dB at tt on the extracted pixel in a loaded column, `signoff sim signoff/okestarpixel.toml psrr --corner tt`). In this order it is about 2.3 fF on vbp and 2.7 fF on vcp, and the same run reads 23.0 dB.
 | en | metal 2, horizontal | y = 18.165 |
 | sel, cds, rcl, clr, sh, strobe | metal 2, horizontal | y = 29.33, 29.81, 30.29, 30.77, 32.69, 34.13 |
 | pd | metal 4 | on the top-plate strap at x = 42.74 |
+
+vbp and vcp lie between vdd and vsf, so the column's own coupling onto them follows the supply. With vbp beside vclamp and vcp beside vcn, each pixel put about 7 fF from ground-referenced nets onto each of them, and the column's 1024 pixels then moved the ota current with the supply ripple (supply rejection 12.6 dB at tt on the extracted pixel in a loaded column, `signoff sim signoff/okestarpixel.toml psrr --corner tt`). In this order it is about 2.3 fF on vbp and 2.7 fF on vcp, and the same run reads 23.0 dB.
 
 pd is the photodiode's node and stays inside the cell. It is labelled on the strap that joins the capacitors' top plates.
 
