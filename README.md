@@ -42,7 +42,17 @@ The table is spec/table.md of the `.ci/run` of commit 9825561 in a fresh clone (
 
 ## Build and test
 
-`make` netlists the xschem leaves, builds the sequencer for co-simulation and its recorded frames, and simulates the whole pixel through its frames at tt, printing its figures. `make test` runs the measurement scripts' tests, then `signoff run` on every configuration in `signoff/`, then prints the open items of `signoff/pending`. `.ci/run` installs what it needs and calls `make test`. `make blocks` runs the block testbenches of the comparator, the flip-flop and the readout at the three corners; they print figures that no row judges.
+`make` netlists the xschem leaves, draws the pixel in Magic, builds the sequencer for co-simulation and its recorded frames, and simulates the whole pixel through its frames at tt, printing its figures as a table. `make test` runs the measurement scripts' tests, then `signoff run` on every configuration in `signoff/` (`okestarpixel.toml` for the rows, `pixel.toml` for the drawn pixel's DRC, LVS and extraction), then prints the open items of `signoff/pending`. `.ci/run` installs what it needs and calls `make test`.
+
+These targets run outside CI, and their results are recorded in `doc/`:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | each block's shortest bench and the frame at nine crossings of process, supply, temperature and passives | `doc/crossings.md` |
+| `make array-full` | 1024 repeated comparators on vref under the kit's plain models | `doc/array.md` |
+| `make array-trip` | the trip of one comparator inside the loaded column | `doc/array.md` |
+| `make blocks` | the comparator, flip-flop and readout testbenches at three corners | `doc/results.md` |
+| `make plot` | the layout plot `doc/pixel_layout.png` | |
 
 ## Tools
 
@@ -51,9 +61,11 @@ The table is spec/table.md of the `.ci/run` of commit 9825561 in a fresh clone (
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog 13 (iverilog, vvp, ivlng) | the sequencer, in co-simulation and recorded |
 | xschem | netlists of the leaf cells |
+| Magic | the pixel's layout, drawn by `layout/pixel.tcl` |
+| KLayout (`$PYTHON_EXE` with the klayout module) | the layout plot |
 | Python 3 with numpy, pytest | measurement scripts and their tests |
 | the SKY130 PDK in `$PDK_ROOT` | devices, standard cells as bench drivers |
-| signoff | the project's sign-off: it runs the benches at every corner and holds each figure to the specification's limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
+| signoff | the project's sign-off: it runs the benches at every corner on the extracted pixel, checks the drawn pixel's DRC in KLayout and Magic and its LVS, and holds each figure to the specification's limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 
 ## Pixel ports
 
@@ -73,9 +85,11 @@ The table is spec/table.md of the `.ci/run` of commit 9825561 in a fresh clone (
 | Folder | Content |
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
-| `spice/pixel.spice` | the pixel above the leaves, with estimated wire loads |
+| `spice/pixel.spice` | the pixel above the leaves, the schematic of the drawn pixel |
+| `layout/` | the Magic script that draws the pixel, and the testbench of its own configuration |
 | `rtl/` | the sequencer |
-| `bench/` | testbenches, one deck a figure; `bench/blocks/` holds block testbenches |
+| `bench/` | testbenches, one deck a figure; `bench/blocks/` holds block testbenches, `bench/crossings/` the crossings' configuration |
 | `scripts/` | measurement scripts; `tests/` their tests |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | results, budget, design review and design notes |
+| `doc/` | results, budget, crossings, array, layout, design review and design notes |
+| `tests/` | measurement tests, `tests/cases/` their inputs, `tests/faults/` the planted faults |

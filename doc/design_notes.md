@@ -89,3 +89,12 @@ The pixel was redrawn for the comparator that keeps its pair biased and for the 
 - A metal 3 shield under the sf_gate and hold spines was left floating when the rows moved, and the extraction put 0.79 fF from it to sf_gate and 0.73 fF to hold. A bar now joins it to C_att's bottom plate, and the extraction lists no unnamed net.
 - The column's wide bottom plates came 0.33 um from the next pixel's column-line drops, under the 0.4 um that Magic's deck asks beside wide metal 3 (met3.3d), which only a 2 x 2 array shows. The column moved 0.1 um in.
 - The pitch is 50 um against the 30 um aim. The first drawn floorplan with the new devices needed 64 um. Rows without rings joined by metal 1 feeds could not be routed. Rows joined by metal 3 links need 50 um: the channels take about 31 um of the height (64 tracks), and the right 20 um hold the capacitor column, C_att and C_cds, which keep 1.34 um of metal 3 clearance and must not cover the row lines, and the window. Channels that run over the short devices of the ota's rows, rows that mix nfets and pfets so that a gate's input and output share a channel, and C_att over the transistors are the ways to a smaller pitch.
+
+## Supply rejection in a loaded column
+
+- With the column on its lines (one transistor pixel behind sense sources and 1023 times its current), the ripple bench read 12.6, 13.7 and 11.2 dB at tt, ss_cold and ff_hot on the extracted pixel, against 41.9 to 53 dB with the pixel alone. Copying the column's current onto one line at a time found vbp alone at 15 dB and vcp with vcn at 27 dB, with vim, vclamp, vref and vbn each above 48 dB. Each pixel coupled about 7 fF from ground-referenced nets (vclamp beside vbp, vcn beside vcp) onto those lines, so 1024 pixels pull them away from vdd at 10 kHz against diode masters of about 3 uS. The ota's source current then follows the ripple, its input's gate voltage moves, and the charge on vi moves the read value.
+- First attempt: the vbp master at ten times its current (single wide devices) read 22.8 dB at tt, but the ota current rose from 150 to 295 nA, because the wide master falls in another model bin than the pixel's W=2 source. Rejected.
+- Second attempt: every master at 50 times its current, split into fingers. vbp alone then read 41 dB and vcp with vcn 27.5 dB, 25.9 dB together, and the ota current still doubled. The kit bins by total width, so fingers do not keep the bin. Rejected.
+- Third attempt, kept: the column lines are reordered in the layout so that vbp and vcp lie between vdd, each other and vsf. Their coupling to ground-referenced nets falls to about 2.3 and 2.7 fF a pixel, and the bench reads 23.0 dB at tt. The row stays unmet (signoff/pending). A master built from repeated unit devices, or a vdd-referenced buffer on vbp and vcp, is what the remaining 17 dB needs.
+- The fwe bench read each point's bit from the latch inside the pixel, which the extracted netlist names differently inside a nested instance. Each point is now read on a column of its own after the exposure, and its bit shows on its own colbit.
+- The bright frame at ff_hot ended at 1.59 V, close to V_top, and rebuilt 2.4 % wrong. Its photocurrent assumed 50 fF and the swing of the old 1 % definition, while ff_hot has low capacitors. The frame bench now places it from an estimate of C_int*S for each supply.
