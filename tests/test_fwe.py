@@ -108,10 +108,8 @@ def test_value_that_is_not_a_number_fails():
 
 @pytest.mark.parametrize("drop_mv, monotonic", [(1.0, 0), (0.2, 1)])
 def test_fold_tolerance_is_half_a_millivolt(drop_mv, monotonic):
+    # the two brightest points sit at V_TOP; lowering the brighter one is a fall
     values = sweep()
-    last = max((key for key in values if key.startswith("vo_a")), key=lambda key: values["i_" + key[3:]])
-    values[last] = values[last] - drop_mv * 1e-3 if values[last] >= V_TOP else values[last]
-    top = sorted((values["i_" + key[3:]], key) for key in values if key.startswith("vo_a"))
-    # the two brightest points sit at V_TOP; lower the brighter one
-    values[top[-1][1]] = V_TOP - drop_mv * 1e-3
+    brightest = max((key for key in values if key.startswith("vo_a")), key=lambda key: values["i_" + key[3:]])
+    values[brightest] = V_TOP - drop_mv * 1e-3
     assert measure.fwe_figures(values)["monotonic"] == monotonic
