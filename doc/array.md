@@ -54,6 +54,14 @@ At tt the pixel's own power was 0.294 uW (power) and the whole pixel with its se
 
 `make array-trip` at tt found the lone comparator deciding 1 at the idle vref and 0 at 1 mV below it, with dark and with bright neighbours alike (schematic, scaled column).
 
-`make array-full` did not finish. The repeated-instance deck grew to 6 GB within 8.7 minutes on one thread without printing a result, and the run was stopped to protect the shared machine, so the agreement between the repeated and the scaled column is not recorded.
+`make array-full` ran the column as 1023 repeated comparator instances under the kit's plain ngspice models (libs.tech/ngspice) at tt, one thread, in 53 minutes and 0.56 GB (commit ff0425f, schematic). With the kit's combined models the same deck grew past 9 GB within a minute and was stopped. The two representations agree with bright neighbours and do not agree with dark ones:
+
+| Case | 1023 repeated instances, plain models | 31 scaled copies, signoff's models |
+|---|---|---|
+| vref at the strobe against idle, dark neighbours | -6.56 mV | -0.006 mV |
+| vref at the strobe against idle, bright neighbours | -0.012 mV | -0.009 mV |
+| lone comparator's decisions | right | right |
+
+Both are inside the 20 mV of the row, but the scaled bench reads the dark case about a thousand times low. The run does not separate the two differences (model set and scaling), so the row's figure in CI is not taken as the column's kick and the disagreement is an open item in `signoff/pending`.
 
 For comparison, the previous comparator (pair switched off while en is low) in the same array bench with the vref buffer read 443 mV at tt with bright neighbours.

@@ -98,3 +98,10 @@ The pixel was redrawn for the comparator that keeps its pair biased and for the 
 - Third attempt, kept: the column lines are reordered in the layout so that vbp and vcp lie between vdd, each other and vsf. Their coupling to ground-referenced nets falls to about 2.3 and 2.7 fF a pixel, and the bench reads 23.0 dB at tt. The row stays unmet (signoff/pending). A master built from repeated unit devices, or a vdd-referenced buffer on vbp and vcp, is what the remaining 17 dB needs.
 - The fwe bench read each point's bit from the latch inside the pixel, which the extracted netlist names differently inside a nested instance. Each point is now read on a column of its own after the exposure, and its bit shows on its own colbit.
 - The bright frame at ff_hot ended at 1.59 V, close to V_top, and rebuilt 2.4 % wrong. Its photocurrent assumed 50 fF and the swing of the old 1 % definition, while ff_hot has low capacitors. The frame bench now places it from an estimate of C_int*S for each supply.
+
+## Readout clamp at ss_cold under mismatch
+
+- In 2 of 30 mismatch samples at ss_cold (samples 14 and 25 of the threshold-step run in CI), the read reference sat at 0.02 to 0.17 V instead of 0.28 V and rose from frame to frame, and the step read -11 and -14 %. The clamp pfet (W=0.84 L=0.25) sees only vclamp, about 1.05 V, as its source-gate voltage with vdd at 1.71 V and -20 C, which is at its threshold, and in those samples it stays off. The nfet clamp beside it pulls the gate only to about 0.86 V. Neither the global clamp of several microseconds nor the 0.5 us readout clamp then sets the follower's gate, so a longer readout clamp was not tried in CI.
+- First attempt: clamp devices four times wider (pfet W=3.36, nfet W=2.52, keeping their junction leakages equal). On the schematic the 30 samples at ss_cold read -0.99 to -0.28 % (`signoff sim signoff/okestarpixel.toml step --corner ss_cold --samples 30 --schematic`). The drawn pixel's transistor rows then need 52.6 um against the 50 um pitch.
+- Second attempt: the same at a 53 um pitch. LVS matched, but two metal 3 links of the readout block came within 0.09 um of each other (m3.2 in both decks).
+- Third attempt: the clamp devices twice as wide. The rows need 50.4 um, and at a 51 um pitch the same metal 3 spacing fault remains. The drawn pixel keeps the narrow clamp, and the threshold step at ss_cold stays open in `signoff/pending`.

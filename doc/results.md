@@ -1,42 +1,41 @@
 # Results
 
-Every figure below is from the schematic netlists with estimated wire loads; nothing is extracted yet, because the pixel is not drawn. The rows come from the `.ci/run` of commit 9825561 in a fresh clone (its build/signoff/okestarpixel/spec/table.md and values.csv), at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, res and cap high) and ff_hot (ff, 1.89 V, 70 C, res and cap low).
+The rows come from the `.ci/run` of commit ff0425f in a fresh clone (its `build/signoff/okestarpixel/spec/table.md` and `values.csv`), at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, res and cap high) and ff_hot (ff, 1.89 V, 70 C, res and cap low). Every bench that instantiates `pixel` simulated the pixel extracted by Magic from `layout/pixel.tcl` (each run's `cells.spice` opens with "pixel, extracted by Magic"); bias, colload and the kit's buffers beside it are schematics. signoff's table labels every figure "on the schematic", although the pixel in those runs is the extracted one. The stability and block benches (`stab`, `comp_dff`, `array`, `range`, `readout`) instantiate the leaves and bias alone, so their figures are the schematic's.
 
 ## Rows
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| linear swing at vo (V) | >= 0.75 at ss_cold | 1.149 | 1.016 | 1.277 | swing |
-| full-well extension (x) | >= 1.5 | 1.60 | 1.65 | 1.53 | fwe |
-| threshold step, mean +- 3 sigma of 30 samples (%) | within +-1.5 | -0.65 to -0.15 | | | step |
-| supply rejection (dB) | >= 40 | 44.3 | 41.7 | 42.5 | psrr |
-| compare shift (mV) | <= 1.0 | 0.017 | 0.006 | 0.025 | kick |
-| output noise, estimate (mV rms) | <= 1.0 | 0.65 | 0.57 | 0.73 | noise |
-| pixel power (uW) | <= 0.6 at tt | 0.27 | | | power |
-| hold drift at 70 C, stretch (mV) | <= 10 | 30.6 | 22.2 | 41.5 | leak |
-| rebuild error, function (%) | <= 2 | 0.16 | 0.10 | 0.60 | frame |
-| smallest phase margin (deg) | >= 60 | 66.7 | 68.1 | 62.1 | stab |
+| linear swing at vo (V) | >= 0.75 at ss_cold | | 1.015 | | swing |
+| full-well extension (x) | >= 1.5 | 1.587 | 1.639 | 1.529 | fwe |
+| threshold step, mean +- 3 sigma of 30 samples (%) | within +-1.5 | -0.91 to -0.02 | -10.4 to +8.0 (missed) | -0.96 to -0.47 | step |
+| supply rejection (dB) | >= 40 | 23.0 (missed) | 24.9 (missed) | 21.8 (missed) | psrr |
+| compare shift (mV) | <= 1.0 | 0.217 | 0.071 | 0.325 | kick |
+| output noise, estimate (mV rms) | <= 1.0 | 0.563 | 0.459 | 0.637 | noise |
+| pixel power (uW) | <= 0.6 at tt | 0.310 | | | power |
+| hold drift at 70 C, stretch (mV) | <= 10 | 0.85 | 1.31 | 0.80 | leak |
+| rebuild error, function (%) | <= 2 | 0.280 | 0.850 | 1.357 | frame |
+| smallest phase margin of every loop (deg) | >= 60 | 69.4 | 65.8 | 66.1 | stab |
 
-The swing at tt and ff_hot is not judged, because the row names ss_cold; it comes from `signoff sim ... swing --corner` on the same netlists and feeds the budget. The threshold step is judged at tt only. Outside CI, `signoff sim ... step --samples 30` gave mean +- 3 sigma of -0.43 to +0.09 % at ss_cold and -0.93 to -0.41 % at ff_hot.
+## Own rows
 
-## Other figures of the same run
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| vref kick of 1024 comparators (mV) | <= 20 | 0.009 | 0.002 | 0.071 | array |
+| lone comparator decides right in the loaded column | 1 | 1 | 1 | 1 | array |
+| comparator offset, sigma of 30 samples (mV) | <= 10 | 3.89 | 3.94 | 3.97 | comp_dff |
+| vref buffer time constant on the column (us) | <= 0.2 | 0.124 | 0.107 | 0.146 | stab |
+| rebuilt transfer monotonic to 3 extended full wells | 1 | 1 | 1 | 1 | fwe |
+| forced pair against the computed term (% of 0.75 V) | within +-2 | 0.32 | 0.89 | -0.05 | frame |
+| later row against the first (% of 0.75 V) | <= 0.5 | 0.155 | 0.160 | 0.116 | frame |
+| held level over 57 ms at 70 C (mV) | <= 7.5 | 1.04 | 1.42 | 1.49 | leak |
+| held level change at ten times less gmin (%) | <= 10 | 1.36 | 0.82 | 1.20 | leak |
 
-| Figure | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| readout gain, double-sampled col per V of vo | 0.516 | 0.515 | 0.519 | frame |
-| subtraction term from the pair against the rebuild's term (% of 0.75 V) | 0.44 | -0.07 | 0.69 | frame |
-| second row read after the first, difference (% of 0.75 V) | 0.011 | 0.008 | 0.010 | frame |
-| trip point (nA) | 2.05 | 2.23 | 1.90 | fwe |
-| rebuilt transfer monotonic to 5.5 full wells | yes | yes | yes | fwe |
-| ota current (nA) | 150.6 | 149.0 | 152.2 | stab |
-| integrate loop b = 0 and b = 1, reset loop, vim buffer, vthr buffer (deg) | 85.4, 85.4, 78.7, 78.1, 66.7 | 84.9, 84.9, 78.1, 78.7, 68.1 | 86.0, 86.0, 79.0, 77.3, 62.1 | stab |
-| noise: integrator, readout, clamp kT/C, hold kT/C (mV rms) | 0.53, 0.22, 0.33, 0.27 | 0.45, 0.21, 0.29, 0.24 | 0.62, 0.23, 0.38, 0.31 | noise |
-| ripple on the read value (mVpp) | 0.30 | 0.41 | 0.37 | psrr |
-| drift of vo over 50 ms at 70 C (mV) | 3.2 | 1.4 | 3.8 | leak |
-| drift change at ten times less gmin (%) | 2.2 | 2.4 | 2.1 | leak |
+The drawn pixel's own configuration (`signoff/pixel.toml`) passed in the same run: DRC clean in KLayout's and Magic's decks, LVS matched, extraction, its integrator swing at the three corners, and the layout fault caught. The planted fault that puts the hold switch back at minimum length in the schematic and the drawn pixel alike was caught by the held-level row at every corner.
 
-The power bench also prints the shared supplies at tt: 0.35 uW on vsf (column sink current through the follower), 82 uW on bias with colload, and 0.92 uW on the row drivers. None of them is pixel power.
+## What is missed or not run
 
-## What is not run
-
-The pixel is not drawn, so no row is judged after extraction. The crossings outside CI, the comparator offset at ss_cold and ff_hot, the model, the sequencer's own bench and flow, and the planted faults are not built or not run yet, and are listed in `signoff/pending`.
+- The supply rejection misses 40 dB at every corner once the column loads the bias lines (`doc/design_notes.md`, supply rejection in a loaded column). With the pixel alone the same bench read 41.9 to 53 dB on the schematic.
+- The threshold step misses at ss_cold, where 2 of 30 samples leave the follower's gate unclamped (`doc/design_notes.md`, readout clamp at ss_cold under mismatch).
+- The model, the sequencer's own bench and flow, the model's fault, the logic fault and the datasheet are not built, and the comparison of the ripple bench at two exposures is not run. `signoff/pending` lists each.
+- The crossings are in `doc/crossings.md` (schematic), the full-scale array run in `doc/array.md`, and the signal budget in `doc/budget.md`.
