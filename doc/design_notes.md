@@ -34,7 +34,7 @@ Each failure met while the pixel was built, with its cause and its fix. Figures 
 
 ## Open
 
-- Threshold step at ff_hot. On the schematic the nominal step reads -0.76 %, -0.67 % and -1.31 % at tt, ss_cold and ff_hot (`signoff sim signoff/okestarpixel.toml step --samples 0 --schematic`), against the specification's 1.5 % for mean and 3 sigma together. The cause is the hold switch's charge injection at the fall of sh, which depends on the held level: the pfet carries a channel only above about 0.8 V and the nfet only below about 1.2 V, so the near-threshold frames (vo near 1.31 V without subtraction and 0.60 V with it) fall on either side of the pfet's knee while the readout gain comes from 0.49 V and 1.03 V. The larger hold pfet (W=1.0 L=0.3, for leakage) made it worse, and the old minimum pfet read -0.83 %. Three attempts at ff_hot, each a single nominal run: c_hold back at about 47 fF gave -1.20 %; a hold pfet of W=0.5 L=0.3 with a W=0.42 nfet gave -0.92 % but a held level of 28 mV at ff_hot and 70 C (limit 7.5 mV), from the kit's gate-induced leakage at that size; a weak local sh inverter (pull-up L=8) that lets the pfet turn off slowly gave -1.12 %. Dummy switches of half size on the hold node, driven in opposite phase, are the next step.
+- Threshold step at ff_hot (fixed). On the schematic the nominal step read -1.31 % at ff_hot (`signoff sim signoff/okestarpixel.toml step --samples 0 --schematic`) against -0.76 % at tt, and 30 samples gave -1.60 % for mean - 3 sigma. The hold switch's charge injection at the fall of sh depended on the held level: the pfet carries a channel only above about 0.8 V and the nfet only below about 1.2 V, so the near-threshold frames (vo near 1.31 V without subtraction and 0.60 V with it) fell on either side of the pfet's knee while the readout gain came from 0.49 V and 1.03 V. The larger hold pfet (W=1.0 L=0.3, for leakage) made it worse. Tried at ff_hot, each a single nominal run: c_hold at about 47 fF, -1.20 %; a hold pfet of W=0.5 L=0.3, -0.92 % but a held level of 28 mV (limit 7.5 mV) from the kit's gate-induced leakage at that size; a weak local sh inverter (pull-up L=8) that lets the pfet turn off slowly, -1.12 %; half-size dummy switches, -1.08 %. c_hold at 47 fF together with the slow pull-up gave -0.95 % and a held level of 2.1 mV, and was kept. The CI run of ff0425f reads -0.96 to -0.47 % at ff_hot on the extracted pixel.
 - The readout clamp at ss_cold. Within its 0.5 us window the clamp leaves a gate that was held below vclamp 43 to 75 mV short of vclamp (readout bench), because both clamp devices are near their thresholds at vclamp with vdd at 1.71 V and -20 C. Pixels held below their clamp level occur only just above the trip. The frame bench at ss_cold rebuilds within 0.64 % on the schematic.
 - Sweep placement. The extension and frame benches place their photocurrents from estimates of S and of the trip at each supply. A design change that moves S or the trip by more than a few percent needs those estimates renewed, or the dense points miss the trip.
 - A bright column at the reset edge. When every integrator of a column falls from near V_top to V_rst at once, the gate-drain overlap of 1024 cascodes pulls vcp from 0.65 V to 0.10 V and vcn from 0.72 V to 0.46 V, and the 150 nA diodes that drive those lines take tens of microseconds to restore them. In a product the readout that follows lasts tens of milliseconds, so the lines recover before the next exposure, but a short bench frame after such an edge is not valid.
