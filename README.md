@@ -18,7 +18,7 @@ okestarpixel is a global-shutter CTIA pixel for star-tracker image sensors on SK
 
 ## Results
 
-The table is `spec/table.md` of the `.ci/run` of commit ff0425f in a fresh clone (SIGNOFF FAIL before the threshold step at ss_cold was listed in `signoff/pending`; the same design closes as SIGNOFF OPEN). Every bench that instantiates the pixel simulated the pixel extracted from its layout (50 um square, `doc/layout.md`); bias, colload, the stability bench and the block benches are schematics. signoff's status column says "schematic" for all of them. Per-corner figures are in `doc/results.md`, the crossings in `doc/crossings.md`, the column-scale runs in `doc/array.md` and the signal budget in `doc/budget.md`. Rows not met or not built stand in `signoff/pending`, each with its reason.
+The table is `spec/table.md` of the `.ci/run` of commit 5deb7c2 in a fresh clone, which ended SIGNOFF OPEN for `okestarpixel.toml` and SIGNOFF PASS for `pixel.toml` after 1416 s on 8 cores. Every bench that instantiates the pixel simulated the pixel extracted from its layout (50 um square, `doc/layout.md`); bias, colload, the stability bench and the block benches are schematics. signoff's status column says "schematic" for all of them. Per-corner figures are in `doc/results.md`, the crossings in `doc/crossings.md`, the column-scale runs in `doc/array.md` and the signal budget in `doc/budget.md`. Rows not met or not built stand in `signoff/pending`, each with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

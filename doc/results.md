@@ -1,6 +1,6 @@
 # Results
 
-The rows come from the `.ci/run` of commit ff0425f in a fresh clone (its `build/signoff/okestarpixel/spec/table.md` and `values.csv`), at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, res and cap high) and ff_hot (ff, 1.89 V, 70 C, res and cap low). Every bench that instantiates `pixel` simulated the pixel extracted by Magic from `layout/pixel.tcl` (each run's `cells.spice` opens with "pixel, extracted by Magic"); bias, colload and the kit's buffers beside it are schematics. signoff's table labels every figure "on the schematic", although the pixel in those runs is the extracted one. The stability and block benches (`stab`, `comp_dff`, `array`, `range`, `readout`) instantiate the leaves and bias alone, so their figures are the schematic's.
+The rows come from the `.ci/run` of commit 5deb7c2 in a fresh clone (SIGNOFF OPEN, 1416 s on 8 cores; the design is that of ff0425f, whose earlier run gave the same figures) (its `build/signoff/okestarpixel/spec/table.md` and `values.csv`), at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, res and cap high) and ff_hot (ff, 1.89 V, 70 C, res and cap low). Every bench that instantiates `pixel` simulated the pixel extracted by Magic from `layout/pixel.tcl` (each run's `cells.spice` opens with "pixel, extracted by Magic"); bias, colload and the kit's buffers beside it are schematics. signoff's table labels every figure "on the schematic", although the pixel in those runs is the extracted one. The stability and block benches (`stab`, `comp_dff`, `array`, `range`, `readout`) instantiate the leaves and bias alone, so their figures are the schematic's.
 
 ## Rows
 
