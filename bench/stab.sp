@@ -128,7 +128,6 @@ end
 
 * integrator loops, broken at the ota gate
 ac dec 40 1 10g
-set pixel_plot = $curplot
 let t_int_b0 = -v(vi0)/v(g0)
 let t_int_b1 = -v(vi1)/v(g1)
 let t_rst = -v(vi2)/v(g2)

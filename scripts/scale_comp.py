@@ -1,14 +1,3 @@
-"""Writes a subcircuit that stands for N copies of a cell in parallel.
-
-Usage: scale_comp.py [--repeat] N INPUT OUTPUT
-
-By default every MOS of the cell gets N times its W and nf, N times its
-junction areas and perimeters and 1/N of its diffusion squares, which is N
-copies in parallel except for mismatch. With --repeat the subcircuit holds N
-instances of the cell instead. Either way it is named CELL_xN and has the
-cell's ports.
-"""
-
 import argparse
 import ast
 import re
@@ -145,7 +134,9 @@ def repeated_cell(text, factor, source):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    # by default every MOS gets N times its W, nf and junctions and 1/N of its diffusion squares,
+    # which is N copies in parallel but for mismatch; --repeat writes N instances of the cell instead
+    parser = argparse.ArgumentParser(description="a subcircuit standing for N copies of a cell in parallel")
     parser.add_argument("--repeat", action="store_true")
     parser.add_argument("factor", type=int)
     parser.add_argument("input", type=Path)
