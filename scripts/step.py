@@ -57,8 +57,9 @@ def main():
         folder = Path(environment("SIGNOFF_DIR"))
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
-        # one thread, so that a sample repeats exactly, and the kit's compatibility mode
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        # one thread, so that a sample repeats exactly, and the kit's compatibility mode; where the
+        # operating point fails, its transient stand-in must outlast the 100 us of the vthr source
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\noptran 1 1 1 1u 2m 0\n")
         ratio_body = (ROOT / "bench/step_ratio.sp").read_text()
         sample_body = (ROOT / "bench/step_sample.sp").read_text()
         ratio, = measure.need(simulate("ratio", ratio_body, folder, header, netlist, nominal=True),

@@ -99,9 +99,9 @@ The pixel was redrawn for the comparator that keeps its pair biased and for the 
 - The fwe bench read each point's bit from the latch inside the pixel, which the extracted netlist names differently inside a nested instance. Each point is now read on a column of its own after the exposure, and its bit shows on its own colbit.
 - The bright frame at ff_hot ended at 1.59 V, close to V_top, and rebuilt 2.4 % wrong. Its photocurrent assumed 50 fF and the swing of the old 1 % definition, while ff_hot has low capacitors. The frame bench now places it from an estimate of C_int*S for each supply.
 
-## Readout clamp at ss_cold under mismatch
+## Threshold step at ss_cold under mismatch
 
-- In 2 of 30 mismatch samples at ss_cold (samples 14 and 25 of the threshold-step run in CI), the read reference sat at 0.02 to 0.17 V instead of 0.28 V and rose from frame to frame, and the step read -11 and -14 %. The clamp pfet (W=0.84 L=0.25) sees only vclamp, about 1.05 V, as its source-gate voltage with vdd at 1.71 V and -20 C, which is at its threshold, and in those samples it stays off. The nfet clamp beside it pulls the gate only to about 0.86 V. Neither the global clamp of several microseconds nor the 0.5 us readout clamp then sets the follower's gate, so a longer readout clamp was not tried in CI.
-- First attempt: clamp devices four times wider (pfet W=3.36, nfet W=2.52, keeping their junction leakages equal). On the schematic the 30 samples at ss_cold read -0.99 to -0.28 % (`signoff sim signoff/okestarpixel.toml step --corner ss_cold --samples 30 --schematic`). The drawn pixel's transistor rows then need 52.6 um against the 50 um pitch.
-- Second attempt: the same at a 53 um pitch. LVS matched, but two metal 3 links of the readout block came within 0.09 um of each other (m3.2 in both decks).
-- Third attempt: the clamp devices twice as wide. The rows need 50.4 um, and at a 51 um pitch the same metal 3 spacing fault remains. The drawn pixel keeps the narrow clamp, and the threshold step at ss_cold stays open in `signoff/pending`.
+- In 2 of 30 mismatch samples at ss_cold (samples 14 and 25 of the threshold-step run in CI), the read reference sat at 0.02 to 0.17 V instead of 0.28 V and rose from frame to frame, and the step read -11 and -14 %. This was first put down to the clamp pfet (W=0.84 L=0.25), whose source-gate voltage is only vclamp, about 1.05 V, with vdd at 1.71 V and -20 C.
+- Clamp devices four times wider (pfet W=3.36, nfet W=2.52) met the row on the schematic (-0.99 to -0.28 %) but needed 52.6 um of rows against the 50 um pitch. At a 53 um pitch two metal 3 links of the readout came within 0.09 um of each other, and the clamp devices twice as wide kept the same fault at 51 um. Once the links were spaced, the drawn pixel at 53 um passed DRC and LVS, but sample 15 then failed in the same way (-12.3 %).
+- The waveforms of that sample showed vclamp itself starting near 0 V and rising over 150 us, with the follower's gate following it exactly. ngspice had failed the operating point in exactly the failing samples (and in no other run of CI) and fallen back to its 10 us transient stand-in, which leaves vthr, fed through 100 Mohm and 1 pF, at 0.13 V instead of 1.24 V. The frames then ran while the bias block was still starting up.
+- Every run now lets a failed operating point's transient stand-in run for 2 ms (`optran` in the `[spice]` init of `signoff/okestarpixel.toml` and in the threshold-step command's own start-up file). With the drawn 50 um pixel and its narrow clamp, the 30 samples at ss_cold read -0.84 to +0.10 % (3 sigma), samples 14 and 25 among them. The wider clamp and the larger pitch were dropped.
