@@ -117,29 +117,53 @@ $(BUILD)/comp_x33.spice: $(BUILD)/xschem/comp.spice scripts/scale_comp.py
 netlist: $(BUILD)/comp_x33.spice
 
 # the column at full scale, outside CI: 1023 repeated comparators under the kit's plain models,
-# which take about 3 minutes and 1 GB, then the scaled bench at the same corner for comparison
+# which take about an hour and 0.6 GB, beside the 31 scaled copies under the same models and
+# under signoff's, so that the scaling and the model set are compared one at a time
 ARRAY_FULL := $(BUILD)/array_full
 .PHONY: array-full array-trip
 
 array-full: views
-	@mkdir -p $(ARRAY_FULL)
-	$(PYTHON) scripts/scale_comp.py --repeat 33 $(BUILD)/xschem/comp.spice $(ARRAY_FULL)/comp_x33.spice
-	printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(ARRAY_FULL)/.spiceinit
-	sed -e 's#^\.include build/comp_x33.spice#.include $(CURDIR)/$(ARRAY_FULL)/comp_x33.spice#' \
-	  -e 's#^\.include bench/#.include $(CURDIR)/bench/#' bench/common/array_column.inc > $(ARRAY_FULL)/array_column.inc
-	{ echo '* array at full scale, tt, kit plain models'; \
-	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice tt'; \
-	  echo '.temp 27'; echo '.param vdd=1.8'; \
-	  echo '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'; \
-	  for cell in comp bias colload; do echo ".include $(CURDIR)/$(BUILD)/xschem/$$cell.spice"; done; \
-	  sed -e '1d' -e 's#^\.include bench/common/array_column.inc#.include $(CURDIR)/$(ARRAY_FULL)/array_column.inc#' bench/array.sp; \
-	} > $(ARRAY_FULL)/run.sp
-	cd $(ARRAY_FULL) && /usr/bin/time -v ngspice -b run.sp > run.log 2> time.log
+	@mkdir -p $(ARRAY_FULL)/repeated $(ARRAY_FULL)/scaled_plain
+	$(PYTHON) scripts/scale_comp.py --repeat 33 $(BUILD)/xschem/comp.spice $(ARRAY_FULL)/repeated/comp_x33.spice
+	cp $(BUILD)/comp_x33.spice $(ARRAY_FULL)/scaled_plain/comp_x33.spice
+	for form in repeated scaled_plain; do \
+	  folder=$(CURDIR)/$(ARRAY_FULL)/$$form; \
+	  printf 'set num_threads=1\nset ngbehavior=hsa\n' > $$folder/.spiceinit; \
+	  sed -e "s#^\.include build/comp_x33.spice#.include $$folder/comp_x33.spice#" \
+	    -e 's#^\.include bench/#.include $(CURDIR)/bench/#' bench/common/array_column.inc > $$folder/array_column.inc; \
+	  { echo "* array at full scale, tt, kit plain models, $$form"; \
+	    echo '.lib $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice tt'; \
+	    echo '.temp 27'; echo '.param vdd=1.8'; \
+	    echo '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'; \
+	    for cell in comp bias colload; do echo ".include $(CURDIR)/$(BUILD)/xschem/$$cell.spice"; done; \
+	    sed -e '1d' -e "s#^\.include bench/common/array_column.inc#.include $$folder/array_column.inc#" bench/array.sp; \
+	  } > $$folder/run.sp; \
+	  (cd $$folder && /usr/bin/time -v ngspice -b run.sp > run.log 2> time.log) || exit 1; \
+	done
 	signoff sim signoff/okestarpixel.toml array --corner tt --out $(ARRAY_FULL)/scaled > $(ARRAY_FULL)/scaled.log
-	@{ echo "repeated instances, plain models:"; grep -E '^(kick_|vref_kick|decision)' $(ARRAY_FULL)/run.log; \
-	  grep -E 'Maximum resident|Elapsed' $(ARRAY_FULL)/time.log; \
+	@{ for form in repeated scaled_plain; do \
+	    echo "$$form, plain models:"; grep -E '^(kick_|vref_kick|decision)' $(ARRAY_FULL)/$$form/run.log; \
+	    grep -E 'Maximum resident|Elapsed' $(ARRAY_FULL)/$$form/time.log; \
+	  done; \
 	  echo "31 scaled copies, signoff models:"; grep -E '^(kick_|vref_kick|decision)' $(ARRAY_FULL)/scaled/spec/array/tt/run.log; \
 	} | tee $(ARRAY_FULL)/summary.txt
+
+# the ripple bench with the frame bench's T_int of 20 us beside its own 48 us, outside CI
+REVIEW := $(BUILD)/review
+.PHONY: review-ripple
+
+$(REVIEW)/psrr_short.sp: bench/psrr.sp
+	@mkdir -p $(dir $@)
+	sed -e 's#^\.include build/lines_psrr.inc#.include build/lines_frame.inc#' -e 's#tramp=19u#tramp=7.8u#' \
+	  -e 's#isignal=0.5n#isignal=1.25n#' -e 's#^\.tran 100n 568u#.tran 100n 330u#' \
+	  -e 's#^\* T_int of 48 us and a 62.5 us frame.*#* T_int of 20 us and a 36 us frame: eight frames step the ripple phase by 130 degrees#' \
+	  -e 's#^\* half the single-exposure swing at T_int = 48 us#* half the single-exposure swing at T_int = 20 us#' \
+	  -e '1s#.*#* psrr_short: the ripple bench with T_int of 20 us and a 36 us frame, written by make from bench/psrr.sp#' $< > $@
+	@test $$(diff $< $@ | grep -c '^>') -eq 7 || { echo "bench/psrr.sp no longer has the lines that psrr_short changes"; rm -f $@; exit 1; }
+
+review-ripple: views $(REVIEW)/psrr_short.sp
+	signoff sim bench/review/review.toml psrr psrr_short --corner tt -j 2 --out $(REVIEW)/runs > $(REVIEW)/runs.log
+	@grep -h "^psrr" $(REVIEW)/runs.log
 
 # trip of the lone comparator inside the loaded column, outside CI
 array-trip: views
