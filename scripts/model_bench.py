@@ -236,16 +236,18 @@ def leak_parameters(values, c_int):
 
 
 def frame_results(values, ratio, count=POINTS):
-    """The frame's edges and each point's rebuilt signal at vo with its bit."""
+    """The frame's edges, its photocurrents, and each point's rebuilt signal at vo with its bit."""
     release, clamp, strobe, end, step_start, step_end = measure.need(
         values, "trel", "tclamp", "tstrobe", "tsample", "step_start", "step_end")
     timing = pixel.Timing(release=release, clamp=clamp, strobe=strobe, end=end, step_v=step_end - step_start)
+    currents = []
     points = []
     for k in range(1, count + 1):
-        at_clamp, at_end, level = measure.need(values, f"vocds_{k}", f"voend_{k}", f"bit_{k}")
+        current, at_clamp, at_end, level = measure.need(values, f"i_{k}", f"vocds_{k}", f"voend_{k}", f"bit_{k}")
         bit = 1 if level > LATCH_THRESHOLD_V else 0
+        currents.append(1e-9 * current)
         points.append((at_end - at_clamp + bit * ratio * timing.step_v, bit))
-    return timing, points
+    return timing, np.array(currents), points
 
 
 def points_include(currents, tbright):
@@ -254,52 +256,41 @@ def points_include(currents, tbright):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, header, netlist):
-    flat = extracted(Path(netlist).read_text(errors="replace"))
+def placed_points(block, timing):
+    """Photocurrents of the frames and the length of the bright leak pulse, from the block runs."""
+    planned = pixel.Pixel(parameters_from(block, {}, {}), timing)
+    v_top = loop_edges(block["levels"], block["loop_gain"], block["v_release"])[1]
+    # the bright leak sample stops 50 mV under V_top
+    tbright = 1.01e-6 + planned.integrator.charge_between(block["v_release"], v_top - 0.05) / LEAK_CURRENT_A
+    return planned.points(), tbright
 
-    # block runs
-    planned_edges = planned_timing()
-    edges = (f".param t_release={planned_edges.release:.6e} t_strobe={planned_edges.strobe:.6e}"
-             f" clamp_delay={planned_edges.clamp - planned_edges.release:.6e}\n")
-    blocks = run_all([("gain", "bench/model/gain.sp", edges), ("loop", "bench/model/loop.sp", None),
-                      ("trip", "bench/model/trip.sp", edges)], folder, header, netlist, flat)
+
+def figures(blocks, later):
+    """The model's figures and parameters from the block runs and the whole-pixel frames."""
     block = block_parameters(blocks)
     v_min, v_top = loop_edges(block["levels"], block["loop_gain"], block["v_release"])
-    planned = pixel.Pixel(parameters_from(block, {}, {}), planned_edges)
-    currents = planned.points()
-
-    # the bright leak sample stops 50 mV under V_top
-    integrator = planned.integrator
-    tbright = 1.01e-6 + integrator.charge_between(block["v_release"], v_top - 0.05) / LEAK_CURRENT_A
-    extra = points_include(currents, tbright)
-
-    # whole-pixel frames, noise and leakage
-    later = run_all([("frames", FRAMES, extra), ("noise", "bench/noise.sp", None),
-                     ("leak", "bench/model/leak.sp", extra)], folder, header, netlist, flat)
     noise, bench_noise = noise_parameters(later["noise"])
     leak, vi_leak = leak_parameters(later["leak"], block["c_int"])
-    timing, transistors = frame_results(later["frames"], block["ratio"])
-
+    timing, currents, transistors = frame_results(later["frames"], block["ratio"])
     model = pixel.Pixel(parameters_from(block, noise, leak), timing)
     predicted = model.frame(currents)
     pairs = list(zip(predicted["rebuilt"], predicted["bit"].astype(int)))
-    match = pixel.match_pct(pairs, transistors)
 
-    figures = {
-        "match_pct": match,
+    result = {
+        "match_pct": pixel.match_pct(pairs, transistors),
         "dr_db": model.dynamic_range_db(),
         "c_int_ff": 1e15 * block["c_int"],
         "c_int_coefficient_pct_per_v": 100.0 * block["coefficient"],
         "c_int_level_v": block["centre"],
-        "clamp_tail_mv": 1e3 * block["clamp_tail"],
-        "clamp_lag_ns": 1e9 * block["clamp_lag"],
         "c_sub_ff": 1e15 * block["c_sub"],
         "subnet_ratio": block["ratio"],
         "v_reset": block["reset_level"],
         "v_release": block["v_release"],
+        "clamp_tail_mv": 1e3 * block["clamp_tail"],
+        "clamp_lag_ns": 1e9 * block["clamp_lag"],
         "v_min": v_min,
         "v_top": v_top,
-        "gain_error_pct": 100.0 * float(integrator.gain_error(block["v_release"])),
+        "gain_error_pct": 100.0 * float(model.integrator.gain_error(block["v_release"])),
         "vref_v": block["vref"],
         "trip_v": block["v_trip"],
         "decision_offset_mv": 1e3 * (block["v_trip"] - block["vref"]),
@@ -320,11 +311,33 @@ def run(folder, header, netlist):
     }
     for k, (current, value, bit, (measured, measured_bit)) in enumerate(
             zip(currents, predicted["rebuilt"], predicted["bit"], transistors), 1):
-        figures[f"point{k}_na"] = 1e9 * current
-        figures[f"point{k}_model_v"] = float(value)
-        figures[f"point{k}_pixel_v"] = measured
-        figures[f"point{k}_bits"] = 10 * int(bit) + measured_bit
-    return figures
+        result[f"point{k}_na"] = 1e9 * current
+        result[f"point{k}_model_v"] = float(value)
+        result[f"point{k}_pixel_v"] = measured
+        result[f"point{k}_bits"] = 10 * int(bit) + measured_bit
+    return result
+
+
+def run(folder, header, netlist):
+    flat = extracted(Path(netlist).read_text(errors="replace"))
+    timing = planned_timing()
+
+    # block runs
+    edges = (f".param t_release={timing.release:.6e} t_strobe={timing.strobe:.6e}"
+             f" clamp_delay={timing.clamp - timing.release:.6e}\n")
+    blocks = run_all([("gain", "bench/model/gain.sp", edges), ("loop", "bench/model/loop.sp", None),
+                      ("trip", "bench/model/trip.sp", edges)], folder, header, netlist, flat)
+    currents, tbright = placed_points(block_parameters(blocks), timing)
+
+    # whole-pixel frames, noise and leakage
+    extra = points_include(currents, tbright)
+    later = run_all([("frames", FRAMES, extra), ("noise", "bench/noise.sp", None),
+                     ("leak", "bench/model/leak.sp", extra)], folder, header, netlist, flat)
+    result = figures(blocks, later)
+    ran = np.array([result[f"point{k}_na"] for k in range(1, POINTS + 1)])
+    if not np.allclose(ran, 1e9 * currents, rtol=1e-4):
+        raise measure.MeasureError("the frames ran other photocurrents than the model placed")
+    return result
 
 
 def main():

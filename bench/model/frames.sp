@@ -21,6 +21,7 @@ rcolbit colbit vpix 1meg
 ccolbit colbit 0 10f
 ipd pd 0 {current}
 cpd pd 0 40f
+vcurrent set_current 0 {current*1e9}
 .ends point
 
 vreadbit readbit_in 0 pwl(0 0 26.2u 0 26.202u {vdd})
@@ -38,6 +39,7 @@ xp6 step rst clr cds sh en strobe vref vim vclamp vbp vcp vcn vbn readbit vsf vp
 .save v(step) v(rst) v(cds) v(sh) v(strobe) v(vpix)
 + v(xp1.xpixel.vo) v(xp2.xpixel.vo) v(xp3.xpixel.vo) v(xp4.xpixel.vo) v(xp5.xpixel.vo) v(xp6.xpixel.vo)
 + v(xp1.colbit) v(xp2.colbit) v(xp3.colbit) v(xp4.colbit) v(xp5.colbit) v(xp6.colbit)
++ v(xp1.set_current) v(xp2.set_current) v(xp3.set_current) v(xp4.set_current) v(xp5.set_current) v(xp6.set_current)
 
 .control
 run
@@ -55,6 +57,7 @@ echo "tsample = $&tsample"
 meas tran step_start find v(step) at=$&trel
 meas tran step_end find v(step) at=$&tsample
 foreach point 1 2 3 4 5 6
+  meas tran i_$point find v(xp{$point}.set_current) at=1u
   meas tran vocds_$point find v(xp{$point}.xpixel.vo) at=$&tclamp
   meas tran voend_$point find v(xp{$point}.xpixel.vo) at=$&tsample
   let high_$point = v(vpix) - v(xp{$point}.colbit)
