@@ -15,7 +15,7 @@ SEQ_swing := 1100 900 120000
 VVPS := $(BUILD)/seq_frame.vvp
 LINES := $(SEQUENCES:%=$(BUILD)/lines_%.inc)
 
-.PHONY: all views netlist rtl loops sim blocks crossings test pytest signoff pending clean layout plot
+.PHONY: all views netlist rtl loops sim blocks crossings test pytest signoff pending clean layout plot model
 
 all: views sim
 
@@ -144,3 +144,11 @@ array-full: views
 # trip of the lone comparator inside the loaded column, outside CI
 array-trip: views
 	signoff sim signoff/okestarpixel.toml array_trip --corner tt --out $(BUILD)/array_trip
+
+# the model's transfer and rebuilt error over four decades, from the model bench's block runs at tt, outside CI
+MODEL_RUN := $(BUILD)/model_tt
+model: views
+	signoff sim signoff/okestarpixel.toml model --corner tt --out $(MODEL_RUN) > $(MODEL_RUN).log 2>&1 || { cat $(MODEL_RUN).log; exit 1; }
+	$(PYTHON) scripts/model_plots.py $(MODEL_RUN)/spec/model/tt doc \
+	  --label "model at tt from the model bench of $$(git rev-parse --short HEAD)"
+	@grep -E '^(match_pct|dr_db) ' $(MODEL_RUN)/spec/model/tt/command.log

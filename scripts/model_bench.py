@@ -265,14 +265,22 @@ def placed_points(block, timing):
     return planned.points(), tbright
 
 
-def figures(blocks, later):
-    """The model's figures and parameters from the block runs and the whole-pixel frames."""
+def build(blocks, later):
+    """The model from the block runs, and the frames' photocurrents and the transistors' points."""
     block = block_parameters(blocks)
-    v_min, v_top = loop_edges(block["levels"], block["loop_gain"], block["v_release"])
     noise, bench_noise = noise_parameters(later["noise"])
     leak, vi_leak = leak_parameters(later["leak"], block["c_int"])
     timing, currents, transistors = frame_results(later["frames"], block["ratio"])
     model = pixel.Pixel(parameters_from(block, noise, leak), timing)
+    return model, currents, transistors, {"block": block, "bench_noise": bench_noise, "vi_leak": vi_leak}
+
+
+def figures(blocks, later):
+    """The model's figures and parameters from the block runs and the whole-pixel frames."""
+    model, currents, transistors, extra = build(blocks, later)
+    block, bench_noise, vi_leak = extra["block"], extra["bench_noise"], extra["vi_leak"]
+    noise, leak, timing = model.parameters.noise, model.parameters.leak, model.timing
+    v_min, v_top = loop_edges(block["levels"], block["loop_gain"], block["v_release"])
     predicted = model.frame(currents)
     pairs = list(zip(predicted["rebuilt"], predicted["bit"].astype(int)))
 
