@@ -115,6 +115,26 @@ def c_sub_from_ratio(integrator, held_v, stepped_v, step_v):
     return integrator.charge_between(stepped_v, held_v) / step_v
 
 
+def release_settling(integrator, runs, release):
+    """Level of the settled ramp at the release with no slope, and the lag of vo behind it per V/s.
+
+    Each run is (current, first sample's time, first sample); the settled ramp is taken back from
+    the first sample to the release."""
+    if len(runs) < 2:
+        raise ModelError("the release needs two currents")
+    slopes = []
+    levels = []
+    for current, time, sample in runs:
+        finite("release", current, time, sample)
+        level = release_level(integrator, current, time - release, sample)
+        slopes.append(current / (integrator.c_int * integrator.incremental(level)))
+        levels.append(level)
+    if np.ptp(slopes) <= 0:
+        raise ModelError("the release runs share one slope")
+    lag, level = np.polyfit(slopes, levels, 1)
+    return float(level), float(-lag)
+
+
 def clamp_settling(integrator, runs, clamp):
     """Offset and lag of vo at the clamp against the settled ramp, from runs at two or more currents.
 
@@ -149,6 +169,7 @@ class Parameters:
     c_sub: float
     ratio: float
     v_release: float
+    release_lag: float
     clamp_tail: float
     clamp_lag: float
     v_trip: float
@@ -167,22 +188,26 @@ class Pixel:
         self.timing = timing
         self.integrator = parameters.integrator()
         finite("parameters", parameters.c_sub, parameters.ratio, parameters.v_release, parameters.v_trip,
-               parameters.clamp_tail, parameters.clamp_lag)
+               parameters.clamp_tail, parameters.clamp_lag, parameters.release_lag)
         if not 0.5 < parameters.ratio < 2.0:
             raise ModelError(f"subtraction ratio {parameters.ratio} is not a capacitor ratio")
         self.start = float(self.integrator.to_charge(parameters.v_release))
 
+    def slope(self, current):
+        return current / (self.integrator.c_int * self.integrator.incremental(self.parameters.v_release))
+
     def level_at(self, current, time, subtracted=0.0):
+        # on a ramp vo runs below its settled charge by the loop's lag
         charge = self.start + current * (time - self.timing.release) - subtracted
-        return self.integrator.to_level(charge)
+        return self.integrator.to_level(charge) - self.parameters.release_lag * self.slope(current)
 
     def frame(self, current, bit=None):
         """vo at the clamp and at the end, the bit, and the rebuilt signal (V at vo)."""
         current = np.asarray(current, dtype=float)
         timing = self.timing
         # vo is still settling from the release when the clamp opens, and lags more on a steeper ramp
-        slope = current / (self.integrator.c_int * self.integrator.incremental(self.parameters.v_release))
-        clamp = self.level_at(current, timing.clamp) + self.parameters.clamp_tail - self.parameters.clamp_lag * slope
+        clamp = (self.level_at(current, timing.clamp) + self.parameters.clamp_tail
+                 - self.parameters.clamp_lag * self.slope(current))
         decided = self.level_at(current, timing.strobe)
         if bit is None:
             bit = (decided > self.parameters.v_trip).astype(float)
@@ -196,10 +221,18 @@ class Pixel:
         return self.frame(current, bit)["rebuilt"]
 
     def trip_current(self):
-        charge = self.integrator.to_charge(self.parameters.v_trip) - self.start
-        if charge <= 0:
+        def above(current):
+            return float(self.level_at(current, self.timing.strobe)) - self.parameters.v_trip
+
+        if above(0.0) >= 0:
             raise ModelError("vo starts above the comparator's trip")
-        return float(charge / (self.timing.strobe - self.timing.release))
+        # the loop's lag grows with the current, so the trip is searched for
+        high = (self.integrator.to_charge(self.parameters.v_trip) - self.start) / (self.timing.strobe - self.timing.release)
+        while above(high) < 0:
+            high *= 2.0
+            if high > 1.0:
+                raise ModelError("no photocurrent reaches the comparator's trip")
+        return optimize.brentq(above, 0.0, high, xtol=1e-16)
 
     def line(self):
         """Slope and offset of the line through two dim points, in V per A and V."""

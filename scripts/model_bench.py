@@ -38,11 +38,10 @@ def extracted(netlist_text):
 
 
 def probes(line, flat):
-    # decks name inner nets as the extracted pixel does (vo at its top, the rest as xcore_...)
-    if flat:
-        return re.sub(r"\.xcore\.(\w+)\.(\w+)", r".xcore_\1_\2", line)
-    line = re.sub(r"\.xcore_(\w+?)_(\w+)", r".xcore.\1.\2", line)
-    return re.sub(r"(?<!xcore)\.vo\b", ".xcore.vo", line)
+    # decks name inner nets as the schematic does, and vo is a net of the pixel itself in both
+    if not flat:
+        return line
+    return re.sub(r"\.xcore((?:\.\w+)+)", lambda match: ".xcore" + match.group(1).replace(".", "_"), line)
 
 
 def assemble(body, header, netlist, flat):
@@ -156,9 +155,14 @@ DECIDER_FIRST_V = -0.030
 DECIDER_STEP_V = 0.006
 
 
+PIXEL_DECIDERS = 11
+PIXEL_DECIDER_STEP_V = 0.01
+DECIDE_ABOVE_VREF_V = 0.05
+
+
 def decision_offset(values, count=DECIDERS, first=DECIDER_FIRST_V, step=DECIDER_STEP_V):
-    """Offset from vref, at the strobe, of a pixel's ramp above which the latch holds 1: midway
-    between the highest ramp that left 0 and the lowest that set 1."""
+    """Offset of vo from vref at the strobe above which the latch holds 1: midway between the
+    largest offset that left 0 and the smallest that set 1."""
     bits = [1 if level > LATCH_THRESHOLD_V else 0
             for level in measure.need(values, *(f"decided_{k}" for k in range(count)))]
     if bits[0] or not bits[-1]:
@@ -192,19 +196,38 @@ def block_parameters(blocks):
     ratio, held, stepped, step_low, step_high = measure.need(
         trip, "subnet_ratio", "ratio_vo_held", "ratio_vo_stepped", "ratio_step_held", "ratio_step_stepped")
     c_sub = pixel.c_sub_from_ratio(integrator, held, stepped, step_high - step_low)
-    v_release = pixel.release_level(integrator, current, times[0] - release, samples[0])
+    v_release, release_lag = pixel.release_settling(integrator, [(current, times[0], samples[0]),
+                                                                (dim, times[0], dim_samples[0])], release)
     tail, lag = pixel.clamp_settling(integrator, [(current, times[0], samples[0], at_clamp),
                                                   (dim, times[0], dim_samples[0], dim_clamp)], clamp)
-    vref, = measure.need(trip, "vref_v")
+    vref, = measure.need(gain, "vref_bias")
     return {
         "c_int": c_int, "coefficient": coefficient, "centre": centre, "c_sub": c_sub, "ratio": ratio,
-        "v_release": v_release, "clamp_tail": tail, "clamp_lag": lag, "v_trip": vref + decision_offset(trip),
+        "v_release": v_release, "release_lag": release_lag, "clamp_tail": tail, "clamp_lag": lag,
+        "leaf_trip": measure.need(trip, "vref_v")[0] + decision_offset(trip),
         "levels": levels, "loop_gain": gains, "vref": vref, "reset_level": reset_level,
     }
 
 
+def pixel_trip(block, decide):
+    """The drawn pixel's trip in the model's levels: its deciders ran where the model puts vo at
+    vdecide, each against a vref line its offset lower, so the latch sets where the model's level
+    leads vref by the offset at the flip. The level that the pixel showed is kept to be printed."""
+    vo_strobe, vdecide = measure.need(decide, "vo_strobe", "vdecide_v")
+    offset = decision_offset(decide, PIXEL_DECIDERS, 0.0, PIXEL_DECIDER_STEP_V)
+    return dict(block, v_trip=block["vref"] + offset, strobe_level_gap=vo_strobe - vdecide)
+
+
+def decide_include(block, timing):
+    """A photocurrent that brings vo DECIDE_ABOVE_VREF_V over vref at the strobe, and that level."""
+    target = block["vref"] + DECIDE_ABOVE_VREF_V
+    current = pixel.Pixel(parameters_from(dict(block, v_trip=target), {}, {}), timing).trip_current()
+    return f".param idecide={current:.6e} vdecide={target:.6e}\n"
+
+
 def parameters_from(block, noise, leak):
-    names = ("c_int", "coefficient", "centre", "c_sub", "ratio", "v_release", "clamp_tail", "clamp_lag", "v_trip",
+    names = ("c_int", "coefficient", "centre", "c_sub", "ratio", "v_release", "release_lag", "clamp_tail",
+             "clamp_lag", "v_trip",
              "levels", "loop_gain")
     return pixel.Parameters(noise=noise, leak=leak, **{name: block[name] for name in names})
 
@@ -250,24 +273,13 @@ def frame_results(values, ratio, count=POINTS):
     return timing, np.array(currents), points
 
 
-def points_include(currents, tbright):
-    lines = [f".param point{k}={current:.6e}" for k, current in enumerate(currents, 1)]
-    lines.append(f".param tbright={tbright:.6e}")
-    return "\n".join(lines) + "\n"
-
-
-def placed_points(block, timing):
-    """Photocurrents of the frames and the length of the bright leak pulse, from the block runs."""
-    planned = pixel.Pixel(parameters_from(block, {}, {}), timing)
-    v_top = loop_edges(block["levels"], block["loop_gain"], block["v_release"])[1]
-    # the bright leak sample stops 50 mV under V_top
-    tbright = 1.01e-6 + planned.integrator.charge_between(block["v_release"], v_top - 0.05) / LEAK_CURRENT_A
-    return planned.points(), tbright
+def points_include(currents):
+    return "".join(f".param point{k}={current:.6e}\n" for k, current in enumerate(currents, 1))
 
 
 def build(blocks, later):
     """The model from the block runs, and the frames' photocurrents and the transistors' points."""
-    block = block_parameters(blocks)
+    block = pixel_trip(block_parameters(blocks), later["decide"])
     noise, bench_noise = noise_parameters(later["noise"])
     leak, vi_leak = leak_parameters(later["leak"], block["c_int"])
     timing, currents, transistors = frame_results(later["frames"], block["ratio"])
@@ -294,6 +306,7 @@ def figures(blocks, later):
         "subnet_ratio": block["ratio"],
         "v_reset": block["reset_level"],
         "v_release": block["v_release"],
+        "release_lag_ns": 1e9 * block["release_lag"],
         "clamp_tail_mv": 1e3 * block["clamp_tail"],
         "clamp_lag_ns": 1e9 * block["clamp_lag"],
         "v_min": v_min,
@@ -302,6 +315,9 @@ def figures(blocks, later):
         "vref_v": block["vref"],
         "trip_v": block["v_trip"],
         "decision_offset_mv": 1e3 * (block["v_trip"] - block["vref"]),
+        "strobe_level_gap_mv": 1e3 * block["strobe_level_gap"],
+        "leaf_trip_v": block["leaf_trip"],
+        "leaf_decision_offset_mv": 1e3 * (block["leaf_trip"] - block["vref"]),
         "dv_step_v": timing.step_v,
         "t_int_us": 1e6 * (timing.end - timing.release),
         "noise_vo_mv": 1e3 * model.noise_vo(),
@@ -335,12 +351,22 @@ def run(folder, header, netlist):
              f" clamp_delay={timing.clamp - timing.release:.6e}\n")
     blocks = run_all([("gain", "bench/model/gain.sp", edges), ("loop", "bench/model/loop.sp", None),
                       ("trip", "bench/model/trip.sp", edges)], folder, header, netlist, flat)
-    currents, tbright = placed_points(block_parameters(blocks), timing)
+    block = block_parameters(blocks)
+    v_top = loop_edges(block["levels"], block["loop_gain"], block["v_release"])[1]
+    integrator = pixel.Integrator(block["c_int"], block["levels"], block["loop_gain"], block["coefficient"],
+                                  block["centre"])
+    # the bright leak sample stops 50 mV under V_top
+    tbright = 1.01e-6 + integrator.charge_between(block["v_release"], v_top - 0.05) / LEAK_CURRENT_A
 
-    # whole-pixel frames, noise and leakage
-    extra = points_include(currents, tbright)
-    later = run_all([("frames", FRAMES, extra), ("noise", "bench/noise.sp", None),
-                     ("leak", "bench/model/leak.sp", extra)], folder, header, netlist, flat)
+    # the drawn pixel's decision, noise and leakage
+    later = run_all([("decide", "bench/model/decide.sp", decide_include(block, timing)),
+                     ("noise", "bench/noise.sp", None),
+                     ("leak", "bench/model/leak.sp", f".param tbright={tbright:.6e}\n")],
+                    folder, header, netlist, flat)
+
+    # whole-pixel frames at photocurrents placed by the model
+    currents = pixel.Pixel(parameters_from(pixel_trip(block, later["decide"]), {}, {}), timing).points()
+    later.update(run_all([("frames", FRAMES, points_include(currents))], folder, header, netlist, flat))
     result = figures(blocks, later)
     ran = np.array([result[f"point{k}_na"] for k in range(1, POINTS + 1)])
     if not np.allclose(ran, 1e9 * currents, rtol=1e-4):

@@ -32,7 +32,7 @@ def timing(**change):
 
 def parameters(**change):
     values = dict(c_int=C_INT, coefficient=0.0, centre=0.9, c_sub=C_INT, ratio=1.0, v_release=0.5,
-                  clamp_tail=0.0, clamp_lag=0.0, v_trip=0.9, levels=LEVELS, loop_gain=STIFF,
+                  release_lag=0.0, clamp_tail=0.0, clamp_lag=0.0, v_trip=0.9, levels=LEVELS, loop_gain=STIFF,
                   noise={"coupling_k": 0.5, "follower_g": 0.8, "integrate": 4e-4, "readout": 2e-4,
                          "clamp": 3e-4, "hold": 2e-4},
                   leak={"dark_level": 0.5, "bright_level": 1.5, "dark_rate": 0.001, "bright_rate": -0.005})
@@ -168,6 +168,28 @@ def test_trip_current():
     assert model.trip_current() == pytest.approx(2e-9, rel=1e-6)
 
 
+def test_release_settling_separates_level_and_lag():
+    integrator = pixel.Integrator(C_INT, LEVELS, STIFF)
+    level, lag, release = 0.52, 200e-9, 2e-6
+    runs = []
+    for current in (0.4e-9, 4e-9):
+        slope = current / C_INT
+        runs.append((current, 4e-6, level - lag * slope + slope * 2e-6))
+    assert pixel.release_settling(integrator, runs, release) == pytest.approx((level, lag), rel=1e-4)
+    assert pixel.release_settling(integrator, runs[::-1], release) == pytest.approx((level, lag), rel=1e-4)
+
+
+def test_the_loop_lag_lowers_vo_and_raises_the_trip_current():
+    plain = pixel.Pixel(parameters(), timing())
+    lagging = pixel.Pixel(parameters(release_lag=250e-9), timing())
+    # 2 nA is 40 mV/us on 50 fF, so vo runs 10 mV low
+    assert plain.level_at(2e-9, 10e-6) - lagging.level_at(2e-9, 10e-6) == pytest.approx(0.01, rel=1e-6)
+    # 0.4 V must be met with 10 mV more, 0.41 V in 10 us less 250 ns of slope
+    assert lagging.trip_current() == pytest.approx(0.4 * C_INT / (10e-6 - 250e-9), rel=1e-6)
+    # the rebuilt signal is a difference, so the lag leaves it alone
+    assert lagging.rebuilt(np.array([1e-9]))[0] == pytest.approx(plain.rebuilt(np.array([1e-9]))[0], rel=1e-9)
+
+
 def test_clamp_tail_and_lag_move_the_rebuild_with_their_signs():
     plain = pixel.Pixel(parameters(), timing()).rebuilt(np.array([1e-9]))[0]
     lagging = pixel.Pixel(parameters(clamp_tail=-1e-3, clamp_lag=50e-9), timing()).rebuilt(np.array([1e-9]))[0]
@@ -269,7 +291,8 @@ def test_extracted_pixel_is_told_from_the_schematic():
 def test_probes_follow_the_netlist():
     line = ".save v(xp1.xpixel.vo) v(xb.xcore.xreadout.sf_gate)"
     assert model_bench.probes(line, True) == ".save v(xp1.xpixel.vo) v(xb.xcore_xreadout_sf_gate)"
-    assert model_bench.probes(line, False) == ".save v(xp1.xpixel.xcore.vo) v(xb.xcore.xreadout.sf_gate)"
+    assert model_bench.probes(line, False) == line
+    assert model_bench.probes("meas tran b find v(xd{$k}.xpixel.xcore.b)", True) == "meas tran b find v(xd{$k}.xpixel.xcore_b)"
 
 
 def test_assemble_puts_the_header_first_and_leaves_the_pixel_to_the_netlist():
@@ -335,17 +358,24 @@ def recorded_blocks():
 
 
 def recorded_later():
-    return {name: case(name) for name in ("frames", "noise", "leak")}
+    return {name: case(name) for name in ("decide", "frames", "noise", "leak")}
+
+
+# the run at tt that the case files come from printed these
+MATCH = 0.314475
+DR = 63.7767
+C_INT_FF = 52.9532
+TRIP = 0.940521
+EXTENSION = 1.60177
 
 
 def test_recorded_runs_give_the_recorded_figures():
-    # the run at tt that the case files come from printed these
     result = model_bench.figures(recorded_blocks(), recorded_later())
-    assert result["match_pct"] == pytest.approx(0.231219, rel=1e-4)
-    assert result["dr_db"] == pytest.approx(63.854, rel=1e-4)
-    assert result["c_int_ff"] == pytest.approx(52.9532, rel=1e-5)
-    assert result["trip_v"] == pytest.approx(0.908555, rel=1e-5)
-    assert result["extension"] == pytest.approx(1.59367, rel=1e-4)
+    assert result["match_pct"] == pytest.approx(MATCH, rel=1e-4)
+    assert result["dr_db"] == pytest.approx(DR, rel=1e-4)
+    assert result["c_int_ff"] == pytest.approx(C_INT_FF, rel=1e-5)
+    assert result["trip_v"] == pytest.approx(TRIP, rel=1e-5)
+    assert result["extension"] == pytest.approx(EXTENSION, rel=1e-4)
     assert [result[f"point{k}_bits"] for k in range(1, 7)] == [0, 0, 0, 11, 11, 11]
 
 
@@ -359,7 +389,8 @@ def test_a_missing_block_result_fails(run, name):
 
 
 @pytest.mark.parametrize("run, name", [("frames", "voend_4"), ("frames", "i_2"), ("noise", "follower_g"),
-                                       ("leak", "gate_bright_end")])
+                                       ("leak", "gate_bright_end"), ("decide", "decided_7"),
+                                       ("decide", "vdecide_v")])
 def test_a_missing_frame_noise_or_leak_result_fails(run, name):
     later = recorded_later()
     del later[run][name]

@@ -44,12 +44,13 @@ rdim_colbit dim_colbit vpix 10meg
 vset_idim set_idim 0 {idim*1e9}
 
 .tran 20n 16.1u
-.save v(xgain.vo) v(xdim.vo) v(gain_rst) v(gain_cds) v(set_igain) v(set_idim) v(vpix)
+.save v(vref) v(xgain.vo) v(xdim.vo) v(gain_rst) v(gain_cds) v(set_igain) v(set_idim) v(vpix)
 
 .control
 run
 let half = v(vpix)[0]/2
 meas tran reset_level find v(xgain.vo) at=1.9u
+meas tran vref_bias find v(vref) at=1.9u
 meas tran release when v(gain_rst)=$&half fall=1
 meas tran clamp when v(gain_cds)=$&half fall=1
 let tclamp = clamp - 100n
