@@ -17,7 +17,7 @@ import model_bench  # noqa: E402
 from model import pixel  # noqa: E402
 
 BLOCKS = ("gain", "loop", "trip")
-LATER = ("frames", "noise", "leak")
+LATER = ("decide", "frames", "noise", "leak")
 
 
 def read_runs(folder, names):

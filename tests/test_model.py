@@ -447,3 +447,18 @@ def test_a_run_that_prints_values_is_read(tmp_path, monkeypatch):
 def test_dim_frame_within_a_millivolt():
     result = model_bench.figures(recorded_blocks(), recorded_later())
     assert abs(result["point1_model_v"] - result["point1_pixel_v"]) < 1e-3
+
+
+def test_plots_from_a_run_folder(tmp_path):
+    pytest.importorskip("matplotlib")
+    import model_plots
+
+    run = tmp_path / "run"
+    for name in model_plots.BLOCKS + model_plots.LATER:
+        (run / name).mkdir(parents=True)
+        (run / name / "run.log").write_text((CASES / f"model_{name}.log").read_text())
+    assert model_plots.main([str(run), str(tmp_path), "--label", "test"]) == 0
+    assert (tmp_path / "model_transfer.png").stat().st_size > 0
+    assert (tmp_path / "model_error.png").stat().st_size > 0
+    (run / "frames" / "run.log").unlink()
+    assert model_plots.main([str(run), str(tmp_path), "--label", "test"]) == 1
