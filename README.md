@@ -64,6 +64,7 @@ These targets run outside CI, and their results are recorded in `doc/`:
 | `make array-trip` | the trip of one comparator inside the loaded column | `doc/array.md` |
 | `make blocks` | the comparator, flip-flop and readout testbenches at three corners | `doc/results.md` |
 | `make plot` | the layout plot `doc/pixel_layout.png` | |
+| `make model` | the model bench at tt, then the model's transfer and rebuilt error over four decades of photocurrent | `doc/model_transfer.png`, `doc/model_error.png`, `doc/model.md` |
 
 ## Tools
 
@@ -75,6 +76,7 @@ These targets run outside CI, and their results are recorded in `doc/`:
 | Magic | the pixel's layout, drawn by `layout/pixel.tcl` |
 | KLayout (`$PYTHON_EXE` with the klayout module) | the layout plot |
 | Python 3 with numpy, pytest | measurement scripts and their tests |
+| scipy, and matplotlib for `make model` | the pixel model (`model/pixel.py`) and its plots |
 | the SKY130 PDK in `$PDK_ROOT` | devices, standard cells as bench drivers |
 | signoff | the project's sign-off: it runs the benches at every corner on the extracted pixel, checks the drawn pixel's DRC in KLayout and Magic and its LVS, and holds each figure to the specification's limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 
@@ -101,6 +103,7 @@ These targets run outside CI, and their results are recorded in `doc/`:
 | `rtl/` | the sequencer |
 | `bench/` | testbenches, one deck a figure; `bench/blocks/` holds block testbenches, `bench/crossings/` the crossings' configuration |
 | `scripts/` | measurement scripts; `tests/` their tests |
+| `model/` | the Python model of the pixel, which `scripts/model_bench.py` fits and checks |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | results, budget, crossings, array, layout, design review and design notes |
 | `tests/` | measurement tests, `tests/cases/` their inputs, `tests/faults/` the planted faults |
