@@ -102,6 +102,8 @@ The extracted pixel's rebuilt value less the model's, at each frame's photocurre
 
 The largest gaps are at the ends of the sweep. At the dim point the model's clamp settling, fitted from 4 nA and 0.4 nA ramps, reads 1.4 to 2.2 mV more signal than the 40 pA frame (a listed miss in `tests/test_model.py`). At the extended full well the model's loop gain, which comes from the leaf schematics, turns over a little earlier than the extracted pixel, by 5.6 mV at ff_hot.
 
+The planted fault `tests/faults/subtract_switch_on_step.patch` ties the source of the b_n switch of the subtraction network to the step line, in the schematic and the drawn pixel. Every pixel whose bit is 0 then loses C_sub*dV_step as well, and on a patched copy the bench read 93.0 % at tt (`signoff sim signoff/okestarpixel.toml model --corner tt` after `make views`). Its `[[fault]]` entry reruns the row at every corner.
+
 `make model` runs the bench at tt and draws the transfer with its kink at the threshold (`doc/model_transfer.png`) and the rebuilt error over four decades of photocurrent (`doc/model_error.png`) from the model, with the extracted pixel's six points. The title of each plot names the commit whose bench made the parameters.
 
 ![transfer](model_transfer.png)
