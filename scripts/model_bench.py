@@ -150,11 +150,10 @@ def planned_timing():
                         step_v=float(match.group(1)))
 
 
+# comparator and flip-flop leaves in bench/model/trip.sp, drawn pixels in bench/model/decide.sp
 DECIDERS = 31
 DECIDER_FIRST_V = -0.030
 DECIDER_STEP_V = 0.006
-
-
 PIXEL_DECIDERS = 11
 PIXEL_DECIDER_STEP_V = 0.01
 DECIDE_ABOVE_VREF_V = 0.05
@@ -227,8 +226,7 @@ def decide_include(block, timing):
 
 def parameters_from(block, noise, leak):
     names = ("c_int", "coefficient", "centre", "c_sub", "ratio", "v_release", "release_lag", "clamp_tail",
-             "clamp_lag", "v_trip",
-             "levels", "loop_gain")
+             "clamp_lag", "v_trip", "levels", "loop_gain")
     return pixel.Parameters(noise=noise, leak=leak, **{name: block[name] for name in names})
 
 
