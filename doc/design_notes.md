@@ -111,10 +111,10 @@ The pixel was redrawn for the comparator that keeps its pair biased and for the 
 The figures below come from `signoff sim signoff/okestarpixel.toml model` runs of the model bench on the extracted pixel, unless a line says otherwise.
 
 - The first model took the comparator's trip from a slow ramp up and down on the leaf comparator (vref + 1 mV at tt) and gave b = 1 to a frame whose latch held 0, so the match read 93 %. The comparator is enabled only 1 us before the strobe and needs tens of millivolts of lead to set the latch in that time. Comparator and flip-flop leaves on pixel-like ramps in the frame's timing set the latch at 30 to 36 mV of lead at all three corners, but frames around that trip showed the drawn pixel flipping only at 1.06 to 1.08 times the predicted photocurrent at tt, while the schematic pixel flipped within 3 % of it. The extracted comparator needs 60 to 70 mV of lead (decide run, at all three corners). The trip now comes from drawn pixels in the frame's sequence. Note that `doc/budget.md` counts 2 mV of own trip offset above vref, which was measured with vo held still before each enable. With the drawn pixel's lead, 66 mV of the 131 mV of room above vref at ss_cold remain, and after the 3-sigma offset (12 mV) and the kick budget (20 mV) the spare is 34 mV against the 50 mV of the budget (54 mV with the measured kick). At tt, 1.71 V and 70 C it would be 14 mV (34 mV). These are estimates from the figures above, and the decide run was not made at the crossings.
-- vo read at the clamp and sample edges was up to 6 mV off. Each switch kicks vo by about 10 mV as it opens, and the loop takes about a microsecond to recover. vo is read 100 ns before each edge.
+- vo read at the clamp and sample edges was up to 6 mV off. The clamp switch kicks vo by about 10 mV and the sample switch by about 6 mV as they open, and the loop takes about a microsecond to recover. vo is read 100 ns before each edge.
 - The release level depends on the photocurrent. The settled ramp of a 4 nA pixel starts at the reset level, that of a 0.4 nA pixel 15 mV above it, because vo lags its settled charge by about 0.21 us of slope. The level that sets the bit came out 11 mV low for the decide pixels. Two gain pixels now give the level at no slope and the lag.
 - The clamp opens 0.5 us after the release, before vo has settled. At tt the clamp catches vo 2.5 mV under the settled ramp plus 22 ns of slope. The same two pixels give both terms. The 40 pA frame still reads 1.4 to 2.2 mV above the model (listed miss).
 - C_int from the capacitor alone would be 5.7 % low. The extracted pixel has 2.85 fF of wiring between pd and vo beside the 50 fF capacitor. C_int comes from the gain run, which also shows a voltage coefficient of -0.7 to -1.0 %/V.
-- The gain pixel read C_int 0.3 % high beside the ratio pixel. The ratio pixel's enable and its step moved the shared bias lines during the gain window. The ratio pixel moved to the trip deck.
+- The gain pixel shared its deck and bias lines with the ratio pixel. Its ramp carried a 0.3 mV bump after the ratio pixel's strobe and bent during the ratio pixel's step, and C_int read about 0.3 % above what the frames showed. The ratio pixel moved to the trip deck.
 - The leak run's operating point failed at ss_cold with gmin at 1e-17, and its held samples started near 0 V. The leak run is made at 70 C at every corner.
 - A step switch too narrow for the bottom plate to settle is not a fault that any run shows. With vdd at 1.71 V and -20 C, a W=0.42 L=16 step switch still brings C_sub's plate within 1 uV of the step line both 1 us after the ratio run's 1 us ramp and 2 us after the frame's 7.8 us ramp (a separate run with the kit's ss models). The model's fault wires the b_n switch to the step line instead (`tests/faults/subtract_switch_on_step.patch`), which reads 93 % at tt.
