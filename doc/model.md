@@ -49,15 +49,15 @@ and is referred to vo through the readout gain g*k. The dynamic range with subtr
 | hold leakage | rates at two levels | leak (`bench/model/leak.sp`) | held samples dark and 50 mV under V_top, and integrating pixels, 4 ms with no clock at 70 C |
 | frame timing and dV_step | t_rel, t_clamp, t_strobe, t_end | frames | measured on the recorded sequencer lines in the frames run |
 
-The leakage is taken at 70 C with the corner's process and supply, because at the lower temperatures it is far under gmin*V and the leak run's operating point fails at -20 C. It enters the model as the drift of a held sample and is printed, but moves neither figure.
+The leakage is taken at 70 C with the corner's process and supply, because the drift matters at the hot end and the leak run's operating point fails at -20 C with gmin at 1e-17. It enters the model as the drift of a held sample and is printed, but moves neither figure.
 
 ## Bench
 
 The command runs in three steps, each with at most three single-threaded ngspice processes in its own folder under `$SIGNOFF_DIR`, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
 
-1. gain, loop and trip;
-2. decide, placed from the fitted integrator, with noise and leak;
-3. frames: six drawn pixels through one frame of `build/lines_frame.inc` with the project's drivers, sharing one bias, at 0.02, 0.5, 0.85 and 1.15 of the model's trip current, midway to the extended full well, and at the extended full well.
+1. gain, loop and trip.
+2. decide, placed from the fitted integrator, with noise and leak.
+3. frames, six drawn pixels through one frame of `build/lines_frame.inc` with the project's drivers, sharing one bias, at 0.02, 0.5, 0.85 and 1.15 of the model's trip current, midway to the extended full well, and at the extended full well.
 
 vo is read 100 ns before the clamp opens and 100 ns before the sample switch opens, because each switch kicks vo as it opens. `match_pct` is the largest gap between the model's and the transistors' rebuilt values over the six points, in % of 0.75 V, and a bit that the two decide differently counts 100 %. `dr_db` is the model's dynamic range with subtraction. A missing or non-finite value, a failed run or a decision sweep that does not flip once is an error. The bench also prints its parameters, each point's photocurrent, the model's and the pixel's rebuilt values and both bits (model bit times 10 plus the pixel's).
 
