@@ -54,14 +54,14 @@ At tt the pixel's own power was 0.294 uW (power) and the whole pixel with its se
 
 `make array-trip` at tt found the lone comparator deciding 1 at the idle vref and 0 at 1 mV below it, with dark and with bright neighbours alike (schematic, scaled column).
 
-`make array-full` ran the column as 1023 repeated comparator instances under the kit's plain ngspice models (libs.tech/ngspice) at tt, one thread, in 53 minutes and 0.56 GB (commit ff0425f, schematic). With the kit's combined models the same deck grew past 9 GB within a minute and was stopped. The two representations agree with bright neighbours and do not agree with dark ones:
+`make array-full` runs the column as 1023 repeated comparator instances under the kit's plain ngspice models (libs.tech/ngspice) at tt, one thread, then the 31 scaled copies under the same models, then the array bench as CI runs it under signoff's models. With the kit's combined models the repeated deck grew past 9 GB within a minute and was stopped, which is why the plain models stand in. The run of commit 4db35b7 (schematic of comp, bias and colload) took 40 minutes and 0.56 GB for the repeated instances and 41 s for the scaled copies:
 
-| Case | 1023 repeated instances, plain models | 31 scaled copies, signoff's models |
-|---|---|---|
-| vref at the strobe against idle, dark neighbours | -6.56 mV | -0.006 mV |
-| vref at the strobe against idle, bright neighbours | -0.012 mV | -0.009 mV |
-| lone comparator's decisions | right | right |
+| Case | 1023 repeated instances, plain models | 31 scaled copies, plain models | 31 scaled copies, signoff's models |
+|---|---|---|---|
+| vref at the strobe against idle, dark neighbours | -6.559 mV | -6.559 mV | -0.006 mV |
+| vref at the strobe against idle, bright neighbours | -0.012 mV | -0.012 mV | -0.009 mV |
+| lone comparator's decisions | right | right | right |
 
-Both are inside the 20 mV of the row, but the scaled bench reads the dark case about a thousand times low. The run does not separate the two differences (model set and scaling), so the row's figure in CI is not taken as the column's kick and the disagreement is an open item in `signoff/pending`.
+Under one model set the scaled copies give the kick of the repeated instances to 0.1 uV, so the scaling is exact. The two model sets disagree for dark neighbours, whose comparators hold vo 0.5 V below vref with the output transistor deep in weak inversion, by 6.55 mV. Both readings lie inside the 20 mV of the row, which CI judges under signoff's models.
 
 For comparison, the previous comparator (pair switched off while en is low) in the same array bench with the vref buffer read 443 mV at tt with bright neighbours.
