@@ -62,6 +62,6 @@ At tt the pixel's own power was 0.294 uW (power) and the whole pixel with its se
 | vref at the strobe against idle, bright neighbours | -0.012 mV | -0.012 mV | -0.009 mV |
 | lone comparator's decisions | right | right | right |
 
-Under one model set the scaled copies give the kick of the repeated instances to 0.1 uV, so the scaling is exact. The two model sets disagree for dark neighbours, whose comparators hold vo 0.5 V below vref with the output transistor deep in weak inversion, by 6.55 mV. Both readings lie inside the 20 mV of the row, which CI judges under signoff's models.
+Under one model set the scaled copies give the kick of the repeated instances to 0.1 uV, so the scaling is exact. The two model sets disagree by 6.55 mV for dark neighbours, whose comparators hold vo about 0.5 V below vref. The cause of that difference was not traced. Both readings lie inside the 20 mV of the row, which CI judges under signoff's models.
 
 For comparison, the previous comparator (pair switched off while en is low) in the same array bench with the vref buffer read 443 mV at tt with bright neighbours.
