@@ -16,6 +16,12 @@ The comparator trips at vref plus its own trip offset. On each side the room mus
 | spare | 50 mV | |
 | needed on each side | 82 mV | |
 
+### Lead on a rising ramp
+
+The own trip offset above is static, with vo held still while the comparator decides. In the frame vo rises through vref, and the comparator's output must have settled by the strobe, so the latch is set only by a pixel that leads vref at the strobe. The model bench measures that lead on the drawn pixel in the frame's timing (`bench/model/decide.sp`, 10 mV steps): 65 mV at tt, ss_cold and ff_hot, where vo rises at about 42 mV/us. The leaf schematic needs 30 to 36 mV, so the drawn pixel's wiring roughly doubles the comparator's response time. The lead scales with the ramp rate: at the benches' T_int of 20 us it is 65 mV, at a product T_int of 1 ms about 1.3 mV.
+
+At the benches' time scale the lead takes room above the trip only, because vo rises through it. With 65 mV in place of the static 2 mV, the need above becomes 145 mV, and the spare above falls below 50 mV at ss_cold and at ss with low passives (131 mV of room, 36 mV spare), and at ff and tt with 1.71 V and 70 C (113 and 111 mV, 18 and 16 mV spare). The frame and fwe rows are met at the three corners and the frame at every crossing on the schematic (`doc/crossings.md`), which run at that time scale. At a product T_int of 1 ms or more the static line above holds, and vthr stays at 1.24 V.
+
 ## Window at every corner and crossing
 
 V_rst, V_top and V_min come from the `range` bench (`signoff sim bench/crossings/crossings.toml range --corner C`, schematic of ota, subnet, tswitch and bias, commit 47237d3). D is taken as 0.70 V, the schematic's C_sub/C_int being 0.999. vthr is 1.24 V.
