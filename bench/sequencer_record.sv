@@ -11,7 +11,10 @@ module sequencer_record #(
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
-    logic rst, clr, cds, sh, en, strobe, step, rcl;
+    logic write = 1'b0;
+    logic [3:0] address = 4'd0;
+    logic [19:0] data = '0;
+    logic rst, clr, cds, sh, en, strobe, step, ramp, rcl;
     logic [ROWS-1:0] sel;
 
     sequencer #(.FRAME(FRAME), .INTEGRATE(INTEGRATE), .ROWS(ROWS)) sequencer (.*);
@@ -39,6 +42,7 @@ module sequencer_record #(
     always @(en) $display("en %0.3f %b", $realtime, en);
     always @(strobe) $display("strobe %0.3f %b", $realtime, strobe);
     always @(step) $display("step %0.3f %b", $realtime, step);
+    always @(ramp) $display("ramp %0.3f %b", $realtime, ramp);
     always @(rcl) $display("rcl %0.3f %b", $realtime, rcl);
 
     for (genvar row = 0; row < ROWS; row++) begin : rows

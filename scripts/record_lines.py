@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 EDGE_NS = 2.0
-LINES = ("rst", "clr", "cds", "sh", "en", "strobe", "step", "rcl", "sel0", "sel1")
+LINES = ("rst", "clr", "cds", "sh", "en", "strobe", "step", "ramp", "rcl", "sel0", "sel1")
 
 
 class RecordError(Exception):

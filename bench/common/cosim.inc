@@ -8,9 +8,9 @@ vreset_n reset_n_in 0 pwl(0 0 150n 0 152n {vdd})
 aclock_bridge [clock_in reset_n_in] [clock_d reset_n_d] clock_bridge
 .model clock_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
 
-asequencer [clock_d reset_n_d] [rst_d clr_d cds_d sh_d en_d strobe_d step_d rcl_d sel1_d sel0_d] sequence
-aline_bridge [rst_d clr_d cds_d sh_d en_d strobe_d step_d rcl_d sel1_d sel0_d]
-+ [rst_q clr_q cds_q sh_q en_a strobe_a step_a rcl_a sel1_a sel0_a] line_bridge
+asequencer [clock_d reset_n_d] [ramp_d rst_d clr_d cds_d sh_d en_d strobe_d step_d rcl_d sel1_d sel0_d] sequence
+aline_bridge [ramp_d rst_d clr_d cds_d sh_d en_d strobe_d step_d rcl_d sel1_d sel0_d]
++ [ramp_a rst_q clr_q cds_q sh_q en_a strobe_a step_a rcl_a sel1_a sel0_a] line_bridge
 
 * power-on reset
 * The bridge holds every line low until Icarus first runs, while the sequencer's

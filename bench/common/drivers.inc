@@ -14,6 +14,7 @@ xbuf_rcl rcl_a 0 0 vdrv vdrv rcl sky130_fd_sc_hd__buf_4
 xbuf_sel0 sel0_a 0 0 vdrv vdrv sel0 sky130_fd_sc_hd__buf_4
 xbuf_sel1 sel1_a 0 0 vdrv vdrv sel1 sky130_fd_sc_hd__buf_4
 xbuf_step step_a 0 0 vdrv vdrv step_go sky130_fd_sc_hd__buf_4
+xbuf_ramp ramp_a 0 0 vdrv vdrv ramp_go sky130_fd_sc_hd__buf_4
 crst rst 0 1p
 cclr clr 0 1p
 ccds cds 0 1p
@@ -24,10 +25,13 @@ crcl rcl 0 1p
 csel0 sel0 0 1p
 csel1 sel1 0 1p
 cstep_go step_go 0 10f
+cramp_go ramp_go 0 10f
 
-* step line: a ramp of dvstep over tramp while step_go is high, 1 kohm output, 53 pF of line and 1024 C_sub
+* step line: rises at dvstep/tramp while step_go and ramp_go are high, stops at dvstep, holds while step_go
+* stays high and falls with it; 1 kohm output, 53 pF of line and 1024 C_sub
 * the generator is smooth at both ends because a hard limit let the time step collapse in some runs
-bramp 0 ramp i = 0.5*(1 + tanh((v(step_go) - {vdd/2})/0.05)) * {1n*dvstep/tramp} * tanh(({dvstep} - v(ramp))/5m)
+bramp 0 ramp i = 0.5*(1 + tanh((v(step_go) - {vdd/2})/0.05)) * 0.5*(1 + tanh((v(ramp_go) - {vdd/2})/0.05))
++ * {1n*dvstep/tramp} * tanh(({dvstep} - v(ramp))/5m)
 + - 0.5*(1 - tanh((v(step_go) - {vdd/2})/0.05)) * v(ramp)*1n/20n
 cramp ramp 0 1n
 rramp_leak ramp 0 1g
