@@ -15,7 +15,7 @@ SEQ_swing := 1100 900 120000
 VVPS := $(BUILD)/seq_frame.vvp
 LINES := $(SEQUENCES:%=$(BUILD)/lines_%.inc)
 
-.PHONY: all views netlist rtl loops sim blocks crossings test pytest signoff pending clean layout plot
+.PHONY: all views netlist rtl loops sim blocks crossings test pytest signoff pending clean layout plot seq seqflow
 
 all: views sim
 
@@ -52,6 +52,13 @@ $(BUILD)/lines_%.inc: rtl/sequencer.sv bench/sequencer_record.sv scripts/record_
 	  bench/sequencer_record.sv rtl/sequencer.sv
 	vvp -n $(BUILD)/record_$*.vvp > $(BUILD)/lines_$*.events
 	$(PYTHON) scripts/record_lines.py $(BUILD)/lines_$*.events $@
+
+# the sequencer's testbench and reset test in Icarus, and its stock flow
+seq:
+	$(PYTHON) scripts/seq_bench.py $(BUILD)/seq
+
+seqflow:
+	bash flow/seqflow.sh
 
 sim: views
 	@signoff sim signoff/okestarpixel.toml frame --corner tt --out $(BUILD)/sim >$(BUILD)/sim.log 2>&1 || { cat $(BUILD)/sim.log; exit 1; }
