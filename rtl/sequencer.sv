@@ -155,7 +155,7 @@ module sequencer #(
             last <= frame - 1'b1;
             enable_start <= compare - WIDTH'(lead);
             slot_length <= SLOT_WIDTH'(settle) + SLOT_WIDTH'(clamp) + SLOT_WIDTH'(reference) + SLOT_WIDTH'(gap);
-            slot_last <= SLOT_WIDTH'(settle) + SLOT_WIDTH'(clamp) + SLOT_WIDTH'(reference) + SLOT_WIDTH'(gap) - 1'b1;
+            slot_last <= slot_length - 1'b1;
             clamp_end <= SLOT_WIDTH'(settle) + SLOT_WIDTH'(clamp);
             select_end <= SLOT_WIDTH'(settle) + SLOT_WIDTH'(clamp) + SLOT_WIDTH'(reference);
             busy <= integrate + WIDTH'(READ_START) + WIDTH'(ROWS) * WIDTH'(slot_length);
