@@ -13,7 +13,7 @@ okestarpixel is a global-shutter CTIA pixel for star-tracker image sensors on SK
   vo --[ comp (en, vref) ]-- d --[ dff (strobe, clr) ]-- b, b_n, colbit (with sel)
 
   bias (shared): ib_ota ib_cmp ib_col vthr -> vbp vcp vcn vbn vbl vim vref vclamp
-  sequencer (rtl/sequencer.sv): clk rst_n -> rst clr cds sh en strobe step rcl sel
+  sequencer (rtl/sequencer.sv): clk rst_n write address data -> rst clr cds sh en strobe step ramp rcl sel
 ```
 
 ## Results
@@ -55,6 +55,8 @@ The supply rejection misses at every corner once the column loads the bias lines
 
 `make` netlists the xschem leaves, draws the pixel in Magic, builds the sequencer for co-simulation and its recorded frames, and simulates the whole pixel through its frames at tt, printing its figures as a table. `make test` runs the measurement scripts' tests, then `signoff run` on every configuration in `signoff/` (`okestarpixel.toml` for the rows, `pixel.toml` for the drawn pixel's DRC, LVS and extraction), then prints the open items of `signoff/pending`. `.ci/run` installs what it needs and calls `make test`.
 
+The sequencer's testbench and reset test (`make seq`) and its stock flow (`make seqflow`) also run alone. `signoff run` runs them as the command benches seq and seqflow, and `doc/sequencer.md` holds its registers, frame and results.
+
 These targets run outside CI, and their results are recorded in `doc/`:
 
 | Target | What it runs | Record |
@@ -70,7 +72,8 @@ These targets run outside CI, and their results are recorded in `doc/`:
 | Tool | Use |
 |---|---|
 | ngspice 45 with XSPICE and d_cosim | every bench |
-| Icarus Verilog 13 (iverilog, vvp, ivlng) | the sequencer, in co-simulation and recorded |
+| Icarus Verilog 13 (iverilog, vvp, ivlng) | the sequencer, in co-simulation, recorded and in its testbench |
+| Yosys and OpenROAD, the stock flow in `$FLOW_HOME` | the sequencer's synthesis, placement, routing and timing on sky130hd |
 | xschem | netlists of the leaf cells |
 | Magic | the pixel's layout, drawn by `layout/pixel.tcl` |
 | KLayout (`$PYTHON_EXE` with the klayout module) | the layout plot |
@@ -99,8 +102,9 @@ These targets run outside CI, and their results are recorded in `doc/`:
 | `spice/pixel.spice` | the pixel above the leaves, the schematic of the drawn pixel |
 | `layout/` | the Magic script that draws the pixel, and the testbench of its own configuration |
 | `rtl/` | the sequencer |
-| `bench/` | testbenches, one deck a figure; `bench/blocks/` holds block testbenches, `bench/crossings/` the crossings' configuration |
+| `flow/` | the sequencer's stock-flow script, configuration, constraints and timing report |
+| `bench/` | testbenches, one deck a figure; `bench/blocks/` holds block testbenches, `bench/crossings/` the crossings' configuration, `bench/seq/` the sequencer's testbench and reset test |
 | `scripts/` | measurement scripts; `tests/` their tests |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | results, budget, crossings, array, layout, design review and design notes |
+| `doc/` | results, budget, crossings, array, layout, sequencer, design review and design notes |
 | `tests/` | measurement tests, `tests/cases/` their inputs, `tests/faults/` the planted faults |

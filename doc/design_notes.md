@@ -105,3 +105,8 @@ The pixel was redrawn for the comparator that keeps its pair biased and for the 
 - First attempt: clamp devices four times wider (pfet W=3.36, nfet W=2.52, keeping their junction leakages equal). On the schematic the 30 samples at ss_cold read -0.99 to -0.28 % (`signoff sim signoff/okestarpixel.toml step --corner ss_cold --samples 30 --schematic`). The drawn pixel's transistor rows then need 52.6 um against the 50 um pitch.
 - Second attempt: the same at a 53 um pitch. LVS matched, but two metal 3 links of the readout block came within 0.09 um of each other (m3.2 in both decks).
 - Third attempt: the clamp devices twice as wide. The rows need 50.4 um, and at a 51 um pitch the same metal 3 spacing fault remains. The drawn pixel keeps the narrow clamp, and the threshold step at ss_cold stays open in `signoff/pending`.
+
+## Sequencer
+
+- The first ramp line fell with sh, at the end of integration. The step line's level and times were unchanged, but the kick bench read 0.215 mV at tt instead of 0.217 mV (`signoff sim signoff/okestarpixel.toml kick --corner tt`). The only difference was the ramp line's edge at the instant at which the bench samples vo, and with ramp falling with step the bench read 0.217 mV again. The reset value of ramp_end is now T_int + 4 cycles, so ramp falls with step and every bench plays exactly the frame that it played before the ramp line.
+- The first registered sequencer missed setup by 4.6 ns at the slow corner of the flow at 10 ns. Each line was computed from the frame counter's next value, so the counter's incrementer, the wrap compare, the release compare, the time since release and the readout counters were chained within one cycle, and the kit's half-adder cells made the incrementer alone a ripple of 20 cells (5.8 ns at ss_100C_1v60). The counters now run one cycle ahead of the lines, every event compares a registered counter with a registered derived time, the derived times are pipelined over three cycles, and the adders are left to ABC. The seqflow run of commit 6a5ac16 closes setup with 0.75 ns to spare (`doc/sequencer.md`).
