@@ -88,7 +88,7 @@ Every run below was made on commit 6a5ac16.
 | `signoff sim signoff/okestarpixel.toml seq --out build/sim_seq` | failures = 0 | 73 s |
 | the same in a scratch copy with `tests/faults/readout_clamp_short.patch` applied | failures = 734, row sequencer_bench missed | 76 s |
 
-The recorded edges (`build/lines_*.events`) of the three builds were compared with those of the sequencer before the registers were added: they differ only by the ramp line, whose edges equal those of step. With the ramp line in place, `signoff sim signoff/okestarpixel.toml kick --corner tt` reads shift_mv = 0.217 mV (8 s) and `signoff sim signoff/okestarpixel.toml frame --corner tt` reads rebuild_err_pct = 0.280222 % (12 min), the figures of the sequencer without registers in the README. No other bench and no other corner was rerun.
+The recorded edges (`build/lines_*.events`) of the three builds were compared with those of the sequencer before the registers were added: they differ only by the ramp line, whose edges equal those of step. With the ramp line in place, `signoff sim signoff/okestarpixel.toml kick --corner tt` reads shift_mv = 0.217 mV (8 s) and `signoff sim signoff/okestarpixel.toml frame --corner tt` reads rebuild_err_pct = 0.280222 % (12 min). These are the figures of the sequencer without registers: the kick bench read 0.217 mV on commit 02d5346, and the README gives 0.28022 % for the frame at tt. No other bench and no other corner was rerun.
 
 ## Flow
 
