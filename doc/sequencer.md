@@ -53,7 +53,7 @@ Cycles t are counted from the start of the frame. With slot = settle + clamp + r
 
 A line changes on the rising edge of clk that starts its cycle.
 
-The bench's step-line driver (`bench/common/drivers.inc`) rises at dV_step/tramp while step and ramp are both high, stops at dV_step, holds its level while step stays high and falls with step. The reset value of ramp_end lets ramp fall with step, so the driver's own limit ends the ramp at 0.9 T_int in every bench, as before the ramp line existed. A shorter ramp_end stops the ramp earlier at a lower level.
+The bench's step-line driver (`bench/common/drivers.inc`) rises at dV_step/tramp while step and ramp are both high, stops at dV_step, holds its level while step stays high and falls with step. The reset value of ramp_end lets ramp fall with step, so the driver's own limit ends the ramp after tramp in every bench, as before the ramp line existed. A shorter ramp_end stops the ramp earlier at a lower level.
 
 A setting is legal when:
 
