@@ -118,3 +118,8 @@ The figures below come from `signoff sim signoff/okestarpixel.toml model` runs o
 - The gain pixel shared its deck and bias lines with the ratio pixel. Its ramp carried a 0.3 mV bump after the ratio pixel's strobe and bent during the ratio pixel's step, and C_int read about 0.3 % above what the frames showed. The ratio pixel moved to the trip deck.
 - The leak run's operating point failed at ss_cold with gmin at 1e-17, and its held samples started near 0 V. The leak run is made at 70 C at every corner.
 - A step switch too narrow for the bottom plate to settle is not a fault that any run shows. With vdd at 1.71 V and -20 C, a W=0.42 L=16 step switch still brings C_sub's plate within 1 uV of the step line both 1 us after the ratio run's 1 us ramp and 2 us after the frame's 7.8 us ramp (a separate run with the kit's ss models). The model's fault wires the b_n switch to the step line instead (`tests/faults/subtract_switch_on_step.patch`), which reads 93 % at tt.
+
+## Sequencer
+
+- The first ramp line fell with sh, at the end of integration. The step line's level and times were unchanged, but the kick bench read 0.215 mV at tt instead of 0.217 mV (`signoff sim signoff/okestarpixel.toml kick --corner tt`). The only difference was the ramp line's edge at the instant at which the bench samples vo, and with ramp falling with step the bench read 0.217 mV again. The reset value of ramp_end is now T_int + 4 cycles, so ramp falls with step and every bench plays exactly the frame that it played before the ramp line.
+- The first registered sequencer missed setup by 4.6 ns at the slow corner of the flow at 10 ns. Each line was computed from the frame counter's next value, so the counter's incrementer, the wrap compare, the release compare, the time since release and the readout counters were chained within one cycle, and the kit's half-adder cells made the incrementer alone a ripple of 20 cells (5.8 ns at ss_100C_1v60). The counters now run one cycle ahead of the lines, every event compares a registered counter with a registered derived time, the derived times are pipelined over three cycles, and the adders are left to ABC. The seqflow run of commit 6a5ac16 closes setup with 0.75 ns to spare (`doc/sequencer.md`).
