@@ -131,7 +131,7 @@ Each finding below was shown with a failing case before or after the first trans
      - 1024 repeated comparators under the mismatch-capable models could not run in CI.
      - serious
      - CI represents the 1023 others by 31 copies with nf and W scaled by 33, and the full run is a make target.
-     - row ``array_kick``; ``make array-full`` did not complete (``doc/array.md``, ``signoff/pending``).
+     - row ``array_kick``; ``make array-full`` runs the 1023 repeated instances and the scaled copies under the kit's plain models, which agree, and records the difference that signoff's models make for dark neighbours (``doc/array.md``).
    * - T12
      - gmin put 2.4 mV into the held level, and the last row waits 57 ms, not 50 ms.
      - moderate

@@ -1,0 +1,176 @@
+# okestarpixel datasheet
+
+okestarpixel is a global-shutter pixel for star-tracker image sensors on SKY130. A capacitive transimpedance amplifier (CTIA) integrates the photodiode current on a 50 fF capacitor, which gives a high conversion gain for dim stars. At mid-exposure an in-pixel comparator checks the integrator output against a threshold and a flip-flop stores the result b. Pixels with b = 1 then have a fixed charge removed through a second 50 fF capacitor from a ramp on the column's step line, and every pixel keeps integrating to the end of the exposure. Nothing is read between the two halves, and the full well is extended by at least 1.5 times. The readout double-samples the held value through a source follower onto the column bus, and the bit is read on its own column line.
+
+The photocurrent is rebuilt off-chip as
+
+    I_ph = (C_int*V_o + b*C_sub*dV_step) / T_int
+
+where V_o is the double-sampled value referred to the integrator output and C_sub/C_int is taken per corner from the subtraction network's block run.
+
+The pixel contains only nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices of the SKY130 PDK and is drawn as a 50 um square cell. Each column needs one bias block and one column load in its periphery, and one sequencer serves the array.
+
+## Block diagram
+
+```
+ pd: I_ph || 40 fF
+  |
+  vi --+------[ C_int ]------+-- vo --[ cds_sf: hold, C_cds, clamp, follower, sel ]-- col --[ colload ]
+       +------[ tswitch ]----+                  (vclamp, cds, rcl, sh)
+       +--[ ota ]----------->+                  (vbp, vcp, vcn)
+       +--[ C_sub ]-- bottom plate --[ b_n: vss | b: step ]
+
+  vo --[ comp (en, vref, vbn) ]-- d --[ dff (strobe, clr) ]-- b, b_n, colbit (with sel)
+
+  bias, one a column: ib_ota ib_cmp ib_col vthr -> vbp vcp vcn vbn vbl vim vref vclamp
+  sequencer, one an array: clk rst_n, register port -> rst clr cds rcl sh en strobe step ramp sel
+```
+
+| Block | Source | Function |
+|---|---|---|
+| ota | `xschem/ota.sch` | single-ended cascode common-source amplifier, 150 nA |
+| tswitch | `xschem/tswitch.sch` | three-nfet T reset switch held at vim, the vi-side nfet in its own deep n-well |
+| subnet | `xschem/subnet.sch` | C_int, C_sub and the bottom-plate switches to vss and to step |
+| comp | `xschem/comp.sch` | five-transistor comparator, always biased, with a gated output |
+| dff | `xschem/dff.sch` | master-slave flip-flop with asynchronous clear and the bit driver |
+| cds_sf | `xschem/cds_sf.sch` | sample-and-hold, clamp capacitor, clamp switches, follower and row select |
+| pixel | `spice/pixel.spice`, `layout/pixel.tcl` | the six blocks above, drawn in Magic |
+| bias | `xschem/bias.sch` | masters, vim replica with buffer, vref buffer, vclamp |
+| colload | `xschem/colload.sch` | follower current sink and bit-line pull-up |
+| sequencer | `rtl/sequencer.sv` | frame timing registers and line generation |
+
+## Pins
+
+### Pixel
+
+| Pin | Direction | Kind | Description |
+|---|---|---|---|
+| pd | inout | analog | photodiode node (vi); the photodiode is placed outside the cell's devices, in the window |
+| rst | in | row line | integrator reset, high in reset |
+| clr | in | row line | asynchronous clear of the flip-flop |
+| cds | in | row line | clamp of the follower gate after the reset release |
+| rcl | in | row line | readout clamp, the reference sample of the double sampling |
+| sh | in | row line | sample-and-hold of vo, low after T_int |
+| en | in | row line | opens the comparator's output |
+| strobe | in | row line | the flip-flop captures on its rising edge |
+| sel | in | row line | row select for col and colbit |
+| step | in | column line | subtraction ramp (dV_step) |
+| vref | in | column line | threshold, from the bias block's buffer |
+| vim | in | column line | reset level of vi |
+| vclamp | in | column line | clamp level of the follower gate |
+| vbp, vcp, vcn | in | column line | ota source and cascode biases |
+| vbn | in | column line | comparator bias |
+| col | out | column line | follower output, loaded by colload |
+| colbit | out | column line | bit output, pulled low when b and sel are high |
+| vsf | in | supply | follower drain, tied to vdd in an array |
+| vdd, vss | supply | supply | 1.8 V and ground |
+
+### Bias (one a column)
+
+| Pin | Direction | Description |
+|---|---|---|
+| ib_ota | in | 150 nA reference for the ota lines |
+| ib_cmp | in | 100 nA reference for vbn and the buffers |
+| ib_col | in | 1 uA reference for the column load |
+| vthr | in | 1.24 V threshold reference, high impedance |
+| vbp, vcp, vcn, vbn, vbl, vim, vref, vclamp | out | column lines |
+| vdd, vss | supply | |
+
+### Column load (one a column)
+
+| Pin | Direction | Description |
+|---|---|---|
+| col | inout | column bus, 1 uA sink |
+| colbit | inout | bit line with its pull-up |
+| vbl | in | sink bias from the bias block |
+| vdd, vss | supply | |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 1.71 | 1.80 | 1.89 | V |
+| temperature | -20 | 27 | 70 | C |
+| ib_ota | | 150 | | nA |
+| ib_cmp | | 100 | | nA |
+| ib_col | | 1 | | uA |
+| vthr | | 1.24 | | V |
+| dV_step, ramp amplitude on step | | 0.70 | | V |
+| step driver output impedance | | | 1 | kohm |
+| photocurrent at the bench's scale (T_int = 20 us) | 0.05 | | 15 | nA |
+| T_int in a product | 1 | | 100 | ms |
+
+The characterisation runs at a scaled frame (10 MHz clock, T_int = 20 us) with photocurrents scaled to match. In a product T_int is 1 to 100 ms from a 1 to 10 MHz clock, with the same charge per frame.
+
+## Frame
+
+| Phase | Lines | Timing at reset values |
+|---|---|---|
+| reset | rst, clr, cds and sh high, step low | the flip-flop is cleared and vo = vi = vim, the follower gate at vclamp |
+| integrate | rst and clr fall at t = 0, cds falls 0.5 us later | the clamp stores the reset level with its kT/C, injection and offset |
+| compare | en rises 1 us before T_int/2, strobe rises at T_int/2 | b = 1 when vo is above vref |
+| subtract | step ramps by dV_step from T_int/2 + 0.2 us to 0.9 T_int | only pixels with b = 1 take the ramp on C_sub |
+| end | sh falls at T_int, then rst rises and step falls | C_hold keeps the value and the integrator waits in reset |
+| readout | sel high, col and colbit sampled, rcl pulse, col sampled again | b stays until the next clr |
+
+The global shutter resets, clamps, compares and subtracts every pixel at the same instant, and the rows are then read one after another. The last row of a 1024-row array waits about 57 ms for its readout.
+
+## Register map
+
+The sequencer (`rtl/sequencer.sv`) holds the frame's timings in ten registers, counted in clock cycles from the release of rst unless stated. They are written through a synchronous port (write, a 4-bit address and 20-bit data, sampled on the rising edge of clk). A write takes effect at the start of the next frame, so a frame never mixes two settings. rst_n restores the reset values, which play the frame above at 10 MHz.
+
+| Address | Name | Width | Reset value | Meaning |
+|---|---|---|---|---|
+| 0 | frame | 20 | 360 | frame period |
+| 1 | integrate | 20 | 200 | T_int, from the release of rst to the fall of sh |
+| 2 | compare | 20 | 100 | rise of strobe |
+| 3 | lead | 8 | 10 | en lead, the rise of en ahead of strobe |
+| 4 | ramp_start | 20 | 102 | rise of step and ramp |
+| 5 | ramp_end | 20 | 204 | fall of ramp |
+| 6 | settle | 8 | 30 | from the rise of sel to the rise of rcl |
+| 7 | clamp | 8 | 5 | length of rcl |
+| 8 | reference | 8 | 10 | from the fall of rcl to the fall of sel |
+| 9 | gap | 8 | 2 | from the fall of sel to the next row's sel |
+
+The ramp line tells the column's step driver when it may rise. The driver must rise at dV_step/t_ramp while step and ramp are both high, stop at dV_step, hold while step stays high and fall with step. The legal settings, the interface timing and the verification are given in `doc/sequencer.md`. The sequencer closes timing at a 10 ns clock in the PDK's sky130hd library at its slow and fast corners with a 5 % derate (0.75 ns of setup slack and 0.17 ns of hold slack, no routing violation, 469 flip-flops and 25179 um2 of cells, `signoff sim` of the seqflow bench at commit 6a5ac16).
+
+## Electrical characteristics
+
+The figures come from the `.ci/run` of commit RUNCOMMIT in a fresh clone, at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 70 C, resistors and capacitors low). Typ is the tt figure and Min and Max span the three corners. The last column says which netlist the bench simulated: the pixel extracted from its layout (with bias, colload and the drivers as schematics), the schematics alone, or the Python model with its parameters from block runs at the same corner. The table is written by `scripts/datasheet.py` from that run's `values.csv`.
+
+<!-- characteristics: written by scripts/datasheet.py, do not edit by hand -->
+<!-- end of characteristics -->
+
+## Curves
+
+The rebuilt transfer is linear up to the threshold, where subtracted pixels drop by the subtraction term and continue on the same line once it is added back.
+
+![transfer](model_transfer.png)
+
+![rebuilt error](model_error.png)
+
+The drawn pixel, 50 um square, with the photodiode window at its top right corner:
+
+![pixel layout](pixel_layout.png)
+
+## Array requirements
+
+One bias block and one column load serve each column of up to 1024 pixels, and the characteristics above were judged with that load on every shared line. The benches put on each line the other pixels of the column, one transistor pixel with 1023 times its current, and 2 pF of wire. The step line carries 53 pF (2 pF of wire and 1024 C_sub), the column bus and the bit line 2 pF each, and the row lines 1 pF from a buffer of the sky130_fd_sc_hd library. vsf is tied to vdd in the array.
+
+| Line | Load it was judged with |
+|---|---|
+| vref | 2 pF, 1024 comparator inputs enabling at once, dark and bright |
+| vim | 2 pF and the photocurrent of every saturated pixel |
+| vclamp | 2 pF and 1024 clamp switches |
+| vbp, vcp, vcn, vbn | 1024 pixels' gates and couplings |
+| step | 53 pF through 1 kohm |
+
+The bias block draws about 95 uA from its own supply. A column that is bright at the reset edge kicks vcp and vcn for tens of microseconds, so the first frame after such an edge should not be read at the bench's short timing.
+
+## Fold-back
+
+The clamp stores the reset level a short time after the reset is released (0.5 us at the reset values and 10 MHz). A pixel that integrates the whole swing S within that time, brighter than C_int*S/0.5 us (about 100 nA), is clamped near saturation, and its double-sampled value falls back towards zero. The onset therefore lies T_int/(1.5*t_clamp) above the extended full well, which is 1300 times for T_int = 1 ms with t_clamp = 0.5 us. At the bench's scale the rebuilt transfer rises monotonically up to three times the extended full well at every corner (row fold_back_monotonic).
+
+## Unmet rows
+
+UNMET
