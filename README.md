@@ -62,8 +62,9 @@ These targets run outside CI, and their results are recorded in `doc/`:
 | Target | What it runs | Record |
 |---|---|---|
 | `make crossings` | each block's shortest bench and the frame at nine crossings of process, supply, temperature and passives | `doc/crossings.md` |
-| `make array-full` | 1024 repeated comparators on vref under the kit's plain models | `doc/array.md` |
+| `make array-full` | 1024 repeated comparators on vref under the kit's plain models, beside the scaled copies under both model sets | `doc/array.md` |
 | `make array-trip` | the trip of one comparator inside the loaded column | `doc/array.md` |
+| `make review-ripple` | the ripple bench at the frame bench's T_int of 20 us beside its own 48 us, at tt | `doc/design_review.rst` (R5) |
 | `make blocks` | the comparator, flip-flop and readout testbenches at three corners | `doc/results.md` |
 | `make plot` | the layout plot `doc/pixel_layout.png` | |
 | `make model` | the model bench at tt, then the model's transfer and rebuilt error over four decades of photocurrent | `doc/model_transfer.png`, `doc/model_error.png`, `doc/model.md` |
@@ -109,5 +110,5 @@ These targets run outside CI, and their results are recorded in `doc/`:
 | `scripts/` | measurement scripts; `tests/` their tests |
 | `model/` | the Python model of the pixel, which `scripts/model_bench.py` fits and checks |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | results, budget, crossings, array, layout, sequencer, design review and design notes |
+| `doc/` | datasheet, results, budget, crossings, array, layout, model, sequencer, design review and design notes |
 | `tests/` | measurement tests, `tests/cases/` their inputs, `tests/faults/` the planted faults |
