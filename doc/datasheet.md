@@ -165,7 +165,7 @@ One bias block and one column load serve each column of up to 1024 pixels, and t
 | vbp, vcp, vcn, vbn | 1024 pixels' gates and couplings |
 | step | 53 pF through 1 kohm |
 
-The bias block draws about 95 uA from its own supply. A column that is bright at the reset edge kicks vcp and vcn for tens of microseconds, so the first frame after such an edge should not be read at the bench's short timing.
+The bias block draws about 107 uA from its own supply at tt, most of it in the buffers and in the vbp and vcp masters, which are built from 128 and 16 copies of the ota's own devices so that those lines follow vdd against the column's coupling. A column that is bright at the reset edge kicks vcp and vcn for tens of microseconds, so the first frame after such an edge should not be read at the bench's short timing.
 
 ## Fold-back
 
