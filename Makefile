@@ -12,6 +12,8 @@ SEQUENCES := frame psrr swing
 SEQ_frame := 360 200 200000
 SEQ_psrr := 625 480 600000
 SEQ_swing := 1100 900 120000
+# the frame build recorded for nine frames, for the ripple bench at T_int of 20 us
+SEQ_review := 360 200 340000
 VVPS := $(BUILD)/seq_frame.vvp
 LINES := $(SEQUENCES:%=$(BUILD)/lines_%.inc)
 
@@ -159,14 +161,14 @@ array-full: views
 REVIEW := $(BUILD)/review
 .PHONY: review-ripple
 
-$(REVIEW)/psrr_short.sp: bench/psrr.sp
+$(REVIEW)/psrr_short.sp: bench/psrr.sp $(BUILD)/lines_review.inc
 	@mkdir -p $(dir $@)
-	sed -e 's#^\.include build/lines_psrr.inc#.include build/lines_frame.inc#' -e 's#tramp=19u#tramp=7.8u#' \
+	sed -e 's#^\.include build/lines_psrr.inc#.include build/lines_review.inc#' -e 's#tramp=19u#tramp=7.8u#' \
 	  -e 's#isignal=0.5n#isignal=1.25n#' -e 's#^\.tran 100n 568u#.tran 100n 330u#' \
 	  -e 's#^\* T_int of 48 us and a 62.5 us frame.*#* T_int of 20 us and a 36 us frame: eight frames step the ripple phase by 130 degrees#' \
 	  -e 's#^\* half the single-exposure swing at T_int = 48 us#* half the single-exposure swing at T_int = 20 us#' \
-	  -e '1s#.*#* psrr_short: the ripple bench with T_int of 20 us and a 36 us frame, written by make from bench/psrr.sp#' $< > $@
-	@test $$(diff $< $@ | grep -c '^>') -eq 7 || { echo "bench/psrr.sp no longer has the lines that psrr_short changes"; rm -f $@; exit 1; }
+	  -e '1s#.*#* psrr_short: the ripple bench with T_int of 20 us and a 36 us frame, written by make from bench/psrr.sp#' bench/psrr.sp > $@
+	@test $$(diff bench/psrr.sp $@ | grep -c '^>') -eq 7 || { echo "bench/psrr.sp no longer has the lines that psrr_short changes"; rm -f $@; exit 1; }
 
 review-ripple: views $(REVIEW)/psrr_short.sp
 	signoff sim bench/review/review.toml psrr psrr_short --corner tt -j 2 --out $(REVIEW)/runs > $(REVIEW)/runs.log
