@@ -36,7 +36,7 @@ Each finding below was shown with a failing case before or after the first trans
      - Too few ripple phases and a short exposure read the supply ripple low, and a bench capacitor on a pfet master moved the ota current.
      - moderate
      - T_int of 48 us, bias currents enter nfet masters, and vbp and vcp are decoupled to vdd. The frame period is 62.5 us (see S3).
-     - row ``supply_rejection``. The comparison of T_int = 20 us and 48 us has not been run (``signoff/pending``, review_runs).
+     - row ``supply_rejection``. ``make review-ripple`` at commit 1cfa343 read 43.0 dB at T_int = 48 us and 43.4 dB at T_int = 20 us (tt, extracted pixel), a gap of 0.4 dB against the 4.4 dB expected. Most of the read ripple now enters through the clamp samples of the readout, which do not depend on the exposure (``doc/design_notes.md``, supply rejection in a loaded column).
    * - R6
      - The power bench counted the column load and the row buffers on the pixel supply.
      - moderate

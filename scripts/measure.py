@@ -1,4 +1,5 @@
 import math
+import os
 import re
 
 import numpy as np
@@ -12,6 +13,13 @@ _VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d
 
 class MeasureError(Exception):
     pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
 
 
 def read_values(text):

@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import sys
@@ -20,13 +19,6 @@ POINTS = 6
 LEAK_CURRENT_A = 5e-9
 LATCH_THRESHOLD_V = 0.9
 PARALLEL = 3
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise measure.MeasureError(f"{name} is not set")
-    return value
 
 
 def extracted(netlist_text):
@@ -375,9 +367,9 @@ def run(folder, header, netlist):
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
+        folder = Path(measure.environment("SIGNOFF_DIR"))
+        header = measure.environment("SIGNOFF_HEADER")
+        netlist = measure.environment("SIGNOFF_NETLIST")
         figures = run(folder, header, netlist)
         values = np.array(list(figures.values()), dtype=float)
         if not np.all(np.isfinite(values)):

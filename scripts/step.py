@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import sys
@@ -12,13 +11,6 @@ ROOT = Path(__file__).resolve().parents[1]
 PIXEL = "spice/pixel.spice"
 # single-exposure swing S at tt from the swing bench on the schematic
 FULL_SCALE_TT_V = 1.149
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise measure.MeasureError(f"{name} is not set")
-    return value
 
 
 def assemble(body, header, netlist, nominal):
@@ -54,9 +46,9 @@ def simulate(name, body, folder, header, netlist, nominal=False):
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
+        folder = Path(measure.environment("SIGNOFF_DIR"))
+        header = measure.environment("SIGNOFF_HEADER")
+        netlist = measure.environment("SIGNOFF_NETLIST")
         # one thread, so that a sample repeats exactly, and the kit's compatibility mode; where the
         # operating point fails, its transient stand-in must outlast the 100 us of the vthr source
         (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\noptran 1 1 1 1u 2m 0\n")

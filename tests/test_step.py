@@ -57,3 +57,17 @@ def test_missing_frame_fails():
     del values["sig_3"]
     with pytest.raises(measure.MeasureError):
         measure.step_figures(values, RATIO, FULL)
+
+
+def test_environment_reads_a_set_name(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
+    assert measure.environment("SIGNOFF_DIR") == "/tmp/run"
+
+
+def test_environment_fails_on_a_missing_or_empty_name(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(measure.MeasureError):
+        measure.environment("SIGNOFF_DIR")
+    monkeypatch.setenv("SIGNOFF_DIR", "")
+    with pytest.raises(measure.MeasureError):
+        measure.environment("SIGNOFF_DIR")
