@@ -129,3 +129,10 @@ The figures below come from `signoff sim signoff/okestarpixel.toml model` runs o
 
 - The first ramp line fell with sh, at the end of integration. The step line's level and times were unchanged, but the kick bench read 0.215 mV at tt instead of 0.217 mV (`signoff sim signoff/okestarpixel.toml kick --corner tt`). The only difference was the ramp line's edge at the instant at which the bench samples vo, and with ramp falling with step the bench read 0.217 mV again. The reset value of ramp_end is now T_int + 4 cycles, so ramp falls with step and every bench plays exactly the frame that it played before the ramp line.
 - The first registered sequencer missed setup by 4.6 ns at the slow corner of the flow at 10 ns. Each line was computed from the frame counter's next value, so the counter's incrementer, the wrap compare, the release compare, the time since release and the readout counters were chained within one cycle, and the kit's half-adder cells made the incrementer alone a ripple of 20 cells (5.8 ns at ss_100C_1v60). The counters now run one cycle ahead of the lines, every event compares a registered counter with a registered derived time, the derived times are pipelined over three cycles, and the adders are left to ABC. The seqflow run of commit 6a5ac16 closes setup with 0.75 ns to spare (`doc/sequencer.md`).
+
+## Full-well extension at ff_hot after the bias masters (open)
+
+Failure: the `.ci/run` of e97cad8 read full_well_extension 1.294 at ff_hot (limit 1.5), against 1.529 before.
+Runs: `signoff sim signoff/okestarpixel.toml fwe --corner ff_hot` (extracted pixel, schematic bias) at 5deb7c2 and 7d37b3e read 1.529, at e97cad8 1.294, so the bias masters built from unit copies (7bada48, f1afbc1) moved it.
+Cause, as far as read: the extension was already marginal. Before the change the rebuilt point at 4.16 nA sat at -0.996 % of 0.75 V, just inside the 1 % linearity; after it sits at -1.21 %, so the range end falls to the next point down (3.52 nA). The step of the rebuilt transfer at the trip grew from -0.19 % to -0.38 %, and the subtraction ratio read by the ratio pixel fell from 0.9976 to 0.9956. With the new masters at ff_hot, vbp is 0.909 V, vcp 0.811 V, vcn 0.674 V; the bias voltages before the change were not read.
+Fix: not yet made. Next steps are to read the old bias voltages at ff_hot and set the vcp master so that the ota's output cascode keeps its gain up to 1.6 V, then rerun fwe, psrr and stab at the three corners.
