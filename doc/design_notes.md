@@ -134,5 +134,5 @@ The figures below come from `signoff sim signoff/okestarpixel.toml model` runs o
 
 Failure: the `.ci/run` of e97cad8 read full_well_extension 1.294 at ff_hot (limit 1.5), against 1.529 before.
 Runs: `signoff sim signoff/okestarpixel.toml fwe --corner ff_hot` (extracted pixel, schematic bias) at 5deb7c2 and 7d37b3e read 1.529, at e97cad8 1.294, so the bias masters built from unit copies (7bada48, f1afbc1) moved it.
-Cause, as far as read: the extension was already marginal. Before the change the rebuilt point at 4.16 nA sat at -0.996 % of 0.75 V, just inside the 1 % linearity; after it sits at -1.21 %, so the range end falls to the next point down (3.52 nA). The step of the rebuilt transfer at the trip grew from -0.19 % to -0.38 %, and the subtraction ratio read by the ratio pixel fell from 0.9976 to 0.9956. With the new masters at ff_hot, vbp is 0.909 V, vcp 0.811 V, vcn 0.674 V; the bias voltages before the change were not read.
-Fix: not yet made. Next steps are to read the old bias voltages at ff_hot and set the vcp master so that the ota's output cascode keeps its gain up to 1.6 V, then rerun fwe, psrr and stab at the three corners.
+Cause, as far as read: the extension was already marginal. Before the change the rebuilt point at 4.16 nA sat at -0.996 % of 0.75 V, just inside the 1 % linearity; after it sits at -1.21 %, so the range end falls to the next point down (3.52 nA). The step of the rebuilt transfer at the trip grew from -0.19 % to -0.38 %, and the subtraction ratio read by the ratio pixel fell from 0.9976 to 0.9956. The static bias did not move: the operating point of the fwe deck at ff_hot gives vbp 0.909 V, vcp 0.811 V, vcn 0.674 V with the new masters and 0.910, 0.811, 0.675 V at 7d37b3e. The difference must therefore come from how the bias lines answer the column's simultaneous step and clamp kicks, not from their levels; this was not yet traced.
+Fix: not yet made. Next steps are to record vbp, vcp and vcn through the step in the fwe deck with both bias versions, find which line the column's step disturbs, and then rerun fwe, psrr and stab at the three corners. The `.ci/run` of e25e60b (fresh clone, 54 min on 8 cores, exit 0, SIGNOFF OPEN) read the same 1.294 at ff_hot, listed in signoff/pending.
