@@ -106,15 +106,17 @@ let ratio = (ratio_vo_held - ratio_vo_stepped) / (ratio_step_stepped - ratio_ste
 echo "subnet_ratio = $&ratio"
 meas tran trel when v(rst)=0.9 fall=1
 meas tran tend when v(sh)=0.9 fall=1
+* vo is read 20 ns ahead of the sample edge, whose switch charge kicks the output by a level-dependent few mV
+let tvo = tend - 20e-9
 meas tran step_start find v(step) at=$&trel
 meas tran step_end find v(step) at=$&tend
 foreach point b01 b02 b03 b04 b05 b06 b07 b08 b09 b10 b11
   meas tran i_$point find v(x{$point}.current) at=1u
-  meas tran vo_$point find v(x{$point}.xpixel.vo) at=$&tend
+  meas tran vo_$point find v(x{$point}.xpixel.vo) at=$&tvo
 end
 foreach point a01 a02 a03 a04 a05 a06 a07 a08 a09 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26
   meas tran i_$point find v(x{$point}.current) at=1u
-  meas tran vo_$point find v(x{$point}.xpixel.vo) at=$&tend
+  meas tran vo_$point find v(x{$point}.xpixel.vo) at=$&tvo
   let high_$point = v(vpix) - v(x{$point}.colbit)
   meas tran bit_$point find high_$point at=26.45u
 end

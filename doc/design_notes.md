@@ -130,9 +130,10 @@ The figures below come from `signoff sim signoff/okestarpixel.toml model` runs o
 - The first ramp line fell with sh, at the end of integration. The step line's level and times were unchanged, but the kick bench read 0.215 mV at tt instead of 0.217 mV (`signoff sim signoff/okestarpixel.toml kick --corner tt`). The only difference was the ramp line's edge at the instant at which the bench samples vo, and with ramp falling with step the bench read 0.217 mV again. The reset value of ramp_end is now T_int + 4 cycles, so ramp falls with step and every bench plays exactly the frame that it played before the ramp line.
 - The first registered sequencer missed setup by 4.6 ns at the slow corner of the flow at 10 ns. Each line was computed from the frame counter's next value, so the counter's incrementer, the wrap compare, the release compare, the time since release and the readout counters were chained within one cycle, and the kit's half-adder cells made the incrementer alone a ripple of 20 cells (5.8 ns at ss_100C_1v60). The counters now run one cycle ahead of the lines, every event compares a registered counter with a registered derived time, the derived times are pipelined over three cycles, and the adders are left to ABC. The seqflow run of commit 6a5ac16 closes setup with 0.75 ns to spare (`doc/sequencer.md`).
 
-## Full-well extension at ff_hot after the bias masters (open)
+## Full-well extension at ff_hot after the bias masters
 
 Failure: the `.ci/run` of e97cad8 read full_well_extension 1.294 at ff_hot (limit 1.5), against 1.529 before.
-Runs: `signoff sim signoff/okestarpixel.toml fwe --corner ff_hot` (extracted pixel, schematic bias) at 5deb7c2 and 7d37b3e read 1.529, at e97cad8 1.294, so the bias masters built from unit copies (7bada48, f1afbc1) moved it.
-Cause, as far as read: the extension was already marginal. Before the change the rebuilt point at 4.16 nA sat at -0.996 % of 0.75 V, just inside the 1 % linearity; after it sits at -1.21 %, so the range end falls to the next point down (3.52 nA). The step of the rebuilt transfer at the trip grew from -0.19 % to -0.38 %, and the subtraction ratio read by the ratio pixel fell from 0.9976 to 0.9956. The static bias did not move: the operating point of the fwe deck at ff_hot gives vbp 0.909 V, vcp 0.811 V, vcn 0.674 V with the new masters and 0.910, 0.811, 0.675 V at 7d37b3e. The difference must therefore come from how the bias lines answer the column's simultaneous step and clamp kicks, not from their levels; this was not yet traced.
-Fix: not yet made. Next steps are to record vbp, vcp and vcn through the step in the fwe deck with both bias versions, find which line the column's step disturbs, and then rerun fwe, psrr and stab at the three corners. The `.ci/run` of e25e60b (fresh clone, 54 min on 8 cores, exit 0, SIGNOFF OPEN) read the same 1.294 at ff_hot, listed in signoff/pending.
+Runs: `signoff sim signoff/okestarpixel.toml fwe --corner ff_hot` (extracted pixel, schematic bias) at 5deb7c2 and 7d37b3e read 1.529, at e97cad8 1.294, so the bias masters built from unit copies (7bada48, f1afbc1) moved it. The rebuilt point at 4.16 nA went from -0.996 % to -1.21 % of 0.75 V, so the range end fell to 3.52 nA, and the subtraction ratio read by the ratio pixel fell from 0.9976 to 0.9956. The static bias did not move (vbp, vcp, vcn 0.909, 0.811, 0.674 V against 0.910, 0.811, 0.675 V).
+Cause: the bench read vo at the 0.9 V crossing of sh, in the middle of the kick that the sample switch gives the integrator output. A copy of the fwe deck at ff_hot with the bias lines and three outputs saved shows that kick as -5.4 mV at vo = 0.89 V, -3.2 mV at 1.30 V and -2.7 mV at 1.57 V, settling within about 10 ns. Because it depends on the level, the line through the two lowest points was tilted, and the points just after the trip (vo near 0.67 V) read low against those just before it (1.35 V), which looks like a subtraction about 2.5 mV larger than C_sub/C_int times the step. The rebuilt transfer therefore fell away from the line. The kick was the same in both bias versions. The old masters let vbp and vcn wander by 2 to 6 mV during the exposure and took the ratio pixel's reading up to 0.9976, which by chance hid most of the error. With the new masters the lines hold to 0.2 mV. The same copy with reltol = 1e-4 or with the lowest plain point on the driven step line moved no point by more than 0.1 mV, so neither the tolerance nor coupling from the step caused it.
+Fix: the fwe bench reads vo 20 ns ahead of the sample edge. At ff_hot the extension reads 1.529 again, and the point at 4.16 nA lies at -0.54 % (bench change only, circuit unchanged). tt reads 1.635 (1.587 before) and ss_cold 1.639 (unchanged). The sample switch's kick stays in the readout path, where the frame rows judge the held samples.
+
