@@ -450,7 +450,6 @@ def test_dim_frame_within_a_millivolt():
 
 
 def test_plots_from_a_run_folder(tmp_path):
-    pytest.importorskip("matplotlib")
     import model_plots
 
     run = tmp_path / "run"

@@ -1,4 +1,3 @@
-import shutil
 import sys
 from pathlib import Path
 
@@ -7,8 +6,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import seq_bench  # noqa: E402
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 
 
 def test_summary_gives_the_count():
@@ -38,7 +35,6 @@ def write_bench(folder, name, body):
     return path
 
 
-@needs_icarus
 def test_counts_add_over_benches(tmp_path, monkeypatch, capsys):
     first = write_bench(tmp_path, "first", '    $display("failures = 2");')
     second = write_bench(tmp_path, "second", '    $display("failures = 5");')
@@ -48,7 +44,6 @@ def test_counts_add_over_benches(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out.splitlines()[-1] == "failures = 7"
 
 
-@needs_icarus
 def test_compile_error_fails(tmp_path, monkeypatch, capsys):
     broken = tmp_path / "broken.sv"
     broken.write_text("module broken;\n  initial $display(\"failures = 0\")\nendmodule\n")
@@ -58,7 +53,6 @@ def test_compile_error_fails(tmp_path, monkeypatch, capsys):
     assert "failures =" not in capsys.readouterr().out
 
 
-@needs_icarus
 def test_bench_without_summary_fails(tmp_path, monkeypatch):
     silent = write_bench(tmp_path, "silent", '    $display("done");')
     monkeypatch.setattr(seq_bench, "BENCHES", (("silent", silent),))
@@ -66,7 +60,6 @@ def test_bench_without_summary_fails(tmp_path, monkeypatch):
     assert seq_bench.main(["seq_bench", str(tmp_path / "run")]) == 1
 
 
-@needs_icarus
 def test_fatal_stop_fails(tmp_path, monkeypatch):
     stopped = write_bench(tmp_path, "stopped", '    $display("failures = 0");\n    $fatal(1, "illegal setting");')
     monkeypatch.setattr(seq_bench, "BENCHES", (("stopped", stopped),))
