@@ -18,38 +18,38 @@ okestarpixel is a global-shutter CTIA pixel for star-tracker image sensors on SK
 
 ## Results
 
-The table is `spec/table.md` of the `.ci/run` of commit 5deb7c2 in a fresh clone, which ended SIGNOFF OPEN for `okestarpixel.toml` and SIGNOFF PASS for `pixel.toml` after 1416 s on 8 cores. Every bench that instantiates the pixel simulated the pixel extracted from its layout (50 um square, `doc/layout.md`); bias, colload, the stability bench and the block benches are schematics. signoff's status column says "schematic" for all of them. Per-corner figures are in `doc/results.md`, the crossings in `doc/crossings.md`, the column-scale runs in `doc/array.md` and the signal budget in `doc/budget.md`. Rows not met or not built stand in `signoff/pending`, each with its reason.
+The table is `spec/table.md` of the `.ci/run` of commit 7622708 in a fresh clone, which ended SIGNOFF PASS for `okestarpixel.toml` (24 spec items and 3 faults) and for `pixel.toml` after 45.6 minutes on 8 cores. Every bench that instantiates the pixel simulated the pixel extracted from its layout (50 um square, `doc/layout.md`); bias, colload, the stability bench and the block benches are schematics, and the model rows come from the Python model. signoff's status column says "schematic" for all of them. Per-corner figures are in `doc/results.md` and `doc/datasheet.md`, the crossings in `doc/crossings.md`, the column-scale runs in `doc/array.md` and the signal budget in `doc/budget.md`. Items not yet met stand in `signoff/pending`, each with its reason, and `make test` prints them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Single-exposure linear swing at the integrator output, within 1% of a best-fit line | at least 0.75 | 1.0152 | V | ss_cold | 1.0152 | 1.0152 | met on the schematic |
+| Single-exposure linear swing at the integrator output, within 1% of a best-fit line | at least 0.75 | 1.0166 | V | ss_cold | 1.0166 | 1.0166 | met on the schematic |
 | Full-well extension by the mid-exposure charge subtraction | at least 1.5 | 1.5294 | x | ff_hot | 1.5294 | 1.6393 | met on the schematic |
-| Step in the rebuilt transfer at the threshold, in % of single-exposure full scale, mean +- 3 sigma over mismatch | at least -1.5, at most 1.5 | -10.551 | % | ss_cold, 3sigma of 30 samples | -10.551 | 8.1656 | missed on the schematic |
-| Rejection of a 50 mVpp, 10 kHz supply ripple at the CDS output | at least 40 | 21.794 | dB | ff_hot | 21.794 | 24.932 | missed on the schematic |
-| Shift of the integrated output from the comparator toggling and the latch capturing | at most 1 | 0.325 | mV | ff_hot | 0.071 | 0.325 | met on the schematic |
-| Output-referred temporal noise, .noise plus sampled kT/C, an estimate | at most 1 | 0.63679 | mV | ff_hot | 0.45903 | 0.63679 | met on the schematic |
-| Pixel power over a frame, without the shared column load and bias | at most 0.6 | 0.31009 | uW | tt | 0.31009 | 0.31009 | met on the schematic |
-| Integration-node drift over 50 ms at 70 C from hold-mode leakage | at most 10 | 1.306 | mV | ss_cold temp=70 | 0.79677 | 1.306 | met on the schematic (stretch) |
-| Dynamic range with subtraction, from the model | at least 62 |  | dB |  |  |  | not measured (stretch) |
-| Whole pixel with its sequencer: rebuilt-signal error over dim and bright frames, typical corner | at most 2 | 0.28022 | % | tt | 0.28022 | 0.28022 | met on the schematic |
-| Whole pixel with its sequencer: rebuilt-signal error over dim and bright frames, every corner | at most 2 | 1.3569 | % | ff_hot | 0.28022 | 1.3569 | met on the schematic |
-| Phase margin of every feedback loop: the integrator in reset and in integration, and each bias buffer and loop with the array's load | at least 60 | 65.808 | deg | ss_cold | 65.808 | 69.405 | met on the schematic |
-| Model against the transistors' rebuilt transfer, in % of full scale | at most 1 |  | % |  |  |  | not measured |
-| Sequencer: failures of its self-checking bench and its reset test in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Sequencer: worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer: worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer: violations after routing in the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Move of vref at the strobe when all 1024 comparators of a column enable at once, the worse of dark and bright neighbours | at most 20 | 0.0713 | mV | ff_hot | 0.0023 | 0.0713 | met on the schematic |
+| Step in the rebuilt transfer at the threshold, in % of single-exposure full scale, mean +- 3 sigma over mismatch | at least -1.5, at most 1.5 | -0.97604 | % | ff_hot, 3sigma of 30 samples | -0.97604 | 0.021974 | met on the schematic |
+| Rejection of a 50 mVpp, 10 kHz supply ripple at the CDS output | at least 40 | 41.248 | dB | ff_hot | 41.248 | 50.566 | met on the schematic |
+| Shift of the integrated output from the comparator toggling and the latch capturing | at most 1 | 0.333 | mV | ff_hot | 0.073 | 0.333 | met on the schematic |
+| Output-referred temporal noise, .noise plus sampled kT/C, an estimate | at most 1 | 0.5681 | mV | ff_hot | 0.4525 | 0.5681 | met on the schematic |
+| Pixel power over a frame, without the shared column load and bias | at most 0.6 | 0.30807 | uW | tt | 0.30807 | 0.30807 | met on the schematic |
+| Integration-node drift over 50 ms at 70 C from hold-mode leakage | at most 10 | 1.3291 | mV | ss_cold temp=70 | 0.85924 | 1.3291 | met on the schematic (stretch) |
+| Dynamic range with subtraction, from the model | at least 62 | 63.806 | dB | ff_hot | 63.806 | 65.003 | met on the schematic (stretch) |
+| Whole pixel with its sequencer: rebuilt-signal error over dim and bright frames, typical corner | at most 2 | 0.18872 | % | tt | 0.18872 | 0.18872 | met on the schematic |
+| Whole pixel with its sequencer: rebuilt-signal error over dim and bright frames, every corner | at most 2 | 1.2836 | % | ff_hot | 0.18872 | 1.2836 | met on the schematic |
+| Phase margin of every feedback loop: the integrator in reset and in integration, and each bias buffer and loop with the array's load | at least 60 | 64.818 | deg | ff_hot | 64.818 | 69.403 | met on the schematic |
+| Model against the transistors' rebuilt transfer, in % of full scale | at most 1 | 0.67755 | % | ff_hot | 0.38822 | 0.67755 | met on the schematic |
+| Sequencer: failures of its self-checking bench and its reset test in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer: worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.7546 | ns | tt | 0.7546 | 0.7546 | met |
+| Sequencer: worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1691 | ns | tt | 0.1691 | 0.1691 | met |
+| Sequencer: violations after routing in the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Move of vref at the strobe when all 1024 comparators of a column enable at once, the worse of dark and bright neighbours | at most 20 | 0.0715 | mV | ff_hot | 0.0024 | 0.0715 | met on the schematic |
 | Lone comparator 20 mV from vref in the loaded column decides right with dark and with bright neighbours (1 when both are right) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Static trip offset of one comparator, sigma over 30 mismatch samples; 10 mV keeps 3 sigma within 30 mV | at most 10 | 3.9729 | mV | ff_hot, sigma of 30 samples | 3.8939 | 3.9729 | met on the schematic |
-| Time constant of the vref buffer on the column's load, dark, bright and in reset, from its slowest crossover | at most 0.2 | 0.14552 | us | ff_hot | 0.10726 | 0.14552 | met on the schematic |
+| Time constant of the vref buffer on the column's load, dark, bright and in reset, from its slowest crossover | at most 0.2 | 0.14553 | us | ff_hot | 0.10731 | 0.14553 | met on the schematic |
 | Rebuilt transfer rises monotonically up to 3 times the extended full well (1 when it does), the fold-back case of the first review | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Forced pair near the threshold (b = 0 and 1) against the subtraction term from C_sub/C_int and the applied step, in % of 0.75 V | at least -2, at most 2 | 0.88592 | % | ss_cold | -0.053447 | 0.88592 | met on the schematic |
-| Second row read after the first, against the first, in % of 0.75 V; a readout clamp that erased unread rows shows here | at most 0.5 | 0.16026 | % | ss_cold | 0.11552 | 0.16026 | met on the schematic |
-| Sample held near V_top less a dark one over the last row's 57 ms wait at 70 C, referred to vo | at most 7.5 | 1.4908 | mV | ff_hot temp=70 | 1.0426 | 1.4908 | met on the schematic |
-| Change of the held level at ten times less gmin | at most 10 | 1.3629 | % | tt temp=70 | 0.82318 | 1.3629 | met on the schematic |
+| Forced pair near the threshold (b = 0 and 1) against the subtraction term from C_sub/C_int and the applied step, in % of 0.75 V | at least -2, at most 2 | 1.1317 | % | ss_cold | 0.45178 | 1.1317 | met on the schematic |
+| Second row read after the first, against the first, in % of 0.75 V; a readout clamp that erased unread rows shows here | at most 0.5 | 0.015331 | % | tt | 0.0097645 | 0.015331 | met on the schematic |
+| Sample held near V_top less a dark one over the last row's 57 ms wait at 70 C, referred to vo | at most 7.5 | 1.4992 | mV | ff_hot temp=70 | 1.0552 | 1.4992 | met on the schematic |
+| Change of the held level at ten times less gmin | at most 10 | 1.3458 | % | tt temp=70 | 0.79372 | 1.3458 | met on the schematic |
 
-The supply rejection misses at every corner once the column loads the bias lines, and the threshold step misses at ss_cold in 2 of 30 mismatch samples, whose clamp stays off. Both are analysed in `doc/design_notes.md`.
+The open item is the pixel's pitch: the drawn cell is 50 um square against the 30 um aimed at. The run is also longer than the 30 minutes aimed at, because the specification's mismatch rows run 30 samples at three corners (`doc/results.md`).
 
 ## Build and test
 
