@@ -18,13 +18,13 @@ okestarpixel is a global-shutter CTIA pixel for star-tracker image sensors on SK
 
 ## Results
 
-The table is `spec/table.md` of the `.ci/run` of commit 7622708 in a fresh clone, which ended SIGNOFF PASS for `okestarpixel.toml` (24 spec items and 3 faults) and for `pixel.toml` after 45.6 minutes on 8 cores. Every bench that instantiates the pixel simulated the pixel extracted from its layout (50 um square, `doc/layout.md`); bias, colload, the stability bench and the block benches are schematics, and the model rows come from the Python model. signoff's status column says "schematic" for all of them. Per-corner figures are in `doc/results.md` and `doc/datasheet.md`, the crossings in `doc/crossings.md`, the column-scale runs in `doc/array.md` and the signal budget in `doc/budget.md`. Items not yet met stand in `signoff/pending`, each with its reason, and `make test` prints them.
+The table is `spec/table.md` of the `.ci/run` of commit 678058c in a fresh clone, which ended SIGNOFF PASS for `okestarpixel.toml` (24 spec items and 3 faults) and for `pixel.toml` after 17.4 minutes on 8 cores. Every bench that instantiates the pixel simulated the pixel extracted from its layout (50 um square, `doc/layout.md`); bias, colload, the stability bench and the block benches are schematics, and the model rows come from the Python model. signoff's status column says "schematic" for all of them. Per-corner figures are in `doc/results.md` and `doc/datasheet.md`, the crossings in `doc/crossings.md`, the column-scale runs in `doc/array.md` and the signal budget in `doc/budget.md`. Items not yet met stand in `signoff/pending`, each with its reason, and `make test` prints them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Single-exposure linear swing at the integrator output, within 1% of a best-fit line | at least 0.75 | 1.0166 | V | ss_cold | 1.0166 | 1.0166 | met on the schematic |
 | Full-well extension by the mid-exposure charge subtraction | at least 1.5 | 1.5294 | x | ff_hot | 1.5294 | 1.6393 | met on the schematic |
-| Step in the rebuilt transfer at the threshold, in % of single-exposure full scale, mean +- 3 sigma over mismatch | at least -1.5, at most 1.5 | -0.97604 | % | ff_hot, 3sigma of 30 samples | -0.97604 | 0.021974 | met on the schematic |
+| Step in the rebuilt transfer at the threshold, in % of single-exposure full scale, mean +- 3 sigma over mismatch | at least -1.5, at most 1.5 | -1.0228 | % | ff_hot, 3sigma of 30 samples | -1.0228 | 0.082683 | met on the schematic |
 | Rejection of a 50 mVpp, 10 kHz supply ripple at the CDS output | at least 40 | 41.248 | dB | ff_hot | 41.248 | 50.566 | met on the schematic |
 | Shift of the integrated output from the comparator toggling and the latch capturing | at most 1 | 0.333 | mV | ff_hot | 0.073 | 0.333 | met on the schematic |
 | Output-referred temporal noise, .noise plus sampled kT/C, an estimate | at most 1 | 0.5681 | mV | ff_hot | 0.4525 | 0.5681 | met on the schematic |
@@ -46,10 +46,10 @@ The table is `spec/table.md` of the `.ci/run` of commit 7622708 in a fresh clone
 | Rebuilt transfer rises monotonically up to 3 times the extended full well (1 when it does), the fold-back case of the first review | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Forced pair near the threshold (b = 0 and 1) against the subtraction term from C_sub/C_int and the applied step, in % of 0.75 V | at least -2, at most 2 | 1.1317 | % | ss_cold | 0.45178 | 1.1317 | met on the schematic |
 | Second row read after the first, against the first, in % of 0.75 V; a readout clamp that erased unread rows shows here | at most 0.5 | 0.015331 | % | tt | 0.0097645 | 0.015331 | met on the schematic |
-| Sample held near V_top less a dark one over the last row's 57 ms wait at 70 C, referred to vo | at most 7.5 | 1.4992 | mV | ff_hot temp=70 | 1.0552 | 1.4992 | met on the schematic |
-| Change of the held level at ten times less gmin | at most 10 | 1.3458 | % | tt temp=70 | 0.79372 | 1.3458 | met on the schematic |
+| Sample held near V_top less a dark one over the last row's 57 ms wait at 70 C, referred to vo | at most 7.5 | 1.5012 | mV | ff_hot temp=70 | 1.0554 | 1.5012 | met on the schematic |
+| Change of the held level at ten times less gmin | at most 10 | 1.3455 | % | tt temp=70 | 0.80606 | 1.3455 | met on the schematic |
 
-The open item is the pixel's pitch: the drawn cell is 50 um square against the 30 um aimed at. The run is also longer than the 30 minutes aimed at, because the specification's mismatch rows run 30 samples at three corners (`doc/results.md`).
+The open item is the pixel's pitch: the drawn cell is 50 um square against the 30 um aimed at.
 
 ## Build and test
 

@@ -1,6 +1,6 @@
 # Results
 
-The rows come from the `.ci/run` of commit 7622708 in a fresh clone (its `build/signoff/okestarpixel/spec/table.md` and `values.csv`), at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, res and cap high) and ff_hot (ff, 1.89 V, 70 C, res and cap low). `okestarpixel.toml` ended SIGNOFF PASS, with all 24 spec items and all 3 faults passed, and `pixel.toml` ended SIGNOFF PASS (DRC, LVS, extraction, its own row at three corners and its layout fault). The run took 45.6 minutes on 8 cores (282 minutes of user time).
+The rows come from the `.ci/run` of commit 678058c in a fresh clone (its `build/signoff/okestarpixel/spec/table.md` and `values.csv`), at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, res and cap high) and ff_hot (ff, 1.89 V, 70 C, res and cap low). `okestarpixel.toml` ended SIGNOFF PASS, with all 24 spec items and all 3 faults passed, and `pixel.toml` ended SIGNOFF PASS (DRC, LVS, extraction, its own row at three corners and its layout fault). The run took 17.4 minutes on 8 cores.
 
 Every bench that instantiates `pixel` simulated the pixel extracted by Magic from `layout/pixel.tcl`; bias, colload and the kit's buffers beside it are schematics. signoff's table labels every figure "on the schematic", although the pixel in those runs is the extracted one. The stability and block benches (`stab`, `comp_dff`, `array`) instantiate the leaves and bias alone, so their figures are the schematic's. The model rows come from the Python model with its parameters from block runs at the same corner.
 
@@ -10,7 +10,7 @@ Every bench that instantiates `pixel` simulated the pixel extracted by Magic fro
 |---|---|---|---|---|---|
 | linear swing at vo (V) | >= 0.75 at ss_cold | | 1.017 | | swing |
 | full-well extension (x) | >= 1.5 | 1.635 | 1.639 | 1.529 | fwe |
-| threshold step, mean +- 3 sigma of 30 samples (%) | within +-1.5 | -0.78 to -0.21 | -0.80 to +0.02 | -0.98 to -0.44 | step |
+| threshold step, mean +- 3 sigma of 30 samples (%) | within +-1.5 | -0.80 to -0.24 | -0.97 to +0.08 | -1.02 to -0.45 | step |
 | supply rejection (dB) | >= 40 | 43.0 | 50.6 | 41.2 | psrr |
 | compare shift (mV) | <= 1.0 | 0.217 | 0.073 | 0.333 | kick |
 | output noise, estimate (mV rms) | <= 1.0 | 0.521 | 0.453 | 0.568 | noise |
@@ -36,13 +36,13 @@ Every bench that instantiates `pixel` simulated the pixel extracted by Magic fro
 | forced pair against the computed term (% of 0.75 V) | within +-2 | 0.68 | 1.13 | 0.45 | frame |
 | later row against the first (% of 0.75 V) | <= 0.5 | 0.015 | 0.010 | 0.013 | frame |
 | held level over 57 ms at 70 C (mV) | <= 7.5 | 1.06 | 1.45 | 1.50 | leak |
-| held level change at ten times less gmin (%) | <= 10 | 1.35 | 0.79 | 1.18 | leak |
+| held level change at ten times less gmin (%) | <= 10 | 1.35 | 0.81 | 1.18 | leak |
 
 The sequencer rows sit at one corner: its bench runs in Icarus, and the flow times it at the library's own slow and fast corners.
 
 ## Run time
 
-The spec group took 2278 s and the faults 429 s, so the run is over the 30 minutes aimed at. From the run folders' times, the benches used about 4.3 hours of one core in all: the 90 mismatch samples of the threshold step 92 minutes, the frame bench 58 minutes (about 19 minutes a corner, the longest single run), the 90 samples of the comparator offset 20 minutes, fwe 20 minutes, stab 17 minutes, the model 16 minutes and leak 15 minutes. The total alone needs 32 minutes on 8 cores. In the stab deck at tt, 53 s of its 4 minutes pass before the first operating point, in loading a netlist whose three bias blocks hold 144 master units each as separate kit devices under the mismatch-capable models. The other benches' load times were not measured. The rows with 30 samples at three corners are the specification's, so they are not shortened.
+The spec group took 841 s and the faults 190 s. The run before it, of 7622708, took 45.6 minutes and gave the same figures apart from the threshold step's mismatch samples and small moves in the held-level rows, because the bias masters' 426 separate unit devices dominated every bench's load time (53 s of the stab deck's 4 minutes at tt). They are now written with mult (`doc/design_notes.md`, load time of the bias masters), and the frame bench, the longest single run, takes about 8 minutes a corner.
 
 ## What is open
 
