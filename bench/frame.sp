@@ -77,17 +77,20 @@ while k <= 5
   meas tran tend_$kk when v(sh)=0.9 fall=$kk
   let trel = trel_$kk
   let tend = tend_$kk
+  * vo is read 100 ns before each switch opens, because the switch kicks vo as it opens
+  let tsample = tend - 100n
   meas tran step0_$kk find v(step) at=$&trel
   meas tran step1_$kk find v(step) at=$&tend
   meas tran vomin0_$kk min v(xrow0.vo) from=$&trel to=$&tend
   meas tran vomax0_$kk max v(xrow0.vo) from=$&trel to=$&tend
-  meas tran voend0_$kk find v(xrow0.vo) at=$&tend
+  meas tran voend0_$kk find v(xrow0.vo) at=$&tsample
   meas tran tcds_$kk when v(cds)=0.9 fall=$kk
   let tcds = tcds_$kk
-  meas tran vocds0_$kk find v(xrow0.vo) at=$&tcds
+  let tclamp = tcds - 100n
+  meas tran vocds0_$kk find v(xrow0.vo) at=$&tclamp
   meas tran vomin1_$kk min v(xrow1.vo) from=$&trel to=$&tend
   meas tran vomax1_$kk max v(xrow1.vo) from=$&trel to=$&tend
-  meas tran voend1_$kk find v(xrow1.vo) at=$&tend
+  meas tran voend1_$kk find v(xrow1.vo) at=$&tsample
   let first = 2*k - 1
   let second = 2*k
   meas tran sig0_$kk find v(col) when v(rcl)=0.9 rise=$&first

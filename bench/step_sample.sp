@@ -35,12 +35,15 @@ while k <= 5
   meas tran tend_$kk when v(sh)=0.9 fall=$kk
   let trel = trel_$kk
   let tend = tend_$kk
+  * vo is read 100 ns before each switch opens, because the switch kicks vo as it opens
+  let tsample = tend - 100n
   meas tran step0_$kk find v(step) at=$&trel
   meas tran step1_$kk find v(step) at=$&tend
-  meas tran voend_$kk find v(xrow0.vo) at=$&tend
+  meas tran voend_$kk find v(xrow0.vo) at=$&tsample
   meas tran tcds_$kk when v(cds)=0.9 fall=$kk
   let tcds = tcds_$kk
-  meas tran vocds_$kk find v(xrow0.vo) at=$&tcds
+  let tclamp = tcds - 100n
+  meas tran vocds_$kk find v(xrow0.vo) at=$&tclamp
   meas tran sig_$kk find v(col) when v(rcl)=0.9 rise=$&first
   meas tran bit_$kk find v(colbit) when v(rcl)=0.9 rise=$&first
   meas tran ref_$kk find v(col) when v(sel0)=0.9 fall=$kk

@@ -143,3 +143,8 @@ Fix: the fwe bench reads vo 20 ns ahead of the sample edge. At ff_hot the extens
 Failure: the `.ci/run` of 7622708 took 45.6 minutes on 8 cores, over the 30 minutes aimed at. The stab deck at tt spent 53 s of its 4 minutes before the first operating point, and the same deck loaded in 2.7 s with the 426 separate unit devices of the vbp and vcp masters taken out. ngspice builds a model copy for each kit device under the mismatch-capable models, and the cost grows faster than the count.
 Fix: the masters keep their 128 and 16 copies, written as one device each with mult=128 or mult=16 (the kit's symbol writes the same number to m). m copies the current exactly, in the pixel's own model bin, and the kit's models divide the mismatch by the square root of mult, so the masters' spread is that of 128 and 16 separate devices. A single W=256 device with nf=128 is not an equivalent: at tt it gave 87.5 times the current of W=2 instead of 128. With mult, `signoff sim signoff/okestarpixel.toml stab --corner tt` read the same operating point, 69.40 deg and 0.1242 us to every printed digit in 27 s, `psrr --corner ff_hot` read 41.25 dB as before in 37 s, and `fwe --corner ff_hot` 1.529.
 The `.ci/run` of 678058c in a fresh clone then took 17.4 minutes on 8 cores, against 45.6 minutes for 7622708, and ended SIGNOFF PASS with every row met. Only the threshold step moved by more than the last digits, because the masters now take one mismatch draw each (-1.02 to -0.45 % at ff_hot against -0.98 to -0.44 %).
+
+## vo read at the switch edges in the frame and step benches
+
+Failure: the same kick that tilted the fwe line (above) sat in the frame and threshold-step benches. They read vo at the 0.9 V crossing of cds and of sh to refer the column's double-sampled value to vo, so the readout gain came from a vo that the opening switches had just pushed by a level-dependent few mV.
+Fix: both benches read vo 100 ns before each edge, as the model bench does. The clamp and the sample move together, so the window keeps its length. `signoff sim signoff/okestarpixel.toml frame` (extracted pixel) at tt read a rebuild error of 0.48 % (0.19 % before) and a forced-pair gap of 0.39 % (0.68 %). At ff_hot it read 1.07 % (1.28 %) and 0.67 % (0.45 %). The readout gain now refers to the vo that the pixel integrated.
