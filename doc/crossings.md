@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench and the whole frame were run once at nine crossings of the specification's ranges, outside CI, by `make crossings` (`bench/crossings/crossings.toml`, which adds the crossings to the corners of `signoff/okestarpixel.toml`). Every run is on the schematic (`--schematic`): the leaves, bias and colload as netlisted by xschem and the pixel as `spice/pixel.spice` above them. The design is that of commit ff0425f, and the drawn pixel was not run at the crossings. The bias block then gained its vbp and vcp masters of unit copies and eight capacitors on vclamp, which load the clamp loop, so the stability bench alone was run again at every crossing on commit 7ea537e (`signoff sim bench/crossings/crossings.toml stab --corner C --schematic`). Its column below comes from that run, and the other columns from the run of ff0425f. The comparator's offset is taken over 30 mismatch samples, every other figure from one nominal run.
+Each block's shortest bench and the whole frame were run once at nine crossings of the specification's ranges, outside CI, by `make crossings` (`bench/crossings/crossings.toml`, which adds the crossings to the corners of `signoff/okestarpixel.toml`). Every run is on the schematic (`--schematic`): the leaves, bias and colload as netlisted by xschem and the pixel as `spice/pixel.spice` above them. Every bench was run at commit 83fc3c5, whose bias block has the vbp and vcp masters and the eight capacitors on vclamp, and the drawn pixel was not run at the crossings. The frame bench then still read vo at the crossings of cds and sh (the read moved 100 ns ahead in 800bc4a), so its three figures are those of the earlier read. The comparator's offset is taken over 30 mismatch samples, every other figure from one nominal run.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -18,15 +18,15 @@ Each block's shortest bench and the whole frame were run once at nine crossings 
 
 | Crossing | range: V_top, V_min (V) | stab: least margin (deg), vref time constant (us) | kick: shift (mV) | comp_dff: offset sigma (mV) | readout: linearity (%), reference spread (mV) | frame: rebuild error, forced pair gap, later row (%) |
 |---|---|---|---|---|---|---|
-| ff, 1.71 V, 70 C | 1.470, 0.250 | 65.0, 0.148 | 0.339 | 3.98 | 0.36, 0.02 | 1.00, 0.69, 0.006 |
-| tt, 1.71 V, 70 C | 1.466, 0.256 | 68.8, 0.140 | 0.220 | 3.95 | 0.36, 0.00 | 0.05, 0.96, 0.007 |
-| ss, 1.89 V, -20 C | 1.686, 0.216 | 65.7, 0.105 | 0.011 | 3.95 | 0.45, 0.01 | 0.26, 0.76, 0.003 |
-| ss, low passives | 1.506, 0.226 | 65.2, 0.096 | 0.068 | 3.94 | 0.26, 2.64 | 0.37, 1.50, 0.006 |
-| ff, high passives | 1.650, 0.250 | 72.1, 0.164 | 0.130 | 3.97 | 0.40, 0.03 | 1.14, -0.42, 0.015 |
-| tt, -20 C | 1.599, 0.210 | 67.9, 0.110 | 0.124 | 3.94 | 0.43, 0.00 | 0.67, 0.77, 0.009 |
-| tt, 70 C | 1.556, 0.256 | 68.6, 0.139 | 0.173 | 3.94 | 0.38, 0.00 | 0.27, 0.87, 0.010 |
-| sf | 1.577, 0.228 | 69.4, 0.140 | 0.162 | 3.93 | 0.38, 0.02 | 0.09, 0.78, 0.007 |
-| fs | 1.574, 0.244 | 66.8, 0.115 | 0.124 | 3.94 | 0.42, 0.00 | 0.73, 0.46, 0.010 |
+| ff, 1.71 V, 70 C | 1.469, 0.249 | 65.0, 0.148 | 0.345 | 3.98 | 0.36, 0.02 | 1.01, 0.67, 0.006 |
+| tt, 1.71 V, 70 C | 1.466, 0.256 | 68.8, 0.140 | 0.224 | 3.95 | 0.36, 0.00 | 0.04, 0.95, 0.006 |
+| ss, 1.89 V, -20 C | 1.686, 0.216 | 65.7, 0.105 | 0.009 | 3.95 | 0.45, 0.01 | 0.26, 0.76, 0.004 |
+| ss, low passives | 1.505, 0.225 | 65.2, 0.096 | 0.079 | 3.94 | 0.26, 2.64 | 0.38, 1.50, 0.007 |
+| ff, high passives | 1.650, 0.250 | 72.1, 0.164 | 0.137 | 3.97 | 0.40, 0.03 | 1.12, -0.39, 0.014 |
+| tt, -20 C | 1.599, 0.209 | 67.9, 0.110 | 0.124 | 3.94 | 0.43, 0.00 | 0.67, 0.77, 0.009 |
+| tt, 70 C | 1.556, 0.256 | 68.6, 0.139 | 0.173 | 3.94 | 0.38, 0.00 | 0.27, 0.87, 0.009 |
+| sf | 1.577, 0.227 | 69.4, 0.140 | 0.165 | 3.93 | 0.38, 0.02 | 0.09, 0.78, 0.008 |
+| fs | 1.574, 0.244 | 66.8, 0.115 | 0.125 | 3.94 | 0.42, 0.00 | 0.73, 0.46, 0.009 |
 
 Every figure that a row of `signoff/okestarpixel.toml` judges meets that row's limit at every crossing: stability at least 60 deg, vref time constant at most 0.2 us, compare shift at most 1 mV, offset sigma at most 10 mV, rebuild error at most 2 %, forced pair within 2 %, later row at most 0.5 %. Every bit was right in every frame.
 
@@ -36,7 +36,7 @@ An earlier run of the same target, before the fixes below, found two loops short
 
 | Crossing | Loop | Margin then | Cause | Fix | Margin now |
 |---|---|---|---|---|---|
-| ff and tt, 1.71 V, 70 C | vclamp, clamps on | 57 and 60 deg | the zero resistor of the clamp amplifier left too little phase at low supply | zero resistor twice as long (L=30) | 66 and 70 deg at ff0425f; 65.0 and 68.8 deg as the bench's least margin at 7ea537e |
+| ff and tt, 1.71 V, 70 C | vclamp, clamps on | 57 and 60 deg | the zero resistor of the clamp amplifier left too little phase at low supply | zero resistor twice as long (L=30) | 66 and 70 deg at ff0425f; 65.0 and 68.8 deg as the bench's least margin at 83fc3c5 |
 | ss, low passives | vthr buffer | 42 deg | the long divider resistors on vt load the buffer's output more at the low resistor corner | output stage at twice the current (about 8 uA) | 80 deg |
 
-The readout's reference spread of 2.6 mV at ss with low passives is the same clamp weakness that fails the threshold step at ss_cold under mismatch (`doc/design_notes.md`, readout clamp at ss_cold).
+The readout's reference spread of 2.6 mV at ss with low passives comes from the same narrow clamp devices that are discussed for the threshold step at ss_cold (`doc/design_notes.md`, readout clamp at ss_cold). That row is met in CI.

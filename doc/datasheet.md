@@ -136,21 +136,21 @@ The ramp line tells the column's step driver when it may rise. The driver must r
 
 ## Electrical characteristics
 
-The figures come from the `.ci/run` of commit 678058c in a fresh clone, at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 70 C, resistors and capacitors low). Typ is the tt figure and Min and Max span the three corners. The last column says which netlist the bench simulated: the pixel extracted from its layout (with bias, colload and the drivers as schematics), the schematics alone, or the Python model with its parameters from block runs at the same corner. The table is written by `scripts/datasheet.py` from that run's `values.csv`.
+The figures come from the `.ci/run` of commit 800bc4a in a fresh clone, at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 70 C, resistors and capacitors low). Typ is the tt figure and Min and Max span the three corners. The last column says which netlist the bench simulated: the pixel extracted from its layout (with bias, colload and the drivers as schematics), the schematics alone, or the Python model with its parameters from block runs at the same corner. The table is written by `scripts/datasheet.py` from that run's `values.csv`.
 
 <!-- characteristics: written by scripts/datasheet.py, do not edit by hand -->
 | Parameter | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|
 | Single-exposure linear swing at vo, within 1 % of a fitted line | 1.02 | 1.02 | 1.02 | V | >= 0.75 | extracted, ss_cold |
 | Full-well extension | 1.53 | 1.63 | 1.64 | x | >= 1.5 | extracted, tt, ss_cold, ff_hot |
-| Step at the threshold, mean +- 3 sigma of 30 samples | -1.02 | -0.519 | 0.0827 | % | -1.5 to 1.5 | extracted, tt, ss_cold, ff_hot |
+| Step at the threshold, mean +- 3 sigma of 30 samples | -0.801 | -0.269 | 0.317 | % | -1.5 to 1.5 | extracted, tt, ss_cold, ff_hot |
 | Supply rejection, 50 mVpp at 10 kHz on every supply | 41.2 | 43 | 50.6 | dB | >= 40 | extracted, tt, ss_cold, ff_hot |
 | Compare shift at vo | 0.073 | 0.217 | 0.333 | mV | <= 1 | extracted, tt, ss_cold, ff_hot |
 | Output noise (rms, estimate) | 0.453 | 0.521 | 0.568 | mV | <= 1 | extracted, tt, ss_cold, ff_hot |
 | Pixel power on vdd | 0.308 | 0.308 | 0.308 | uW | <= 0.6 | extracted, tt |
-| Rebuild error of the whole pixel, % of 0.75 V | 0.189 | 0.189 | 1.28 | % | <= 2 | extracted, tt, ss_cold, ff_hot |
-| Forced pair against the subtraction term, % of 0.75 V | 0.452 | 0.68 | 1.13 | % | -2 to 2 | extracted, tt, ss_cold, ff_hot |
-| Later row against the first, % of 0.75 V | 0.00976 | 0.0153 | 0.0153 | % | <= 0.5 | extracted, tt, ss_cold, ff_hot |
+| Rebuild error of the whole pixel, % of 0.75 V | 0.0933 | 0.479 | 1.07 | % | <= 2 | extracted, tt, ss_cold, ff_hot |
+| Forced pair against the subtraction term, % of 0.75 V | 0.387 | 0.387 | 0.672 | % | -2 to 2 | extracted, tt, ss_cold, ff_hot |
+| Later row against the first, % of 0.75 V | 0.00969 | 0.0153 | 0.0153 | % | <= 0.5 | extracted, tt, ss_cold, ff_hot |
 | Hold drift over 50 ms at 70 C | 0.859 | 0.859 | 1.33 | mV | <= 10 | extracted, tt, ss_cold, ff_hot |
 | Held level over 57 ms at 70 C | 1.06 | 1.06 | 1.5 | mV | <= 7.5 | extracted, tt, ss_cold, ff_hot |
 | Smallest phase margin of every loop | 64.8 | 69.4 | 69.4 | deg | >= 60 | schematic, tt, ss_cold, ff_hot |

@@ -148,3 +148,4 @@ The `.ci/run` of 678058c in a fresh clone then took 17.4 minutes on 8 cores, aga
 
 Failure: the same kick that tilted the fwe line (above) sat in the frame and threshold-step benches. They read vo at the 0.9 V crossing of cds and of sh to refer the column's double-sampled value to vo, so the readout gain came from a vo that the opening switches had just pushed by a level-dependent few mV.
 Fix: both benches read vo 100 ns before each edge, as the model bench does. The clamp and the sample move together, so the window keeps its length. `signoff sim signoff/okestarpixel.toml frame` (extracted pixel) at tt read a rebuild error of 0.48 % (0.19 % before) and a forced-pair gap of 0.39 % (0.68 %). At ff_hot it read 1.07 % (1.28 %) and 0.67 % (0.45 %). The readout gain now refers to the vo that the pixel integrated.
+The `.ci/run` of 800bc4a read the threshold step over 30 samples as -0.53 to -0.01 %, -0.80 to +0.32 % and -0.72 to -0.21 % at tt, ss_cold and ff_hot (-0.80 to -0.24, -0.97 to +0.08 and -1.02 to -0.45 % at 678058c), and the rebuild error as 0.48, 0.09 and 1.07 %.

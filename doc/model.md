@@ -63,44 +63,44 @@ vo is read 100 ns before the clamp opens and 100 ns before the sample switch ope
 
 ## Results
 
-Model against the extracted pixel, from the model bench at commit 6f320bc: `make model` at tt, and `signoff sim signoff/okestarpixel.toml model --corner C --out build/sim_model_C` at ss_cold and ff_hot. The loop and schematic trip runs use the leaf schematics, every other run the pixel extracted from `layout/pixel.tcl`. The command took 89, 79 and 84 s of wall time at tt, ss_cold and ff_hot. The leads over vref come from sweeps in 10 mV (drawn pixel) and 6 mV (leaves) steps.
+Model against the extracted pixel, from the model bench at commit 83fc3c5 (the design of 678058c): `make model` at tt, and `signoff sim signoff/okestarpixel.toml model --corner C --out build/sim_model_C` at ss_cold and ff_hot. The loop and schematic trip runs use the leaf schematics, every other run the pixel extracted from `layout/pixel.tcl`. The leads over vref come from sweeps in 10 mV (drawn pixel) and 6 mV (leaves) steps.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model against the extracted pixel, worst of six points (% of 0.75 V) | 0.314 | 0.431 | 0.747 |
-| dynamic range with subtraction (dB) | 63.78 | 64.89 | 62.81 |
-| C_int at the middle of the gain ramp (fF) | 52.95 | 60.88 | 45.80 |
-| voltage coefficient of C_int (%/V) | -0.70 | -0.86 | -1.00 |
+| model against the extracted pixel, worst of six points (% of 0.75 V) | 0.388 | 0.498 | 0.678 |
+| dynamic range with subtraction (dB) | 64.43 | 65.00 | 63.81 |
+| C_int at the middle of the gain ramp (fF) | 52.92 | 60.85 | 45.77 |
+| voltage coefficient of C_int (%/V) | -0.48 | -0.64 | -0.78 |
 | C_sub/C_int | 0.9962 | 0.9967 | 0.9957 |
-| V_rel (V) | 0.529 | 0.585 | 0.479 |
-| tau_r (ns) | 211 | 189 | 224 |
-| V_tail (mV) | -2.52 | -1.44 | -4.85 |
-| tau_c (ns) | 22.3 | 23.0 | 20.0 |
-| V_min, loop gain 100 (V) | 0.236 | 0.216 | 0.260 |
-| V_top, loop gain 100 (V) | 1.576 | 1.495 | 1.640 |
-| vref (V) | 0.876 | 0.904 | 0.849 |
+| V_rel (V) | 0.528 | 0.584 | 0.478 |
+| tau_r (ns) | 216 | 194 | 231 |
+| V_tail (mV) | -2.75 | -1.65 | -5.12 |
+| tau_c (ns) | 18.3 | 19.8 | 15.0 |
+| V_min, loop gain 100 (V) | 0.236 | 0.215 | 0.260 |
+| V_top, loop gain 100 (V) | 1.575 | 1.495 | 1.640 |
+| vref (V) | 0.875 | 0.904 | 0.849 |
 | lead over vref that sets the latch, drawn pixel (mV) | 65 | 65 | 65 |
 | the same, leaf schematics (mV) | 33 | 33 | 33 |
-| temporal noise referred to vo, estimate (mV rms) | 1.186 | 0.969 | 1.341 |
-| held-sample drift at the dark level, 70 C (mV/s) | 1.17 | -1.66 | 10.34 |
-| held-sample drift 50 mV under V_top, 70 C (mV/s) | -5.41 | -5.40 | -5.42 |
-| trip photocurrent (nA) | 2.234 | 2.390 | 2.047 |
-| single-exposure full well (nA) | 3.109 | 3.171 | 2.750 |
-| extended full well (nA) | 4.980 | 5.321 | 4.363 |
+| temporal noise referred to vo, estimate (mV rms) | 1.099 | 0.955 | 1.197 |
+| held-sample drift at the dark level, 70 C (mV/s) | 1.22 | -1.66 | 10.43 |
+| held-sample drift 50 mV under V_top, 70 C (mV/s) | -4.96 | -5.40 | -5.42 |
+| trip photocurrent (nA) | 2.236 | 2.391 | 2.049 |
+| single-exposure full well (nA) | 3.098 | 3.162 | 2.747 |
+| extended full well (nA) | 4.964 | 5.307 | 4.357 |
 | full-well extension, model | 1.602 | 1.678 | 1.586 |
 
 The extracted pixel's rebuilt value less the model's, at each frame's photocurrent. Both bits agree at every point.
 
 | Point | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dim, 0.02 of the trip | 0.045 nA, -1.66 mV | 0.048 nA, -1.42 mV | 0.041 nA, -2.23 mV |
-| 0.5 of the trip | 1.117 nA, -0.79 mV | 1.195 nA, +0.07 mV | 1.024 nA, -1.92 mV |
-| 0.85 of the trip | 1.899 nA, +0.03 mV | 2.032 nA, +0.30 mV | 1.740 nA, +0.67 mV |
-| 1.15 of the trip | 2.570 nA, +1.26 mV | 2.749 nA, +1.83 mV | 2.355 nA, +1.94 mV |
-| midway | 3.762 nA, +1.23 mV | 4.021 nA, +2.07 mV | 3.348 nA, +2.19 mV |
-| extended full well | 4.955 nA, +2.36 mV | 5.294 nA, +3.23 mV | 4.341 nA, +5.60 mV |
+| dim, 0.02 of the trip | 0.045 nA, +0.03 mV | 0.048 nA, -0.01 mV | 0.041 nA, -0.27 mV |
+| 0.5 of the trip | 1.118 nA, +0.48 mV | 1.196 nA, +1.15 mV | 1.025 nA, -0.47 mV |
+| 0.85 of the trip | 1.901 nA, +1.20 mV | 2.033 nA, +1.32 mV | 1.742 nA, +1.98 mV |
+| 1.15 of the trip | 2.571 nA, +2.20 mV | 2.750 nA, +2.59 mV | 2.357 nA, +3.09 mV |
+| midway | 3.755 nA, +1.95 mV | 4.015 nA, +2.62 mV | 3.346 nA, +3.09 mV |
+| extended full well | 4.939 nA, +2.91 mV | 5.281 nA, +3.73 mV | 4.335 nA, +5.08 mV |
 
-The largest gaps are at the ends of the sweep. At the dim point the model's clamp settling, fitted from 4 nA and 0.4 nA ramps, reads 1.4 to 2.2 mV more signal than the 40 pA frame (a listed miss in `tests/test_model.py`). At the extended full well the model's loop gain, which comes from the leaf schematics, turns over a little earlier than the extracted pixel, by 5.6 mV at ff_hot.
+The largest gaps are at the top of the sweep, where the model's loop gain, which comes from the leaf schematics, turns over a little earlier than the extracted pixel, by 5.1 mV at ff_hot at the extended full well. The dim point now agrees within 0.3 mV. The listed miss in `tests/test_model.py` keeps the recorded runs of 71f10dc, in which the clamp settling fitted from 4 nA and 0.4 nA ramps read 1.7 mV more signal than the 40 pA frame at tt.
 
 The planted fault `tests/faults/subtract_switch_on_step.patch` ties the source of the b_n switch of the subtraction network to the step line, in the schematic and the drawn pixel. Every pixel whose bit is 0 then loses C_sub*dV_step as well, and on a patched copy the bench read 93.0 % at tt (`signoff sim signoff/okestarpixel.toml model --corner tt` after `make views`). Its `[[fault]]` entry reruns the row at every corner.
 
