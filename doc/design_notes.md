@@ -137,10 +137,9 @@ Runs: `signoff sim signoff/okestarpixel.toml fwe --corner ff_hot` (extracted pix
 Cause: the bench read vo at the 0.9 V crossing of sh, in the middle of the kick that the sample switch gives the integrator output. A copy of the fwe deck at ff_hot with the bias lines and three outputs saved shows that kick as -5.4 mV at vo = 0.89 V, -3.2 mV at 1.30 V and -2.7 mV at 1.57 V, settling within about 10 ns. Because it depends on the level, the line through the two lowest points was tilted, and the points just after the trip (vo near 0.67 V) read low against those just before it (1.35 V), which looks like a subtraction about 2.5 mV larger than C_sub/C_int times the step. The rebuilt transfer therefore fell away from the line. The kick was the same in both bias versions. The old masters let vbp and vcn wander by 2 to 6 mV during the exposure and took the ratio pixel's reading up to 0.9976, which by chance hid most of the error. With the new masters the lines hold to 0.2 mV. The same copy with reltol = 1e-4 or with the lowest plain point on the driven step line moved no point by more than 0.1 mV, so neither the tolerance nor coupling from the step caused it.
 Fix: the fwe bench reads vo 20 ns ahead of the sample edge. At ff_hot the extension reads 1.529 again, and the point at 4.16 nA lies at -0.54 % (bench change only, circuit unchanged). tt reads 1.635 (1.587 before) and ss_cold 1.639 (unchanged). The sample switch's kick stays in the readout path, where the frame rows judge the held samples.
 
-
 ## Load time of the bias masters
 
-Failure: the `.ci/run` of 7622708 took 45.6 minutes on 8 cores, over the 30 minutes aimed at. The stab deck at tt spent 53 s of its 4 minutes before the first operating point, and the same deck loaded in 2.7 s with the 426 separate unit devices of the vbp and vcp masters taken out. ngspice builds a model copy for each kit device under the mismatch-capable models, and the cost grows faster than the count.
+Failure: the `.ci/run` of 7622708 took 45.6 minutes on 8 cores, over the 30 minutes aimed at. The stab deck at tt spent 53 s of its 4 minutes before the first operating point, and the same deck loaded in 2.7 s with the 426 separate unit devices of the vbp and vcp masters taken out. The deck then holds about a fifth of its devices and loads twenty times faster, so the load cost of kit devices under the mismatch-capable models grows faster than their count. Why ngspice scales so was not traced.
 Fix: the masters keep their 128 and 16 copies, written as one device each with mult=128 or mult=16 (the kit's symbol writes the same number to m). m copies the current exactly, in the pixel's own model bin, and the kit's models divide the mismatch by the square root of mult, so the masters' spread is that of 128 and 16 separate devices. A single W=256 device with nf=128 is not an equivalent: at tt it gave 87.5 times the current of W=2 instead of 128. With mult, `signoff sim signoff/okestarpixel.toml stab --corner tt` read the same operating point, 69.40 deg and 0.1242 us to every printed digit in 27 s, `psrr --corner ff_hot` read 41.25 dB as before in 37 s, and `fwe --corner ff_hot` 1.529.
 The `.ci/run` of 678058c in a fresh clone then took 17.4 minutes on 8 cores, against 45.6 minutes for 7622708, and ended SIGNOFF PASS with every row met. Only the threshold step moved by more than the last digits, because the masters now take one mismatch draw each (-1.02 to -0.45 % at ff_hot against -0.98 to -0.44 %).
 
