@@ -24,10 +24,10 @@ PARAMETERS = [
     ("Hold drift over 50 ms at 70 C", "hold_leakage_drift", "extracted"),
     ("Held level over 57 ms at 70 C", "held_level", "extracted"),
     ("Smallest phase margin of every loop", "stability", "schematic"),
-    ("vref kick of 1024 comparators", "array_kick", "schematic"),
+    ("vref kick of 1024 comparators, scaled schematic comparators without the pixels' wiring", "array_kick", "schematic"),
     ("Comparator offset, sigma of 30 samples", "comparator_offset", "schematic"),
     ("vref buffer time constant", "vref_settling", "schematic"),
-    ("Model against the transistors, % of 0.75 V", "model_match", "model"),
+    ("Model against the transistors at vo, before the readout, % of 0.75 V", "model_match", "model"),
     ("Dynamic range with subtraction", "dynamic_range", "model"),
 ]
 

@@ -33,7 +33,7 @@ The stability bench opens the buffer's loop at the gate of MF2, like every other
 
 ## Results
 
-The figures of this table are from the schematic netlists at commit c4d6532, before the buffer took its present tail and capacitor, each run by `signoff sim signoff/okestarpixel.toml BENCH --corner CORNER` (comp_dff with `--samples 30` for the offset and `--samples 0` for the rest).
+The figures of this table are from the schematic netlists at commit c4d6532, before the buffer took its present tail and capacitor, each run by `signoff sim signoff/okestarpixel.toml BENCH --corner CORNER` (comp_dff with `--samples 30` for the offset and `--samples 0` for the rest). The array bench's vref figures come from the 31 scaled schematic comparators, which leave out each drawn pixel's vref wiring.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|

@@ -6,7 +6,7 @@ The photocurrent is rebuilt off-chip as
 
     I_ph = (C_int*V_o + b*C_sub*dV_step) / T_int
 
-where V_o is the double-sampled value referred to the integrator output and C_sub/C_int is taken per corner from the subtraction network's block run.
+where V_o is the double-sampled value divided by the readout gain, which is the change of that value between a dark and a dim frame at the same corner over the change of vo's rise, and C_sub/C_int is taken per corner from the subtraction network's block run.
 
 The pixel contains only nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices of the SKY130 PDK and is drawn as a 50 um square cell. Each column needs one bias block and one column load in its periphery, and one sequencer serves the array.
 
@@ -113,7 +113,7 @@ The characterisation runs at a scaled frame (10 MHz clock, T_int = 20 us) with p
 | end | sh falls at T_int, then rst rises and step falls | C_hold keeps the value and the integrator waits in reset |
 | readout | sel high, col and colbit sampled, rcl pulse, col sampled again | b stays until the next clr |
 
-The global shutter resets, clamps, compares and subtracts every pixel at the same instant, and the rows are then read one after another. The last row of a 1024-row array waits about 57 ms for its readout.
+The global shutter resets, clamps, compares and subtracts every pixel at the same instant, and the rows are then read one after another. The last row of a 1024-row array waits about 57 ms for its readout. The first frame after power-up is not valid, because the bias lines are still settling.
 
 ## Register map
 
@@ -154,10 +154,10 @@ The figures come from the `.ci/run` of commit 800bc4a in a fresh clone, at tt (t
 | Hold drift over 50 ms at 70 C | 0.859 | 0.859 | 1.33 | mV | <= 10 | extracted, tt, ss_cold, ff_hot |
 | Held level over 57 ms at 70 C | 1.06 | 1.06 | 1.5 | mV | <= 7.5 | extracted, tt, ss_cold, ff_hot |
 | Smallest phase margin of every loop | 64.8 | 69.4 | 69.4 | deg | >= 60 | schematic, tt, ss_cold, ff_hot |
-| vref kick of 1024 comparators | 0.0024 | 0.0093 | 0.0715 | mV | <= 20 | schematic, tt, ss_cold, ff_hot |
+| vref kick of 1024 comparators, scaled schematic comparators without the pixels' wiring | 0.0024 | 0.0093 | 0.0715 | mV | <= 20 | schematic, tt, ss_cold, ff_hot |
 | Comparator offset, sigma of 30 samples | 3.89 | 3.89 | 3.97 | mV | <= 10 | schematic, tt, ss_cold, ff_hot |
 | vref buffer time constant | 0.107 | 0.124 | 0.146 | us | <= 0.2 | schematic, tt, ss_cold, ff_hot |
-| Model against the transistors, % of 0.75 V | 0.388 | 0.388 | 0.678 | % | <= 1 | model, tt, ss_cold, ff_hot |
+| Model against the transistors at vo, before the readout, % of 0.75 V | 0.388 | 0.388 | 0.678 | % | <= 1 | model, tt, ss_cold, ff_hot |
 | Dynamic range with subtraction | 63.8 | 64.4 | 65 | dB | >= 62 | model, tt, ss_cold, ff_hot |
 <!-- end of characteristics -->
 
