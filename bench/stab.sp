@@ -125,6 +125,10 @@ foreach line vim_int vref_int vclamp_int vbp vcp vcn vbn_int vbl_int vt_int
   let level = v($line)
   echo "{$line}_v = $&level"
 end
+foreach case int rst bright
+  let level = v(x{$case}.xpix.vo)
+  echo "column_vo_{$case}_v = $&level"
+end
 
 * integrator loops, broken at the ota gate
 ac dec 40 1 10g
@@ -176,12 +180,18 @@ foreach loop vbn vbl vim vt kn vref
     meas ac pmraw_$name find phase when mag=0 fall=1
     let pm = pmraw_$name - 360*floor((pmraw_$name + 180)/360)
     echo "pm_{$name}_deg = $&pm"
+    set pm_$name = "$&pm"
     if pm < $pm_min
       set pm_min = "$&pm"
     end
   end
 end
 echo "pm_deg = $pm_min"
+
+* smallest margin of the vim buffer
+compose vim_margins values $pm_vim_int $pm_vim_rst $pm_vim_bright
+let pm_vim_deg = vecmin(vim_margins)
+echo "pm_vim_deg = $&pm_vim_deg"
 
 * vref settles on the column's load with the time constant of its slowest crossover
 let ugf_slowest = ugf_vref_int

@@ -23,10 +23,10 @@ PARAMETERS = [
     ("Later row against the first, % of 0.75 V", "later_row", "extracted"),
     ("Hold drift over 50 ms at 70 C", "hold_leakage_drift", "extracted"),
     ("Held level over 57 ms at 70 C", "held_level", "extracted"),
-    ("Smallest phase margin of every loop", "stability", "schematic"),
+    ("Smallest phase margin of every loop", "stability", "schematic, extracted column"),
     ("vref kick of 1024 comparators, scaled schematic comparators without the pixels' wiring", "array_kick", "schematic"),
     ("Comparator offset, sigma of 30 samples", "comparator_offset", "schematic"),
-    ("vref buffer time constant", "vref_settling", "schematic"),
+    ("vref buffer time constant", "vref_settling", "schematic, extracted column"),
     ("Model against the transistors at vo, before the readout, % of 0.75 V", "model_match", "model"),
     ("Dynamic range with subtraction", "dynamic_range", "model"),
 ]

@@ -1,8 +1,8 @@
 * bias with the column on its lines, for small-signal runs
-* One transistor pixel hangs on every shared line through a sense source, and a
+* One drawn pixel hangs on every shared line through a sense source, and a
 * current-controlled source draws 1023 times its current, so each line sees 1024
-* pixels' admittance at the corner's own operating point. Every loop of bias is
-* opened at a gate (build/loops/bias_loops.spice) and closed again outside by a probe.
+* pixels' admittance, wiring included, at the corner's own operating point. Every loop
+* of bias is opened at a gate (build/loops/bias_loops.spice) and closed again outside by a probe.
 .subckt loaded_bias thr_src vbp vcp vcn vbn vbn_brk vbl vbl_brk vim vim_brk vt vt_brk kn kn_brk
 + vref vref_brk vclamp vdd rst cds en shift=0
 iib_ota vdd ib_ota {ib_ota}
@@ -41,11 +41,12 @@ fc_vcn vcn 0 vs_vcn 1023
 fc_vbn vbn 0 vs_vbn 1023
 vpixel_low plow 0 0
 rpixel_step plow pstep 1k
-xpix pd vo rst rst cds plow vdd en plow plow pstep p_vref p_vim p_vclamp p_vbp p_vcp p_vcn p_vbn
-+ col colbit vdd vdd 0 pixel_core
+xpix pd rst rst cds plow vdd en plow plow pstep p_vref p_vim p_vclamp p_vbp p_vcp p_vcn p_vbn
++ col colbit vdd vdd 0 pixel
 cpd pd 0 40f
-* shift sets the column's vo apart from vi at dc, dark at 0 and bright above vref
-vshift vo vo_held dc {shift}
+* shift sets the column's vo apart from vi at dc, dark at 0 and bright above vref.
+* vo is no port of the drawn pixel, so the hold reaches it by its flattened name.
+vshift xpix.vo vo_held dc {shift}
 lhold vo_held pd 1e9
 
 * column load
