@@ -187,22 +187,22 @@ C {lab_pin.sym} 2420 -270 0 0 {name=l113 lab=vo1}
 C {lab_pin.sym} 2420 -210 0 0 {name=l114 lab=vss}
 C {lab_pin.sym} 2380 -240 0 0 {name=l115 lab=va}
 C {lab_pin.sym} 2420 -240 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -80 0 0 {name=MV6 W=26 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -80 0 0 {name=MV6 W=52 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 2420 -110 0 0 {name=l117 lab=vim}
 C {lab_pin.sym} 2420 -50 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 2380 -80 0 0 {name=l119 lab=vo1}
 C {lab_pin.sym} 2420 -80 0 0 {name=l120 lab=vss}
 T {same density as mv4 to keep the systematic offset low} 2450 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 80 0 0 {name=MV7 W=52 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 80 0 0 {name=MV7 W=104 L=4 model=pfet_01v8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 2420 50 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 2420 110 0 0 {name=l122 lab=vim}
 C {lab_pin.sym} 2380 80 0 0 {name=l123 lab=vbp}
 C {lab_pin.sym} 2420 80 0 0 {name=l124 lab=vdd}
-T {about 4 ua, enough to source 2 ua of photocurrent from vim} 2450 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 240 0 0 {name=C7 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {about 4 ua, keeps the output pole above the crossover with the drawn column's wiring on vim and sources 2 ua of photocurrent} 2450 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 240 0 0 {name=C7 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 210 0 0 {name=l125 lab=vo1}
 C {lab_pin.sym} 2400 270 0 0 {name=l126 lab=vim}
-T {miller capacitor} 2430 230 0 0 0.2 0.2 {}
+T {miller capacitor, 32 by 32 for the margin with the drawn column} 2430 230 0 0 0.2 0.2 {}
 T {threshold buffer and divider} 2960 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -400 0 0 {name=MT1 W=1 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 3020 -430 0 0 {name=l127 lab=tt}
