@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below was shown with a failing case before or after the first transistor cut, and the design now carries its fix. R1 to R9 were found in the architecture before transistor design, S1 to S4 in the benches of the first cut, and T1 to T12 in the first cut read as a pixel of a 1024-pixel column. The last column names the row of ``signoff/okestarpixel.toml`` or the run outside CI that covers the case. Figures are named with their run in ``doc/results.md``.
+Each finding below was shown with a failing case before or after the first transistor cut, and the design now carries its fix. R1 to R9 were found in the architecture before transistor design, S1 to S4 in the benches of the first cut, and T1 to T13 in the first cut read as a pixel of a 1024-pixel column. The last column names the row of ``signoff/okestarpixel.toml`` or the run outside CI that covers the case. Figures are named with their run in ``doc/results.md``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,8 @@ Each finding below was shown with a failing case before or after the first trans
      - moderate
      - The held level is judged over 57 ms at gmin = 1e-17 and checked at 1e-18.
      - rows ``held_level`` and ``held_level_gmin``.
+   * - T13
+     - The stability bench lacked the drawn pixels' 21 pF on vim, whose buffer had 41 deg at ff_hot.
+     - serious
+     - Drawn pixels on the bench's lines, twice the vim output current, C7 32 by 32 um.
+     - rows ``vim_margin``, ``stability``.

@@ -30,6 +30,8 @@ Each block's shortest bench and the whole frame were run once at nine crossings 
 
 Every figure that a row of `signoff/okestarpixel.toml` judges meets that row's limit at every crossing: stability at least 60 deg, vref time constant at most 0.2 us, compare shift at most 1 mV, offset sigma at most 10 mV, rebuild error at most 2 %, forced pair within 2 %, later row at most 0.5 %. Every bit was right in every frame.
 
+The stab column predates the drawn pixel on the stability bench's lines and the vim buffer of 6d41adc. With both, the stability bench was rerun with the extracted pixel at ff and tt with 1.71 V and 70 C and at ss with 1.89 V and -20 C. Every loop kept 60 deg or more (margins in `doc/design_notes.md`, vim buffer on the drawn column), but the vref time constant read 0.34, 0.31 and 0.22 us, over the 0.2 us of its row. The other six crossings were not rerun.
+
 ## Failures met at the crossings, and their fixes
 
 An earlier run of the same target, before the fixes below, found two loops short of 60 deg. Both are mended and their cases are covered by the stability row at the three corners.

@@ -148,3 +148,25 @@ The `.ci/run` of 678058c in a fresh clone then took 17.4 minutes on 8 cores, aga
 Failure: the same kick that tilted the fwe line (above) sat in the frame and threshold-step benches. They read vo at the 0.9 V crossing of cds and of sh to refer the column's double-sampled value to vo, so the readout gain came from a vo that the opening switches had just pushed by a level-dependent few mV.
 Fix: both benches read vo 100 ns before each edge, as the model bench does. The clamp and the sample move together, so the window keeps its length. `signoff sim signoff/okestarpixel.toml frame` (extracted pixel) at tt read a rebuild error of 0.48 % (0.19 % before) and a forced-pair gap of 0.39 % (0.68 %). At ff_hot it read 1.07 % (1.28 %) and 0.67 % (0.45 %). The readout gain now refers to the vo that the pixel integrated.
 The `.ci/run` of 800bc4a read the threshold step over 30 samples as -0.53 to -0.01 %, -0.80 to +0.32 % and -0.72 to -0.21 % at tt, ss_cold and ff_hot (-0.80 to -0.24, -0.97 to +0.08 and -1.02 to -0.45 % at 678058c), and the rebuild error as 0.48, 0.09 and 1.07 %.
+
+## vim buffer on the drawn column
+
+Failure: the stability bench hung copies of the schematic `pixel_core` on the bias lines, so each line carried the devices' junctions but none of the drawn pixel's wiring. The extraction gives every pixel about 20 fF of wiring on vim (5.1 fF to vbn, 5.1 fF to vref, 2.8 fF to the reset switch's middle node, 2.3 fF to vo, 1.9 fF to vdd, 1.0 fF to vss) and 12 to 19 fF on each other bias line, so a column adds about 21 pF to vim. The transient benches already copy the extracted pixel's current onto the lines.
+Bench: the column in `bench/common/column_ac.inc` is now the pixel that signoff extracts. Its vo is no port, so the DC hold reaches it by its flattened name (`xpix.vo`), which the schematic pixel also has, and the bench prints the column's vo (0.460 V dark and in reset, 1.360 V bright at ff_hot, with vim at 0.460 V). The row vim_margin judges the vim loop alone.
+Cause: the output pole of the vim buffer, the gm of MV6 (61 uS at ff_hot) over about 25 pF, fell to about 390 kHz, next to the loop's crossover at 350 kHz.
+Fix: MV6 and MV7 are twice as wide (W=52, and W=104 in two fingers, so each finger stays in the bin of the old W=52), which doubles the output current to about 4 uA and raises the pole, and C7 is 32 by 32 um instead of 22 by 22 um, which lowers the crossover to about 225 kHz. In a copy of the stability bench at ff_hot (kept outside the project), MV6 and MV7 twice as wide alone read 47.8 deg and three times as wide 51.7 deg, because the gate capacitance of MV6 grows with them and weakens the pole splitting. C7 at 35 by 35 um alone read 62.5 deg at half the crossover.
+
+The vim loop's least margin of a dark, a reset and a bright column, from `signoff sim signoff/okestarpixel.toml stab` and, at the crossings, `signoff sim bench/crossings/crossings.toml stab` without `--schematic` (extracted pixel, schematic bias and leaves):
+
+| Corner | Before, at 58fddbc (deg) | After, at 6d41adc (deg) | Least loop after (deg) |
+|---|---|---|---|
+| tt | 43.6 | 69.0 | 66.5, vclamp with the clamps on |
+| ss_cold | 46.8 | 71.7 | 71.7, vim |
+| ff_hot | 41.3 | 66.9 | 61.3, vclamp with the clamps on |
+| ff, 1.71 V, 70 C | 41.5 | 67.1 | 61.5, vclamp with the clamps on |
+| tt, 1.71 V, 70 C | 43.4 | 68.9 | 65.7, vclamp with the clamps on |
+| ss, 1.89 V, -20 C | 44.9 | 70.3 | 70.3, vim |
+
+At 6d41adc the ripple bench reads 42.9, 50.5 and 41.2 dB at tt, ss_cold and ff_hot, and the leak bench at ff_hot a held level of 1.50 mV and a drift of 0.83 mV (1.50 and 1.05 mV with the old buffer, where both integrating pixels drifted about 0.2 mV more), both on the extracted pixel. The frame bench at the three corners, fwe, noise and kick at ff_hot and swing at ss_cold, run on the circuit of 6d41adc, read their rows within the last printed digit of the figures in `doc/results.md`, and the later row within 0.007 %. The bias block draws 108.5 uA at tt in the stability bench (106.5 uA before). In a supply-ramp run of the bias block with the drawn column in reset (outside the project), vim settles within 1 mV of its operating point 149 us after the ramp starts at ff_hot, as before.
+
+The same column puts about 14 pF of wiring on vref, and the vref buffer's time constant reads 0.28, 0.23 and 0.33 us at tt, ss_cold and ff_hot against the 0.2 us of its row, which stands in `signoff/pending`. The vref buffer itself was not changed.

@@ -79,4 +79,4 @@ The row of `signoff/pixel.toml` is the swing of the extracted pixel's integrator
 
 The simulation runs above take bias, colload and the drivers from their schematics and the pixel from its extraction. The same kick bench on the schematic with estimated wire loads reads 0.152 mV at tt (`signoff sim signoff/okestarpixel.toml kick --corner tt --schematic`). The threshold step was run nominally only, not over its 30 mismatch samples, and the frame, noise and ripple benches were not run on this layout.
 
-Every bench that instantiates `pixel` simulates the extracted netlist, and signoff maps the probes `xrow0.xcore.b` and the like onto its flat names. The stability bench and the loaded column of `bench/common/column_ac.inc` still build their loops from the leaf schematics (`pixel_core`), so their figures are the schematic's. The layout matches comp.sch and cds_sf.sch as of commit 6ad54e8 of main (C_hold of 4.85 um and the sh_n pull-up of L = 8 um).
+Every bench that instantiates `pixel` simulates the extracted netlist, and signoff maps the probes `xrow0.xcore.b` and the like onto its flat names. The stability bench builds the integrator's loops from the leaf schematics, so those figures are the schematic's, and hangs the extracted pixel on the bias lines as the column (`bench/common/column_ac.inc`). The layout matches comp.sch and cds_sf.sch as of commit 6ad54e8 of main (C_hold of 4.85 um and the sh_n pull-up of L = 8 um).
