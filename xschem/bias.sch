@@ -455,7 +455,7 @@ C {lab_pin.sym} 7220 -430 0 0 {name=lf1 lab=vdd}
 C {lab_pin.sym} 7180 -400 0 0 {name=lf2 lab=fm}
 C {lab_pin.sym} 7220 -370 0 0 {name=lf3 lab=fm}
 C {lab_pin.sym} 7220 -400 0 0 {name=lf4 lab=vdd}
-T {l=2 for the loop gain, the mirror pole stays near 50 mhz} 7250 -390 0 0 0.2 0.2 {}
+T {l=2 for the loop gain, the mirror pole sits near 30 mhz at tt} 7250 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7200 -240 0 0 {name=MF4 W=24 L=2 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 7220 -270 0 0 {name=lf5 lab=vdd}
 C {lab_pin.sym} 7180 -240 0 0 {name=lf6 lab=fm}
@@ -466,22 +466,22 @@ C {lab_pin.sym} 7220 -110 0 0 {name=lf9 lab=fm}
 C {lab_pin.sym} 7180 -80 0 0 {name=lf10 lab=midpoint}
 C {lab_pin.sym} 7220 -50 0 0 {name=lf11 lab=ft}
 C {lab_pin.sym} 7220 -80 0 0 {name=lf12 lab=vss}
-T {wide pair in weak inversion: gm near 100 us gives a time constant of 0.15 us on 15 pf} 7250 -70 0 0 0.2 0.2 {}
+T {wide pair near weak inversion: about 6 ua a side gives gm near 150 us and 0.15 us on the drawn column at tt} 7250 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7200 80 0 0 {name=MF2 W=40 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 7220 50 0 0 {name=lf13 lab=vref}
 C {lab_pin.sym} 7180 80 0 0 {name=lf14 lab=vref}
 C {lab_pin.sym} 7220 110 0 0 {name=lf15 lab=ft}
 C {lab_pin.sym} 7220 80 0 0 {name=lf16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 240 0 0 {name=MF5 W=60 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 240 0 0 {name=MF5 W=120 L=2 model=nfet_01v8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 7220 210 0 0 {name=lf17 lab=ft}
 C {lab_pin.sym} 7180 240 0 0 {name=lf18 lab=vbn}
 C {lab_pin.sym} 7220 270 0 0 {name=lf19 lab=vss}
 C {lab_pin.sym} 7220 240 0 0 {name=lf20 lab=vss}
-T {60 vbn units, about 6 uA} 7250 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7200 400 0 0 {name=CF1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {120 vbn units, about 12 ua, two fingers of the old w=60 to stay in its bin} 7250 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7200 400 0 0 {name=CF1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 7200 370 0 0 {name=lf21 lab=vref}
 C {lab_pin.sym} 7200 430 0 0 {name=lf22 lab=vss}
-T {4 pF keeps the output the dominant pole with a bright column, about 65 deg} 7230 390 0 0 0.2 0.2 {}
+T {about 2 pf, the drawn column's 14 pf of wiring now keeps the output the dominant pole} 7230 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 720 0 0 {name=C23 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5400 690 0 0 {name=l294 lab=vclamp}
 C {lab_pin.sym} 5400 750 0 0 {name=l295 lab=vss}
