@@ -80,7 +80,7 @@ Each finding below was shown with a failing case before or after the first trans
    * - T1
      - Every comparator of a column enabled at once on the shared vref. The disabled comparator held its pair inverted and dumped its channel charge on enable, and only a 180 kohm divider restored the line, so vref rose 185 mV at the strobe with 256 bright neighbours at tt and 236 mV with 512 dark ones at ss_cold.
      - serious
-     - The comparator keeps its pair biased through the frame and en only opens its output, and bias drives vref through a unity-gain buffer with 4 pF on its output.
+     - The comparator keeps its pair biased through the frame and en only opens its output, and bias drives vref through a unity-gain buffer.
      - rows ``array_kick``, ``array_decision``, ``vref_settling`` and ``stability``.
    * - T2
      - The minimum-length pfets of the hold gate and of the clamp leaked a bright held value by -39 mV in 100 us at ff_hot and 70 C.
@@ -138,7 +138,7 @@ Each finding below was shown with a failing case before or after the first trans
      - The held level is judged over 57 ms at gmin = 1e-17 and checked at 1e-18.
      - rows ``held_level`` and ``held_level_gmin``.
    * - T13
-     - The stability bench lacked the drawn pixels' 21 pF on vim, whose buffer had 41 deg at ff_hot.
+     - The stability bench lacked the drawn pixels' 21 pF on vim and 14 pF on vref, so the vim buffer had 41 deg and the vref buffer 0.33 us at ff_hot.
      - serious
-     - Drawn pixels on the bench's lines, twice the vim output current, C7 32 by 32 um.
-     - rows ``vim_margin``, ``stability``.
+     - Drawn pixels on the bench's lines, twice the vim output current, C7 32 by 32 um, twice the vref tail current.
+     - rows ``vim_margin``, ``stability``, ``vref_settling``.

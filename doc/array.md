@@ -21,26 +21,33 @@ The pair draws about 21 nA from the pixel's vdd through the whole frame (38 nW).
 
 ## vref buffer
 
-vref is the midpoint of two equal poly resistors between vim and the vthr buffer, so it follows half of the reset level. A unity-gain follower (MF1 to MF5 in `xschem/bias.sch`) drives the line from that midpoint: an nfet pair (W=40, L=2) in weak inversion with a pfet mirror, and a tail of about 6 uA from 60 vbn units. Its output carries 4 pF of its own (CF1) besides the column's load (2 pF of wire and 1024 comparator inputs), and that node is the dominant pole. With 12 uA and no capacitor of its own the buffer read 54 deg with a bright column, where every comparator's vo transistor is on.
+vref is the midpoint of two equal poly resistors between vim and the vthr buffer, so it follows half of the reset level. A unity-gain follower (MF1 to MF5 in `xschem/bias.sch`) drives the line from that midpoint: an nfet pair (W=40, L=2) near weak inversion with a pfet mirror, and a tail of about 12 uA from 120 vbn units. Its output node is the dominant pole. The column loads it with 2 pF of wire, 1024 comparator inputs and about 14 pF of the drawn pixels' wiring, and CF1 adds about 2 pF of its own. On the schematic column, without that wiring, 12 uA and no capacitor of its own read 54 deg with a bright column, where every comparator's vo transistor is on. The bias block draws 115.3 uA at tt in the stability bench.
+
+A wider pair is slower here. The gate of MF1 sits on the divider's midpoint, a source of about 180 kohm that does not hold it at the crossover, so a wider pair at the same tail gives a lower crossover and less margin.
 
 ## Benches
 
 The array bench (`bench/array.sp`, row array_kick) loads the bias block's vref with 2 pF and the whole column. The 1023 other comparators are 31 copies of a comparator whose devices have 33 times the W, fingers and junction areas, which `scripts/scale_comp.py` writes from the comparator's netlist into `build/comp_x33.spice`. en rises 1 us before the strobe, once with the others dark (vo at 0.4 V) and once with them bright (vo at 1.4 V). A lone comparator sits 20 mV from vref on the side that the others do not take, and must decide right (row array_decision). `vref_kick_mv` is the worse of the two moves of vref from just before en to the strobe.
 
-The stability bench opens the buffer's loop at the gate of MF2, like every other loop of bias, with the column dark, bright and in reset on the line (one transistor pixel and 1023 times its current).
+The stability bench opens the buffer's loop at the gate of MF2, like every other loop of bias, with the column dark, bright and in reset on the line (one extracted pixel and 1023 times its current).
 
 `make array-trip` sweeps the lone comparator's vo in 1 mV steps from 8 mV below to 12 mV above idle vref in the loaded column and prints the smallest overdrive that decides 1 at the strobe. `make array-full` runs the same deck with 1023 repeated comparator instances under the kit's plain models and prints it beside the scaled run.
 
 ## Results
 
-The figures of this table are from the schematic netlists at commit c4d6532, before the buffer took its present tail and capacitor, each run by `signoff sim signoff/okestarpixel.toml BENCH --corner CORNER` (comp_dff with `--samples 30` for the offset and `--samples 0` for the rest). The array bench's vref figures come from the 31 scaled schematic comparators, which leave out each drawn pixel's vref wiring.
+The vref buffer's figures are from commit 1cfa313, each run by `signoff sim signoff/okestarpixel.toml BENCH --corner CORNER`. The array bench's vref figures come from the 31 scaled schematic comparators and the schematic bias block, which leave out each drawn pixel's vref wiring. The stability bench's column is the extracted pixel, with bias and the leaves as schematics.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| vref at the strobe against idle, worse case (array) | 0.011 mV | 0.004 mV | 0.044 mV | 20 mV |
+| vref at the strobe against idle, worse case (array) | 0.008 mV | 0.001 mV | 0.043 mV | 20 mV |
 | lone comparator's decisions (array) | right | right | right | right |
-| vref buffer phase margin, dark and bright column (stab) | 82.4, 76.6 deg | 81.4, 76.0 deg | 83.2, 77.0 deg | 60 deg |
-| vref buffer time constant from its crossover (stab) | 0.086 us | 0.070 us | 0.106 us | 0.2 us |
+| vref buffer phase margin, least of a dark, a reset and a bright column (stab) | 70.2 deg | 67.2 deg | 73.3 deg | 60 deg |
+| vref buffer time constant from its slowest crossover (stab) | 0.150 us | 0.128 us | 0.176 us | 0.2 us |
+
+The comparator's figures are from the schematic netlists at commit c4d6532 (comp_dff with `--samples 30` for the offset and `--samples 0` for the rest). The offset run at ff_hot was repeated at 1cfa313 and read 3.97 mV.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
 | compare shift (kick) | 0.36 mV | 0.24 mV | 0.68 mV | 1 mV |
 | trip offset sigma over 30 samples (comp_dff) | 3.89 mV | 3.94 mV | 3.97 mV | 10 mV |
 | nominal static trip offset (comp_dff) | -0.25 mV | -0.26 mV | -0.39 mV | |

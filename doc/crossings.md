@@ -30,7 +30,21 @@ Each block's shortest bench and the whole frame were run once at nine crossings 
 
 Every figure that a row of `signoff/okestarpixel.toml` judges meets that row's limit at every crossing: stability at least 60 deg, vref time constant at most 0.2 us, compare shift at most 1 mV, offset sigma at most 10 mV, rebuild error at most 2 %, forced pair within 2 %, later row at most 0.5 %. Every bit was right in every frame.
 
-The stab column predates the drawn pixel on the stability bench's lines and the vim buffer of 6d41adc. With both, the stability bench was rerun with the extracted pixel at ff and tt with 1.71 V and 70 C and at ss with 1.89 V and -20 C. Every loop kept 60 deg or more (margins in `doc/design_notes.md`, vim buffer on the drawn column), but the vref time constant read 0.34, 0.31 and 0.22 us, over the 0.2 us of its row. The other six crossings were not rerun.
+The stab column predates the drawn pixel on the stability bench's lines and the vim and vref buffers of 6d41adc and 1cfa313. At 1cfa313 the stability bench was rerun at all nine crossings with the extracted pixel (`signoff sim bench/crossings/crossings.toml stab --corner CROSSING`, without `--schematic`), and every figure meets its row:
+
+| Crossing | stab: least margin (deg), vref time constant (us) |
+|---|---|
+| ff, 1.71 V, 70 C | 61.5, 0.178 |
+| tt, 1.71 V, 70 C | 65.7, 0.167 |
+| ss, 1.89 V, -20 C | 67.2, 0.126 |
+| ss, low passives | 67.8, 0.121 |
+| ff, high passives | 67.8, 0.185 |
+| tt, -20 C | 68.8, 0.134 |
+| tt, 70 C | 65.4, 0.166 |
+| sf | 66.2, 0.165 |
+| fs | 65.0, 0.139 |
+
+The other benches were not rerun at the crossings with the drawn column on the bias lines.
 
 ## Failures met at the crossings, and their fixes
 

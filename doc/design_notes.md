@@ -50,7 +50,7 @@ The extraction also adds 2.7 fF between vi and vo in parallel with C_int, so the
 ## Column scale
 
 - The bias loops were shown stable on 2 pF only. The stability bench now opens every loop of bias at a gate (a copy of the netlist written by `scripts/break_loops.py`) and closes it with a voltage and a current probe, and each line carries one transistor pixel and 1023 times its current. With 1024 clamps on, the clamp loop read 33 deg at tt. Four times the Miller capacitance (56 by 56 um) and twice the output current (about 50 uA) give 73 deg or more. The same run found the comparator bias follower at 24 deg, because 1024 comparator tails put tens of picofarads on vbn while its follower ran 100 nA. Its load now draws 2 uA and the loop reads 75 deg or more.
-- The vref buffer read 54 deg with a bright column, where every comparator's vo transistor is on. Half the tail current (about 6 uA) and 4 pF on the output give 65 deg or more and a time constant of 0.11 to 0.15 us.
+- The vref buffer read 54 deg with a bright column, where every comparator's vo transistor is on. Half the tail current (about 6 uA) and 4 pF on the output gave 65 deg or more and a time constant of 0.11 to 0.15 us on the schematic column. The drawn column's wiring later brought the tail back to 12 uA (vim and vref buffers on the drawn column, below).
 - The column in the transient benches. One dark pixel runs the same frame behind sense sources, and current-controlled sources draw 1021 times its current from vref, vim, vclamp and the bias lines. In co-simulation the bridge held every row line low until Icarus first ran, so the operating point had every integrator of the column at a rail. A power-on pulse through kit OR gates now gives the operating point the reset state that the sequencer's own reset drives.
 - The subtraction ratio came from the schematic's subnet. It now comes from a pixel of its own in each bench that rebuilds, which integrates to about 1.3 V, latches b = 1, stops and sees 0.7 V on its step line, so the ratio covers the drawn capacitors and their wiring. On the first drawn pixel it read 1.016 at tt, against 0.999 on the schematic.
 - The first drawn pixel read a threshold step of 3.1 % at tt. The extraction put 2.33 fF between b and the follower gate, so b latching at mid-exposure kicked the gate by 22 mV in every subtracted pixel.
@@ -149,7 +149,7 @@ Failure: the same kick that tilted the fwe line (above) sat in the frame and thr
 Fix: both benches read vo 100 ns before each edge, as the model bench does. The clamp and the sample move together, so the window keeps its length. `signoff sim signoff/okestarpixel.toml frame` (extracted pixel) at tt read a rebuild error of 0.48 % (0.19 % before) and a forced-pair gap of 0.39 % (0.68 %). At ff_hot it read 1.07 % (1.28 %) and 0.67 % (0.45 %). The readout gain now refers to the vo that the pixel integrated.
 The `.ci/run` of 800bc4a read the threshold step over 30 samples as -0.53 to -0.01 %, -0.80 to +0.32 % and -0.72 to -0.21 % at tt, ss_cold and ff_hot (-0.80 to -0.24, -0.97 to +0.08 and -1.02 to -0.45 % at 678058c), and the rebuild error as 0.48, 0.09 and 1.07 %.
 
-## vim buffer on the drawn column
+## vim and vref buffers on the drawn column
 
 Failure: the stability bench hung copies of the schematic `pixel_core` on the bias lines, so each line carried the devices' junctions but none of the drawn pixel's wiring. The extraction gives every pixel about 20 fF of wiring on vim (5.1 fF to vbn, 5.1 fF to vref, 2.8 fF to the reset switch's middle node, 2.3 fF to vo, 1.9 fF to vdd, 1.0 fF to vss) and 12 to 19 fF on each other bias line, so a column adds about 21 pF to vim. The transient benches already copy the extracted pixel's current onto the lines.
 Bench: the column in `bench/common/column_ac.inc` is now the pixel that signoff extracts. Its vo is no port, so the DC hold reaches it by its flattened name (`xpix.vo`), which the schematic pixel also has, and the bench prints the column's vo (0.460 V dark and in reset, 1.360 V bright at ff_hot, with vim at 0.460 V). The row vim_margin judges the vim loop alone.
@@ -169,4 +169,19 @@ The vim loop's least margin of a dark, a reset and a bright column, from `signof
 
 At 6d41adc the ripple bench reads 42.9, 50.5 and 41.2 dB at tt, ss_cold and ff_hot, and the leak bench at ff_hot a held level of 1.50 mV and a drift of 0.83 mV (1.50 and 1.05 mV with the old buffer, where both integrating pixels drifted about 0.2 mV more), both on the extracted pixel. The frame bench at the three corners, fwe, noise and kick at ff_hot and swing at ss_cold, run on the circuit of 6d41adc, read their rows within the last printed digit of the figures in `doc/results.md`, and the later row within 0.007 %. The bias block draws 108.5 uA at tt in the stability bench (106.5 uA before). In a supply-ramp run of the bias block with the drawn column in reset (outside the project), vim settles within 1 mV of its operating point 149 us after the ramp starts at ff_hot, as before.
 
-The same column puts about 14 pF of wiring on vref, and the vref buffer's time constant reads 0.28, 0.23 and 0.33 us at tt, ss_cold and ff_hot against the 0.2 us of its row, which stands in `signoff/pending`. The vref buffer itself was not changed.
+Failure: the same column puts about 14 pF of wiring on vref, and the vref buffer's time constant read 0.28, 0.23 and 0.33 us at tt, ss_cold and ff_hot against the 0.2 us of its row.
+Cause: the buffer's crossover is the gm of its pair (63 uS at ff_hot, about 3 uA a side) over the line's capacitance, which the wiring took from about 9 to about 21 pF, so the crossover fell to 480 kHz at ff_hot.
+Fix: MF5 takes 120 vbn units (W=120 in two fingers of the old W=60), about 12 uA, which doubles the pair's gm, and CF1 is 30 by 30 um (about 2 pF) instead of 45 by 45 um, because the wiring now keeps the output the dominant pole. The pair stays W=40 L=2. In copies of the stability bench at ff_hot (kept outside the project), twice the tail with CF1 at 45 by 45 um read 0.190 us and with no CF1 0.164 us. A pair of W=80 or W=120 at twice the tail read 0.197 and 0.209 us at 69.6 and 67.2 deg, because the gate of MF1 hangs on the divider's midpoint (about 180 kohm), which does not hold it at the crossover. A capacitor of 30 by 30 um on the midpoint gave the margin back (83 deg) but read 0.205 us.
+
+The vref buffer's time constant and the least margins, before and after, from the same runs as the vim table (extracted pixel, schematic bias and leaves):
+
+| Corner | Time constant at 6d41adc (us) | At 1cfa313 (us) | vref loop at 6d41adc (deg) | At 1cfa313 (deg) | Least loop at 1cfa313 (deg) |
+|---|---|---|---|---|---|
+| tt | 0.277 | 0.150 | 79.2 | 70.2 | 66.5, vclamp with the clamps on |
+| ss_cold | 0.226 | 0.128 | 75.5 | 67.2 | 67.2, vref |
+| ff_hot | 0.334 | 0.176 | 82.5 | 73.3 | 61.3, vclamp with the clamps on |
+| ff, 1.71 V, 70 C | 0.340 | 0.178 | 82.6 | 73.4 | 61.5, vclamp with the clamps on |
+| tt, 1.71 V, 70 C | 0.313 | 0.167 | 80.5 | 71.4 | 65.7, vclamp with the clamps on |
+| ss, 1.89 V, -20 C | 0.222 | 0.126 | 75.4 | 67.2 | 67.2, vref |
+
+The vim loop reads 69.2, 71.8 and 67.2 deg at tt, ss_cold and ff_hot at 1cfa313. The other six crossings, in `doc/crossings.md`, read 0.185 us or less. At 1cfa313 the ripple bench reads 42.9, 50.4 and 41.2 dB at tt, ss_cold and ff_hot, the leak bench at ff_hot a held level of 1.50 mV and a drift of 0.83 mV (extracted pixel), the array bench a vref kick of 0.008, 0.001 and 0.043 mV with every decision right (0.009, 0.002 and 0.073 mV at 8ebd43d), and comp_dff at ff_hot an offset sigma of 3.97 mV over 30 samples (schematic). The frame bench at the three corners (extracted pixel) reads a rebuild error of 0.48, 0.09 and 1.07 % and a forced-pair gap of 0.39, 0.39 and 0.67 %, within 0.001 % of its figures at 6d41adc. Fwe, noise, kick, swing, power, range, readout and the model were not rerun. The bias block draws 115.3 uA at tt in the stability bench (108.5 uA before).
