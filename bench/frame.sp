@@ -2,6 +2,7 @@
 
 .include spice/pixel.spice
 .include bench/common/column.inc
+.include bench/common/column_rest.inc
 .include bench/common/cosim.inc
 .include bench/common/drivers.inc
 .include bench/common/ratio.inc
@@ -45,7 +46,10 @@ xcolumn_force col_force colbit_force vbl vbias 0 colload
 ccol_force col_force 0 2p
 ccolbit_force colbit_force 0 2p
 
-xrest rst clr cds rcl sh en strobe step vref vim vclamp vbp vcp vcn vbn vbias 0 column_rest copies=1021
+xrest rst clr cds rcl sh en strobe step vref vim vclamp vbp vcp vcn vbn col colbit vbias 0 column_rest
++ copies=1021 bus=1021
+xrest_force rst clr cds rcl sh en strobe step vref_force vim vclamp vbp vcp vcn vbn col_force colbit_force vbias 0
++ column_rest copies=0 bus=1022
 
 * bench settings as voltages, for the measurement script
 vset_inear set_inear 0 {inear*1e9}

@@ -2,6 +2,7 @@
 
 .include spice/pixel.spice
 .include bench/common/column.inc
+.include bench/common/column_rest.inc
 
 .param ib_ota=150n ib_cmp=100n ib_col=1u vthr_v=1.24 ripple=0
 * the band of the integrate phase starts at 1/(2 T_int)
@@ -30,10 +31,17 @@ ipd0 pd0 0 dc 0 ac 1
 * ngspice joins a top-level node named xrow0.vo to the pixel's inner vo
 lhold xrow0.vo pd0 1e9
 
+* the column's other pixels on col and colbit only: copied onto the bias lines, one pixel's
+* noise currents would add as 1022 coherent copies
+xrest rst clr cds rcl sh en strobe quiet_step vref vim vclamp vbp vcp vcn vbn col colbit vpix 0 column_rest
++ copies=0 bus=1022
+
 * a second readout stage alone gives the coupling k and the follower gain g
 xgain gain_vo vclamp gain_cds gain_rcl gain_sh gain_sel col_gain vsf vpix 0 cds_sf
 xgain_load col_gain gain_colbit vbl vbias 0 colload
 cgain_col col_gain 0 2p
+xgain_rest rst clr cds rcl sh en strobe quiet_step vref vim vclamp vbp vcp vcn vbn col_gain gain_colbit vpix 0
++ column_rest copies=0 bus=1023
 vgain_vo gain_vo 0 pwl(0 0.5 2u 0.5 2.1u 0.7)
 vgain_sh gain_sh 0 pwl(0 {vdd} 3u {vdd} 3.002u 0)
 vgain_cds gain_cds 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)

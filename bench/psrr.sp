@@ -2,6 +2,7 @@
 
 .include spice/pixel.spice
 .include bench/common/column.inc
+.include bench/common/column_rest.inc
 .include build/lines_psrr.inc
 .include bench/common/drivers.inc
 
@@ -18,7 +19,8 @@ xrow0 pd0 rst clr cds rcl sh en strobe sel0 step vref vim vclamp vbp vcp vcn vbn
 ipd0 pd0 0 {isignal}
 cpd0 pd0 0 40f
 
-xrest rst clr cds rcl sh en strobe step vref vim vclamp vbp vcp vcn vbn vpix 0 column_rest copies=1023
+xrest rst clr cds rcl sh en strobe step vref vim vclamp vbp vcp vcn vbn col colbit vpix 0 column_rest
++ copies=1022 bus=1022
 
 * frame 1 settles from power-up; frames 2 to 9 are measured
 .tran 100n 568u

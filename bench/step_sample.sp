@@ -2,12 +2,15 @@
 
 .include spice/pixel.spice
 .include bench/common/column.inc
+.include bench/common/column_rest.inc
 .include build/lines_frame.inc
 .include bench/common/drivers.inc
 
 .param ib_ota=150n ib_cmp=100n ib_col=1u vthr_v=1.24 ripple=0
 .param dvstep=0.7 tramp=7.8u
-.param inear=1.8n idark=0.05n idim=1.2n
+.param idark=0.05n idim=1.2n
+* the forced pair sits at the corner's trip photocurrent, from the model bench's trip at each supply
+.param inear={vdd < 1.75 ? 2.391n : (vdd > 1.85 ? 2.049n : 2.236n)}
 
 vpix vpix 0 {vdd}
 vsf vsf 0 {vdd}
@@ -22,8 +25,11 @@ vforce force 0 pwl(0 1.1 145u 1.1 145.01u 0.7)
 rforce force vref_row 1k
 cforce vref_row 0 2p
 
+xrest rst clr cds rcl sh en strobe step vref vim vclamp vbp vcp vcn vbn col colbit vpix 0 column_rest
++ copies=1022 bus=1022
+
 .tran 100n 186u
-.save v(col) v(colbit) v(step) v(rst) v(sh) v(cds) v(rcl) v(sel0) v(xrow0.vo)
+.save v(col) v(colbit) v(step) v(rst) v(sh) v(cds) v(rcl) v(sel0) v(strobe) v(vref) v(xrow0.vo)
 
 .control
 run
@@ -49,6 +55,11 @@ while k <= 5
   meas tran ref_$kk find v(col) when v(sel0)=0.9 fall=$kk
   let k = k + 1
 end
+* vo of the near frame at the strobe against the column's vref; the drawn pixel trips about 65 mV above vref
+meas tran vo_strobe find v(xrow0.vo) when v(strobe)=0.9 rise=4
+meas tran vref_strobe find v(vref) when v(strobe)=0.9 rise=4
+let near_above_vref_mv = 1e3*(vo_strobe - vref_strobe)
+echo "near_above_vref_mv = $&near_above_vref_mv"
 .endc
 
 .end

@@ -97,7 +97,7 @@ def frame_figures(values):
     rebuilt = ds[0, 5] + bits[0, 5] * term
     error = 100.0 * abs(rebuilt - expected) / full
 
-    wanted = {("f", 2): 0, ("f", 3): 1, (0, 3): 0, (0, 4): 0, (0, 5): 1, (1, 4): 0}
+    wanted = {("f", 2): 0, ("f", 3): 1, (0, 3): 0, (0, 4): 0, (0, 5): 1, (1, 4): 0, (1, 5): 0}
     wrong = [key for key, want in wanted.items() if bits[key] != want]
     if wrong:
         error = 100.0

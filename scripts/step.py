@@ -58,6 +58,7 @@ def main():
                               "subnet_ratio")
         values = simulate("sample", sample_body, folder, header, netlist)
         figures = measure.step_figures(values, ratio, FULL_SCALE_TT_V)
+        figures["near_above_vref_mv"], = measure.need(values, "near_above_vref_mv")
     except (measure.MeasureError, OSError) as error:
         print(f"step: {error}", file=sys.stderr)
         return 1

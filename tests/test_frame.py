@@ -77,6 +77,15 @@ def test_wrong_bit_counts_full():
     assert figures["wrong_bits"] == 1
 
 
+def test_bit_of_the_row_read_after_the_bright_row_counts_full():
+    # a bit line that has not recovered from the subtracted row reads b = 1 for the dim row
+    values = ideal_run()
+    values["bit1_5"] = 0.33
+    figures = measure.frame_figures(values)
+    assert figures["rebuild_err_pct"] == 100.0
+    assert figures["wrong_bits"] == 1
+
+
 def test_erased_later_row_shows():
     values = ideal_run()
     values["sig1_4"] = values["ref1_4"]

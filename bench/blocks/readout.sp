@@ -51,6 +51,13 @@ xcol col colbit vbl vdd vss colload
 ccol col 0 2p
 ccolbit colbit 0 2p
 
+* the column's other pixels on col and colbit, held in reset with their amplifiers off
+.include spice/pixel.spice
+.include bench/common/column_rest.inc
+vrest_vim rest_vim 0 0.5
+xrest vdd vdd cds rcl sh vss vss vss vclamp rest_vim vclamp vdd vdd vss vss col colbit vdd vss column_rest
++ copies=0 bus=1022 idark=0
+
 * row a stores b = 1, row b stores b = 0
 xbit_a colbit sel_a bit_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 xbit_b bit_mid vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
