@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below was shown with a failing case before or after the first transistor cut, and the design now carries its fix. R1 to R9 were found in the architecture before transistor design, S1 to S4 in the benches of the first cut, and T1 to T13 in the first cut read as a pixel of a 1024-pixel column. The last column names the row of ``signoff/okestarpixel.toml`` or the run outside CI that covers the case. Figures are named with their run in ``doc/results.md``.
+Each finding below was shown with a failing case before or after the first transistor cut, and the design now carries its fix. R1 to R9 were found in the architecture before transistor design, S1 to S4 in the benches of the first cut, and T1 to T14 in the first cut read as a pixel of a 1024-pixel column. The last column names the row of ``signoff/okestarpixel.toml`` or the run outside CI that covers the case. Figures are named with their run in ``doc/results.md``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ Each finding below was shown with a failing case before or after the first trans
      - serious
      - Drawn pixels on the bench's lines, twice the vim output current, C7 32 by 32 um, twice the vref tail current.
      - rows ``vim_margin``, ``stability``, ``vref_settling``.
+   * - T14
+     - col and colbit lacked the column's 18 and 12 pF. With them the reference was unsettled (2.2 % function, 28 dB).
+     - serious
+     - Discharge L=0.5, 4 uA sink, nfet-follower bit pull-up, col between supplies.
+     - rows ``function``, ``threshold_step``, ``supply_rejection``.

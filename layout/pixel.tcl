@@ -118,7 +118,7 @@ proc dff {{n {0.42 0.15}} {p {0.42 0.35}} {clear_p {1.26 0.35}}} {
 }
 
 proc cds_sf {{hold_n {0.73 0.15}} {hold_p {1.0 0.3}} {clamp_p {0.84 0.25}} {clamp_n {0.63 0.15}}
-    {follower {1 0.5}} {select {2 0.15}} {logic {0.42 0.15}} {discharge {0.42 4}} {sh_pullup {0.42 8}}} {
+    {follower {1 0.5}} {select {2 0.15}} {logic {0.42 0.15}} {discharge {0.42 0.5}} {sh_pullup {0.42 8}}} {
   set devices [list [concat cds_sf.XM3 n $hold_n vo sh hold] [concat cds_sf.XM4 p $hold_p vo sh_n hold] \
     [concat cds_sf.XM1 p $sh_pullup vdd sh sh_n] \
     [concat cds_sf.XM16 n $clamp_n vclamp clamp sf_gate] [concat cds_sf.XM11 p $clamp_p vclamp clamp_n sf_gate] \
@@ -232,7 +232,7 @@ proc rowterminals {placed type} {
 # the stack bottom up: rows {name n|p down|up x0 items} with a channel below, between and above them;
 # gate contacts of a "down" row face the channel below it
 set trackpitch 0.48
-set colnets {vss vdd vbp vcp vsf col colbit step vclamp vref vim vbn vcn}
+set colnets {vss col vdd vbp vcp vsf colbit step vclamp vref vim vbn vcn}
 set rownets {rst clr cds rcl sh en strobe sel}
 set i 0
 foreach net $colnets { set colx($net) [expr {0.35 + 0.65 * $i}]; incr i }
@@ -795,7 +795,9 @@ foreach net $colnets {
 }
 foreach net {vss vdd} {
   vwire metal1 $spine($net) 0 $pitch 0.26
-  stack13 $spine($net) [expr {($plan(r1,bottom) + $plan(r1,top)) / 2.0 + ($net eq "vss" ? 0 : 1.0)}]
+  set y [expr {($plan(r1,bottom) + $plan(r1,top)) / 2.0 + ($net eq "vss" ? 0 : 1.0)}]
+  hwire metal1 $y $spine($net) $colx($net) 0.26
+  stack13 $colx($net) $y
 }
 foreach net $rownets {
   pin $net metal2 0.3 $plan($rowchannel($net),$net)

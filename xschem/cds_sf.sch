@@ -132,9 +132,9 @@ C {lab_pin.sym} 520 690 0 0 {name=l60 lab=discharge}
 C {lab_pin.sym} 480 660 0 0 {name=l61 lab=sel}
 C {lab_pin.sym} 520 660 0 0 {name=l62 lab=vss}
 T {minimum, on col so that its leakage in unselected rows never reaches the floating sf_source} 550 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 660 0 0 {name=M15 W=0.42 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 660 0 0 {name=M15 W=0.42 L=0.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 920 630 0 0 {name=l63 lab=discharge}
 C {lab_pin.sym} 920 690 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 880 660 0 0 {name=l65 lab=rcl}
 C {lab_pin.sym} 920 660 0 0 {name=l66 lab=vss}
-T {l=4 limits the pull to about 6 ua. col must reach the same level in every frame before rcl falls, because the follower gate charge still moves while col settles} 950 670 0 0 0.2 0.2 {}
+T {l=0.5 pulls the column's 20 pf below its reference within the 0.5 us clamp from any held level, so the reference settles from the same level in every frame} 950 670 0 0 0.2 0.2 {}

@@ -51,5 +51,5 @@ Volts unless stated. The least room is 111 mV above the trip at tt, 1.71 V, 70 C
 | dV_step | 0.70 V | ramp from T_int/2 + 0.2 us to 0.9 T_int, 1 kohm driver, 53 pF of line |
 | ib_ota | 140 nA into the bias master | the source's 100 Mohm shunt adds about 10 nA |
 | ib_cmp | 100 nA | comparator pair about 21 nA through the frame |
-| ib_col | 1 uA | follower sink in colload |
+| ib_col | 1 uA | follower sink in colload, copied four times (4 uA) |
 | bench timing | 10 MHz clock, T_int = 20 us, 36 us frame (T_int = 48 us, 62.5 us frame for the ripple bench) | readout signal 3 us after sel, clamp 0.5 us, reference 1 us later |

@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench and the whole frame were run once at nine crossings of the specification's ranges, outside CI, by `make crossings` (`bench/crossings/crossings.toml`, which adds the crossings to the corners of `signoff/okestarpixel.toml`). Every run is on the schematic (`--schematic`): the leaves, bias and colload as netlisted by xschem and the pixel as `spice/pixel.spice` above them. Every bench was run at commit 83fc3c5, whose bias block has the vbp and vcp masters and the eight capacitors on vclamp, and the drawn pixel was not run at the crossings. The frame bench then still read vo at the crossings of cds and sh (the read moved 100 ns ahead in 800bc4a), so its three figures are those of the earlier read. The comparator's offset is taken over 30 mismatch samples, every other figure from one nominal run.
+Each block's shortest bench and the whole frame were run once at nine crossings of the specification's ranges, outside CI, by `make crossings` (`bench/crossings/crossings.toml`, which adds the crossings to the corners of `signoff/okestarpixel.toml`). Every run is on the schematic (`--schematic`): the leaves, bias and colload as netlisted by xschem and the pixel as `spice/pixel.spice` above them. Every bench was run at commit 83fc3c5, whose bias block has the vbp and vcp masters and the eight capacitors on vclamp, and the drawn pixel was not run at the crossings. The frame bench then still read vo at the crossings of cds and sh (the read moved 100 ns ahead in 800bc4a), so its three figures are those of the earlier read. The comparator's offset is taken over 30 mismatch samples, every other figure from one nominal run. The readout's discharge nfet, colload's sink and pull-ups and the drawn pixel's column-line order changed after these runs, and the frame and readout benches were not run again at the crossings.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|

@@ -80,8 +80,8 @@ The pixel contains only nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices of the SKY
 
 | Pin | Direction | Description |
 |---|---|---|
-| col | inout | column bus, 1 uA sink |
-| colbit | inout | bit line with its pull-up |
+| col | inout | column bus, 4 uA sink |
+| colbit | inout | bit line with its pull-ups |
 | vbl | in | sink bias from the bias block |
 | vdd, vss | supply | |
 
@@ -175,7 +175,7 @@ The drawn pixel, 50 um square, with the photodiode window at its top right corne
 
 ## Array requirements
 
-One bias block and one column load serve each column of up to 1024 pixels, and the characteristics above were judged with that load on every shared line. The benches put on each line the other pixels of the column, one transistor pixel with 1023 times its current, and 2 pF of wire. The step line carries 53 pF (2 pF of wire and 1024 C_sub), the column bus and the bit line 2 pF each, and the row lines 1 pF from a buffer of the sky130_fd_sc_hd library. vsf is tied to vdd in the array.
+One bias block and one column load serve each column of up to 1024 pixels, and the characteristics above were judged with that load on every shared line. The benches put on each line the other pixels of the column, one extracted pixel with 1023 times its current, and 2 pF of wire. The step line carries 53 pF (2 pF of wire and 1024 C_sub), and the row lines 1 pF from a buffer of the sky130_fd_sc_hd library. vsf is tied to vdd in the array. At the register reset values the readout works on this load. The selected pixel pulls col below its reference level during rcl, so the reference sample, 1 us after rcl, starts from the same level after every row whatever its signal, and the column load sinks 4 uA so that the remaining approach is short. The bit line is read 3 us after sel, by which time its pull-ups have restored it after a b = 1 row.
 
 | Line | Load it was judged with |
 |---|---|
@@ -184,8 +184,10 @@ One bias block and one column load serve each column of up to 1024 pixels, and t
 | vclamp | 2 pF and 1024 clamp switches |
 | vbp, vcp, vcn, vbn | 1024 pixels' gates and couplings |
 | step | 53 pF through 1 kohm |
+| col | 2 pF and 1023 unselected pixels' wiring and junctions (about 18 pF), read after rows at every level |
+| colbit | 2 pF and 1023 unselected pixels' wiring and junctions (about 12 pF), read right after a b = 1 row |
 
-The bias block draws about 107 uA from its own supply at tt, most of it in the buffers and in the vbp and vcp masters, which are built from 128 and 16 copies of the ota's own devices so that those lines follow vdd against the column's coupling. A column that is bright at the reset edge kicks vcp and vcn for tens of microseconds, so the first frame after such an edge should not be read at the bench's short timing.
+The bias block draws about 115 uA from its own supply at tt, most of it in the buffers and in the vbp and vcp masters, which are built from 128 and 16 copies of the ota's own devices so that those lines follow vdd against the column's coupling. A column that is bright at the reset edge kicks vcp and vcn for tens of microseconds, so the first frame after such an edge should not be read at the bench's short timing.
 
 ## Fold-back
 

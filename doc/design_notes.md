@@ -185,3 +185,37 @@ The vref buffer's time constant and the least margins, before and after, from th
 | ss, 1.89 V, -20 C | 0.222 | 0.126 | 75.4 | 67.2 | 67.2, vref |
 
 The vim loop reads 69.2, 71.8 and 67.2 deg at tt, ss_cold and ff_hot at 1cfa313. The other six crossings, in `doc/crossings.md`, read 0.185 us or less. At 1cfa313 the ripple bench reads 42.9, 50.4 and 41.2 dB at tt, ss_cold and ff_hot, the leak bench at ff_hot a held level of 1.50 mV and a drift of 0.83 mV (extracted pixel), the array bench a vref kick of 0.008, 0.001 and 0.043 mV with every decision right (0.009, 0.002 and 0.073 mV at 8ebd43d), and comp_dff at ff_hot an offset sigma of 3.97 mV over 30 samples (schematic). The frame bench at the three corners (extracted pixel) reads a rebuild error of 0.48, 0.09 and 1.07 % and a forced-pair gap of 0.39, 0.39 and 0.67 %, within 0.001 % of its figures at 6d41adc. Fwe, noise, kick, swing, power, range, readout and the model were not rerun. The bias block draws 115.3 uA at tt in the stability bench (108.5 uA before).
+
+## The column's load on col and colbit
+
+Failure: every bench put 2 pF on the column bus and the bit line, and the column's other pixels drove their own col and colbit into 10 Mohm dummies. The drawn pixel puts 17.4 fF of wiring on col and 12.0 fF on colbit besides its junctions, about 18 and 12 pF for a column. With the column's dummy pixel copied 1022 times onto col and colbit as well (`bench/common/column_rest.inc`), the circuit of c09b5ae (extracted pixel) read:
+
+| Bench | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| frame, rebuild error (%) | 2.23 | did not finish in 30 minutes | | 2 |
+| frame, forced-pair gap (%) | -2.21 | | | 2 |
+| frame, dim row read after the bright subtracted row | b = 1 (colbit at 0.33 V) | | | b = 0 |
+| psrr (dB) | 27.95 | 27.98 | 27.75 | 40 |
+
+A copy of the threshold-step deck at ss_cold with the old sizes put back in its netlist read +114 mV at vo for the pair at the trip (+9.9 % of 1.149 V). A readout deck outside the project (the frame's sequencer lines, seven levels, step line quiet) read the reference at ss_cold 0.263 V after a dark row and 0.414 V after a 0.92 V rise, a rebuilt error of -36 % of full scale at that level.
+Cause: the reference is sampled 1 us after rcl. The pixel's discharge pair (L=4, about 6 uA) pulled the column's 20 pF down by only about 0.15 V during the 0.5 us clamp, so after a bright row col stayed above its reference level and only the 1 uA sink pulled it down, at 0.05 V/us. Both samples also sat on a settling tail of 0.7 to 1.1 us that the supply ripple moved. The bit line's 1 uA pull-up raised colbit by about 0.25 V in the 3 us after a b = 1 row.
+Fix, in three steps, each run on the extracted pixel:
+- The discharge nfet is L=0.5, so col falls below its reference level within the clamp from any held level and the reference starts from the same level after every row, and colload sinks 4 uA (four times the bias master), which shortens both tails. In the readout deck the reference then stayed within 0.4 mV over the levels at ss_cold, and the ripple bench read 44.5 dB there.
+- The bit line needs a pull-up that restores it within the signal settle without tying it to the periphery's supply. A pfet of L=1 restored colbit to 1.55 V at ss_cold but read 38.5 dB at tt in the ripple bench (42.9 dB with L=10), and a diode-connected pfet stopped at 0.61 V. An nfet follower (W=0.42 L=1) beside a pfet of L=3 reaches 1.24 V at ss_cold, lets go near vdd - Vt, and reads 42.9 dB.
+- With both, the frame bench read 1.31, 0.45 and 2.43 % at tt, ss_cold and ff_hot. b = 1 rows read their reference 3 to 4 mV lower at col than b = 0 rows, so the bright frame rebuilt high. col and colbit were neighbours on metal 4 with 5.1 fF a pixel, 5.3 pF for the column, and the reference's last approach depended on whether the row's bit held colbit low or left it floating near vdd. With colbit held at vdd by a bench source, the readout deck read the reference flat and the errors of the 2 pF column. A reference sampled 2 us after rcl (a 2 us signal settle, same slot) halved the difference, and an 8 uA sink cut it further but moved the step at the trip from -9.8 to -11.6 mV at vo at ss_cold. The column lines were reordered instead: col lies between vss and vdd and colbit between vsf and step (`doc/layout.md`), which leaves no coupling between them in the extraction.
+
+The frame bench takes about 22 minutes with five drawn pixels on a loaded machine, and `.option klu` in the frame and ripple decks cuts its run time by a third with the ripple figure unchanged to the last digit (42.4365 dB at ff_hot both ways, before the column lines were reordered).
+
+With the reordered lines, `signoff sim signoff/okestarpixel.toml BENCH --corner C` on the extracted pixel (schematic bias and colload) reads:
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| frame, rebuild error (%) | 0.47 | 0.09 | 1.03 |
+| frame, forced-pair gap (%) | 0.35 | 0.28 | 0.65 |
+| frame, later row (%) | 0.074 | 0.012 | 0.054 |
+| psrr (dB) | 44.4 | 43.6 | 43.8 |
+| step at the trip, 30 samples, mean +- 3 sigma (% of 1.149 V) | -0.92 to -0.47 | -1.40 to -0.46 | -0.97 to -0.50 |
+| noise (mV rms) | 0.46 | 0.39 | 0.51 |
+| stab, least margin (deg), vim loop (deg), vref time constant (us) | 66.5, 69.2, 0.150 | 67.2, 71.8, 0.128 | 61.3, 67.2, 0.176 |
+
+Every bit of the frame bench is right, the dim row read after the bright subtracted row among them. At ff_hot the extension reads 1.529, the compare shift 0.342 mV and the held level 1.50 mV, at ss_cold the swing 1.017 V, and at tt the pixel power 0.308 uW. The step bench now places its forced pair at each corner's trip photocurrent (2.236, 2.391 and 2.049 nA, where the drawn pixel decides about 65 mV above vref), so its b = 0 frame ends near vo = 1.36 V, where the readout's gain is larger than at the dark and dim frames that give it. That expansion, not the column, sets most of the step. A copy of the step deck at ss_cold with the old sizes put back and 2 pF on col read -11.1 mV at vo for the nominal pair, and the mended circuit with the column reads -10.2 mV.

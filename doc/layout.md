@@ -38,15 +38,15 @@ vi, sf_gate and hold are wired by hand in metal 4 from a via stack on each devic
 
 The row lines cross under both spines between r4 and r5, where the vss sheets cover them, and a vss guard track lies between the top row line (strobe) and the readout row. C_cds stands 2.5 um above the row lines.
 
-The extraction (`signoff extract signoff/pixel.toml`, `build/extracted/pixel.spice`) gives these couplings from switching nets. A switching net that is not listed has no coupling to the node in the extraction.
+The extraction of this layout (the pixel's netlist in `signoff sim signoff/okestarpixel.toml kick --corner tt`) gives these couplings from switching nets. A switching net that is not listed has no coupling to the node in the extraction.
 
 | Node | Largest couplings from switching nets (aF) |
 |---|---|
-| sf_gate | sel 72, clamp 67, clr 60, strobe 45, rcl 39, sh 38, cds 36, clamp_n 29, en 19, col 13, sh_n 6, bp 4, d 1 |
-| hold | sh_n 58, strobe 55, col 41, sh 40, rcl 28, clr 27, sel 25, clamp 11, cds 11, clamp_n 10, m1 5 |
-| pd (vi) | rst 182, mid 170, rst_n 13, en 3 |
+| sf_gate | sel 72, clamp 67, clr 60, strobe 45, sh 38, rcl 36, cds 36, col 30, clamp_n 29, bp 7, sh_n 6, en 6, m1 1 |
+| hold | sh_n 58, strobe 55, col 43, sh 40, clr 27, sel 25, rcl 12, clamp 11, cds 11, clamp_n 10, m1 5 |
+| pd (vi) | rst 182, mid 170, en 22, rst_n 13 |
 
-No latch, comparator or subtraction-bit net couples to any of the three. rst and mid are the reset switch's own gate and middle node. rst falls before the clamp opens, so its charge is stored with the reset level, and mid is held at vim by the third nfet through integration. The 2.7 fF from pd to the subtraction node and the 2.8 fF from pd to vo are the fringes of C_sub and C_int themselves.
+Of the latch's nets only m1 reaches sf_gate and hold (1 and 5 aF), and of the subtraction network only the bottom plate reaches sf_gate (7 aF). en rises and falls within the exposure, so the two edges of its 22 aF on pd move vo by about 0.8 mV each and cancel. rst and mid are the reset switch's own gate and middle node. rst falls before the clamp opens, so its charge is stored with the reset level, and mid is held at vim by the third nfet through integration. The 2.7 fF from pd to the subtraction node and the 2.8 fF from pd to vo are the fringes of C_sub and C_int themselves.
 
 ## Ports
 
@@ -54,13 +54,15 @@ Column lines run vertically on metal 4 at a pitch of 0.65 um from x = 0.35 um, a
 
 | Port | Layer | Position (um) |
 |---|---|---|
-| vss, vdd, vbp, vcp, vsf, col, colbit, step, vclamp, vref, vim, vbn, vcn | metal 4, vertical | x = 0.35, 1.0, ..., 8.15 in this order |
+| vss, col, vdd, vbp, vcp, vsf, colbit, step, vclamp, vref, vim, vbn, vcn | metal 4, vertical | x = 0.35, 1.0, ..., 8.15 in this order |
 | rst | metal 2, horizontal | y = 0.32 |
 | en | metal 2, horizontal | y = 18.165 |
 | sel, cds, rcl, clr, sh, strobe | metal 2, horizontal | y = 29.33, 29.81, 30.29, 30.77, 32.69, 34.13 |
 | pd | metal 4 | on the top-plate strap at x = 42.74 |
 
 vbp and vcp lie between vdd and vsf, so the column's own coupling onto them follows the supply. With vbp beside vclamp and vcp beside vcn, each pixel put about 7 fF from ground-referenced nets onto each of them, and the column's 1024 pixels then moved the ota current with the supply ripple (supply rejection 12.6 dB at tt on the extracted pixel in a loaded column, `signoff sim signoff/okestarpixel.toml psrr --corner tt`). In this order it is about 2.3 fF on vbp and 2.7 fF on vcp, and the same run reads 23.0 dB.
+
+col lies between vss and vdd, and colbit between vsf and step. Beside each other they shared 5.1 fF a pixel, so the column's 5.3 pF made the last approach of the reference sample depend on whether the row's bit held colbit low or left it floating near vdd (`doc/design_notes.md`). The supply spines stay at x = 0.35 and 1.0 um and reach the vdd line on a metal 1 jog.
 
 pd is the photodiode's node and stays inside the cell. It is labelled on the strap that joins the capacitors' top plates.
 
