@@ -27,6 +27,7 @@ PARAMETERS = [
     ("vref kick of 1024 comparators, scaled schematic comparators without the pixels' wiring", "array_kick", "schematic"),
     ("Comparator offset, sigma of 30 samples", "comparator_offset", "schematic"),
     ("vref buffer time constant", "vref_settling", "schematic, extracted column"),
+    ("vim buffer phase margin on 1024 drawn pixels", "vim_margin", "schematic, extracted column"),
     ("Model against the transistors at vo, before the readout, % of 0.75 V", "model_match", "model"),
     ("Dynamic range with subtraction", "dynamic_range", "model"),
 ]

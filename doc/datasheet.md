@@ -136,29 +136,30 @@ The ramp line tells the column's step driver when it may rise. The driver must r
 
 ## Electrical characteristics
 
-The figures come from the `.ci/run` of commit 800bc4a in a fresh clone, at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 70 C, resistors and capacitors low). Typ is the tt figure and Min and Max span the three corners. The last column says which netlist the bench simulated: the pixel extracted from its layout (with bias, colload and the drivers as schematics), the schematics alone, or the Python model with its parameters from block runs at the same corner. The table is written by `scripts/datasheet.py` from that run's `values.csv`.
+The figures come from the `.ci/run` of commit 55c3a70 in a fresh clone, at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 70 C, resistors and capacitors low). Typ is the tt figure and Min and Max span the three corners. The last column says which netlist the bench simulated: the pixel extracted from its layout (with bias, colload and the drivers as schematics), the schematics alone, or the Python model with its parameters from block runs at the same corner. The table is written by `scripts/datasheet.py` from that run's `values.csv`.
 
 <!-- characteristics: written by scripts/datasheet.py, do not edit by hand -->
 | Parameter | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|
 | Single-exposure linear swing at vo, within 1 % of a fitted line | 1.02 | 1.02 | 1.02 | V | >= 0.75 | extracted, ss_cold |
 | Full-well extension | 1.53 | 1.63 | 1.64 | x | >= 1.5 | extracted, tt, ss_cold, ff_hot |
-| Step at the threshold, mean +- 3 sigma of 30 samples | -0.801 | -0.269 | 0.317 | % | -1.5 to 1.5 | extracted, tt, ss_cold, ff_hot |
-| Supply rejection, 50 mVpp at 10 kHz on every supply | 41.2 | 43 | 50.6 | dB | >= 40 | extracted, tt, ss_cold, ff_hot |
-| Compare shift at vo | 0.073 | 0.217 | 0.333 | mV | <= 1 | extracted, tt, ss_cold, ff_hot |
-| Output noise (rms, estimate) | 0.453 | 0.521 | 0.568 | mV | <= 1 | extracted, tt, ss_cold, ff_hot |
+| Step at the threshold, mean +- 3 sigma of 30 samples | -1.4 | -0.697 | -0.463 | % | -1.5 to 1.5 | extracted, tt, ss_cold, ff_hot |
+| Supply rejection, 50 mVpp at 10 kHz on every supply | 43.6 | 44.4 | 44.4 | dB | >= 40 | extracted, tt, ss_cold, ff_hot |
+| Compare shift at vo | 0.082 | 0.225 | 0.342 | mV | <= 1 | extracted, tt, ss_cold, ff_hot |
+| Output noise (rms, estimate) | 0.394 | 0.46 | 0.512 | mV | <= 1 | extracted, tt, ss_cold, ff_hot |
 | Pixel power on vdd | 0.308 | 0.308 | 0.308 | uW | <= 0.6 | extracted, tt |
-| Rebuild error of the whole pixel, % of 0.75 V | 0.0933 | 0.479 | 1.07 | % | <= 2 | extracted, tt, ss_cold, ff_hot |
-| Forced pair against the subtraction term, % of 0.75 V | 0.387 | 0.387 | 0.672 | % | -2 to 2 | extracted, tt, ss_cold, ff_hot |
-| Later row against the first, % of 0.75 V | 0.00969 | 0.0153 | 0.0153 | % | <= 0.5 | extracted, tt, ss_cold, ff_hot |
-| Hold drift over 50 ms at 70 C | 0.859 | 0.859 | 1.33 | mV | <= 10 | extracted, tt, ss_cold, ff_hot |
+| Rebuild error of the whole pixel, % of 0.75 V | 0.0912 | 0.468 | 1.03 | % | <= 2 | extracted, tt, ss_cold, ff_hot |
+| Forced pair against the subtraction term, % of 0.75 V | 0.282 | 0.349 | 0.653 | % | -2 to 2 | extracted, tt, ss_cold, ff_hot |
+| Later row against the first, % of 0.75 V | 0.0124 | 0.074 | 0.074 | % | <= 0.5 | extracted, tt, ss_cold, ff_hot |
+| Hold drift over 50 ms at 70 C | 0.833 | 0.861 | 1.33 | mV | <= 10 | extracted, tt, ss_cold, ff_hot |
 | Held level over 57 ms at 70 C | 1.06 | 1.06 | 1.5 | mV | <= 7.5 | extracted, tt, ss_cold, ff_hot |
-| Smallest phase margin of every loop | 64.8 | 69.4 | 69.4 | deg | >= 60 | schematic, tt, ss_cold, ff_hot |
-| vref kick of 1024 comparators, scaled schematic comparators without the pixels' wiring | 0.0024 | 0.0093 | 0.0715 | mV | <= 20 | schematic, tt, ss_cold, ff_hot |
+| Smallest phase margin of every loop | 61.3 | 66.5 | 67.2 | deg | >= 60 | schematic, extracted column, tt, ss_cold, ff_hot |
+| vref kick of 1024 comparators, scaled schematic comparators without the pixels' wiring | 0.0013 | 0.0081 | 0.0428 | mV | <= 20 | schematic, tt, ss_cold, ff_hot |
 | Comparator offset, sigma of 30 samples | 3.89 | 3.89 | 3.97 | mV | <= 10 | schematic, tt, ss_cold, ff_hot |
-| vref buffer time constant | 0.107 | 0.124 | 0.146 | us | <= 0.2 | schematic, tt, ss_cold, ff_hot |
-| Model against the transistors at vo, before the readout, % of 0.75 V | 0.388 | 0.388 | 0.678 | % | <= 1 | model, tt, ss_cold, ff_hot |
-| Dynamic range with subtraction | 63.8 | 64.4 | 65 | dB | >= 62 | model, tt, ss_cold, ff_hot |
+| vref buffer time constant | 0.128 | 0.15 | 0.176 | us | <= 0.2 | schematic, extracted column, tt, ss_cold, ff_hot |
+| vim buffer phase margin on 1024 drawn pixels | 67.2 | 69.2 | 71.8 | deg | >= 60 | schematic, extracted column, tt, ss_cold, ff_hot |
+| Model against the transistors at vo, before the readout, % of 0.75 V | 0.384 | 0.384 | 0.7 | % | <= 1 | model, tt, ss_cold, ff_hot |
+| Dynamic range with subtraction | 64.7 | 65.5 | 66.2 | dB | >= 62 | model, tt, ss_cold, ff_hot |
 <!-- end of characteristics -->
 
 ## Curves
