@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench and the whole frame were run once at nine crossings of the specification's ranges, outside CI, by `make crossings` (`bench/crossings/crossings.toml`, which adds the crossings to the corners of `signoff/okestarpixel.toml`). Every run is on the schematic (`--schematic`): the leaves, bias and colload as netlisted by xschem and the pixel as `spice/pixel.spice` above them. Every bench was run at commit 83fc3c5, whose bias block has the vbp and vcp masters and the eight capacitors on vclamp, and the drawn pixel was not run at the crossings. The frame bench then still read vo at the crossings of cds and sh (the read moved 100 ns ahead in 800bc4a), so its three figures are those of the earlier read. The comparator's offset is taken over 30 mismatch samples, every other figure from one nominal run. The readout's discharge nfet, colload's sink and pull-ups and the drawn pixel's column-line order changed after these runs, and the frame and readout benches were not run again at the crossings.
+Each block's shortest bench and the whole frame were run once at nine crossings of the specification's ranges, outside CI, by `make crossings` (`bench/crossings/crossings.toml`, which adds the crossings to the corners of `signoff/okestarpixel.toml`). Every run is on the schematic (`--schematic`): the leaves, bias and colload as netlisted by xschem and the pixel as `spice/pixel.spice` above them. Every bench was run at commit 83fc3c5, whose bias block has the vbp and vcp masters and the eight capacitors on vclamp, and the drawn pixel was not run at the crossings. The frame bench then still read vo at the crossings of cds and sh (the read moved 100 ns ahead in 800bc4a), so its three figures are those of the earlier read. The comparator's offset is taken over 30 mismatch samples, every other figure from one nominal run. The readout's discharge nfet, colload's sink and pull-ups and the drawn pixel's column-line order changed after these runs; the readout bench was not run again at the crossings, and the frame bench was rerun at the three supply and temperature crossings alone (below).
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -44,7 +44,15 @@ The stab column predates the drawn pixel on the stability bench's lines and the 
 | sf | 66.2, 0.165 |
 | fs | 65.0, 0.139 |
 
-The other benches were not rerun at the crossings with the drawn column on the bias lines.
+At f8fddc2 the frame bench was rerun at the three supply and temperature crossings with the extracted pixel and the other 1023 pixels' load on col and colbit (`signoff sim bench/crossings/crossings.toml frame --corner CROSSING`, without `--schematic`). Every figure meets its row and every bit was right:
+
+| Crossing | frame: rebuild error, forced pair gap, later row (%) |
+|---|---|
+| ff, 1.71 V, 70 C | 0.585, 0.566, 0.064 |
+| tt, 1.71 V, 70 C | 0.326, 0.074, 0.086 |
+| ss, 1.89 V, -20 C | 0.361, -0.379, 0.010 |
+
+The frame was not rerun at the six process, passive and temperature crossings with the column's load, and the other benches were not rerun at the crossings with the drawn column on the bias lines.
 
 ## Failures met at the crossings, and their fixes
 

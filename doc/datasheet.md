@@ -196,4 +196,4 @@ The clamp stores the reset level a short time after the reset is released (0.5 u
 
 ## Unmet rows
 
-Every row of the specification was met at the three corners in that run, and every planted fault was caught. The drawn pixel is 50 um square against the 30 um pitch aimed at, so a 1024 by 1024 array would be 51 mm on a side. Three attempts to shrink it are recorded in `doc/design_notes.md`, and the item stays in `signoff/pending`.
+Every row of the specification was met at the three corners in that run, and every planted fault was caught. The threshold step is taken in % of the tt swing of 1.149 V at every corner; against ss_cold's own swing of 1.017 V its bound at that corner, -16.1 mV, is -1.58 %, outside 1.5 %. The drawn pixel is 50 um square against the 30 um pitch aimed at, so a 1024 by 1024 array would be 51 mm on a side. Three attempts to shrink it are recorded in `doc/design_notes.md`, and the item stays in `signoff/pending`.

@@ -50,4 +50,5 @@ The threshold-step, rebuild-error, forced-pair, ripple and later-row figures mov
 ## What is open
 
 - The drawn pixel is 50 um square against the 30 um pitch aimed at (three attempts in `doc/design_notes.md`).
-- The crossings are in `doc/crossings.md` (schematic), the full-scale array run in `doc/array.md`, and the signal budget in `doc/budget.md`. These targets run outside CI and were not rerun for this commit.
+- The threshold step divides by the tt swing of 1.149 V at every corner. At ss_cold its bound of -1.40 % is -16.1 mV, which is -1.58 % of that corner's own swing of 1.017 V and outside the 1.5 % of the specification if the row took each corner's own full scale. Nothing was changed for this; it is the next thing the step row needs.
+- The crossings are in `doc/crossings.md` (the schematic at nine crossings; the stability bench and, with the column's load, the frame bench rerun on the extracted pixel at some), the full-scale array run in `doc/array.md`, and the signal budget in `doc/budget.md`. These targets run outside CI; of them only the frame at three crossings was rerun for this commit.
