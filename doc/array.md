@@ -57,7 +57,7 @@ The comparator's figures are from the schematic netlists at commit c4d6532 (comp
 
 The own trip offset is the overdrive that decides at the strobe 1 us after en, including the pull of the en edge, read from a staircase of vo in 2 mV steps. It enters the room on each side of vref in the signal budget with the 3-sigma mismatch offset (about 12 mV) and the array kick.
 
-At tt the pixel's own power was 0.294 uW (power) and the whole pixel with its sequencer rebuilt the signal within 0.099 % (frame), both from the schematic.
+At tt the pixel's own power was 0.294 uW (power) and the whole pixel with its sequencer rebuilt its bright frame within 0.099 % of the line through its dark and dim frames (frame), both from the schematic.
 
 `make array-trip` at tt found the lone comparator deciding 1 at the idle vref and 0 at 1 mV below it, with dark and with bright neighbours alike (schematic, scaled column).
 

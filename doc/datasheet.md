@@ -100,6 +100,8 @@ The pixel contains only nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices of the SKY
 | photocurrent at the bench's scale (T_int = 20 us) | 0.05 | | 15 | nA |
 | T_int in a product | 1 | | 100 | ms |
 
+The characteristics were judged with these sources: vthr from 1.24 V through 100 Mohm with 1 pF to ground; 100 Mohm and 1 pF across each reference current input; every row's lines from sky130_fd_sc_hd buffers on the pixels' supply. In the ripple bench the bias block, the column load, the buffers and the column's other pixels sit on supplies that carry the same ripple.
+
 The characterisation runs at a scaled frame (10 MHz clock, T_int = 20 us) with photocurrents scaled to match. In a product T_int is 1 to 100 ms from a 1 to 10 MHz clock, with the same charge per frame.
 
 ## Frame
@@ -148,7 +150,7 @@ The figures come from the `.ci/run` of commit 55c3a70 in a fresh clone, at tt (t
 | Compare shift at vo | 0.082 | 0.225 | 0.342 | mV | <= 1 | extracted, tt, ss_cold, ff_hot |
 | Output noise (rms, estimate) | 0.394 | 0.46 | 0.512 | mV | <= 1 | extracted, tt, ss_cold, ff_hot |
 | Pixel power on vdd | 0.308 | 0.308 | 0.308 | uW | <= 0.6 | extracted, tt |
-| Rebuild error of the whole pixel, % of 0.75 V | 0.0912 | 0.468 | 1.03 | % | <= 2 | extracted, tt, ss_cold, ff_hot |
+| Rebuild error at one bright frame, 1.3 times the single-exposure full well, against the line through a dark and a dim frame, column dark, % of 0.75 V | 0.0912 | 0.468 | 1.03 | % | <= 2 | extracted, tt, ss_cold, ff_hot |
 | Forced pair against the subtraction term, % of 0.75 V | 0.282 | 0.349 | 0.653 | % | -2 to 2 | extracted, tt, ss_cold, ff_hot |
 | Later row against the first, % of 0.75 V | 0.0124 | 0.074 | 0.074 | % | <= 0.5 | extracted, tt, ss_cold, ff_hot |
 | Hold drift over 50 ms at 70 C | 0.833 | 0.861 | 1.33 | mV | <= 10 | extracted, tt, ss_cold, ff_hot |
@@ -176,7 +178,7 @@ The drawn pixel, 50 um square, with the photodiode window at its top right corne
 
 ## Array requirements
 
-One bias block and one column load serve each column of up to 1024 pixels, and the characteristics above were judged with that load on every shared line. The benches put on each line the other pixels of the column, one extracted pixel with 1023 times its current, and 2 pF of wire. The step line carries 53 pF (2 pF of wire and 1024 C_sub), and the row lines 1 pF from a buffer of the sky130_fd_sc_hd library. vsf is tied to vdd in the array. At the register reset values the readout works on this load. The selected pixel pulls col below its reference level during rcl, so the reference sample, 1 us after rcl, starts from the same level after every row whatever its signal, and the column load sinks 4 uA so that the remaining approach is short. The bit line is read 3 us after sel, by which time its pull-ups have restored it after a b = 1 row.
+One bias block and one column load serve each column of up to 1024 pixels, and the characteristics above were judged with that load on every shared line. The benches put on each line the other pixels of the column, one extracted pixel with 1023 times its current. vref, vim, vclamp, col and colbit also carry 2 pF of wire; vbp, vcp, vcn and vbn carry the pixels alone. The step line carries 53 pF (2 pF of wire and 1024 C_sub), and each row line 1 pF. vsf is tied to vdd in the array. At the register reset values the readout works on this load. The selected pixel pulls col below its reference level during rcl, so the reference sample, 1 us after rcl, starts from the same level after every row whatever its signal, and the column load sinks 4 uA so that the remaining approach is short. The bit line is read 3 us after sel, by which time its pull-ups have restored it after a b = 1 row.
 
 | Line | Load it was judged with |
 |---|---|
@@ -189,6 +191,8 @@ One bias block and one column load serve each column of up to 1024 pixels, and t
 | colbit | 2 pF and 1023 unselected pixels' wiring and junctions (about 12 pF), read right after a b = 1 row |
 
 The bias block draws about 115 uA from its own supply at tt, most of it in the buffers and in the vbp and vcp masters, which are built from 128 and 16 copies of the ota's own devices so that those lines follow vdd against the column's coupling. A column that is bright at the reset edge kicks vcp and vcn for tens of microseconds, so the first frame after such an edge should not be read at the bench's short timing.
+
+The supply rejection depends on how vthr and the reference currents are driven: vclamp = 0.6 vim + 0.565 vthr enters the double sample at the clamp and at rcl. With a stiffer vthr source and reference currents from sources of higher resistance than those of the operating conditions, the rejection falls below 40 dB at ss_cold and ff_hot; no bench of the project judges that case.
 
 ## Fold-back
 

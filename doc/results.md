@@ -2,7 +2,7 @@
 
 The rows come from the `.ci/run` of commit 55c3a70 in a fresh clone (its `build/signoff/okestarpixel/spec/table.md` and `values.csv`), at tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, res and cap high) and ff_hot (ff, 1.89 V, 70 C, res and cap low). `okestarpixel.toml` ended SIGNOFF PASS, with all 25 spec items and all 3 faults passed, and `pixel.toml` ended SIGNOFF PASS (DRC, LVS, extraction, its own row at three corners and its layout fault). The run took 24.2 minutes on 8 cores.
 
-Every bench that instantiates `pixel` simulated the pixel extracted by Magic from `layout/pixel.tcl`; bias, colload and the kit's buffers beside it are schematics. The frame, ripple, threshold-step and noise benches load col and colbit with the column's other 1023 extracted pixels (`bench/common/column_rest.inc`). The stability bench loads vim, vref, vclamp and the bias lines with 1024 extracted pixels and 2 pF of wire, and opens its integrator loops on the schematic leaves. signoff's table labels every figure "on the schematic", although the pixel in those runs is the extracted one. The block benches (`comp_dff`, `array`) instantiate the leaves and bias alone, so their figures are the schematic's. The model rows come from the Python model with its parameters from block runs at the same corner.
+Every bench that instantiates `pixel` simulated the pixel extracted by Magic from `layout/pixel.tcl`; bias, colload and the kit's buffers beside it are schematics. The frame, ripple, threshold-step and noise benches load col and colbit with the column's other 1023 extracted pixels (`bench/common/column_rest.inc`). The stability bench loads vim, vref, vclamp and the bias lines with 1024 extracted pixels (vim, vref and vclamp with 2 pF of wire as well) and opens its integrator loops on the schematic leaves. signoff's table labels every figure "on the schematic", although the pixel in those runs is the extracted one. The block benches (`comp_dff`, `array`) instantiate the leaves and bias alone, so their figures are the schematic's. The model rows come from the Python model with its parameters from block runs at the same corner.
 
 ## Rows
 
@@ -17,7 +17,7 @@ Every bench that instantiates `pixel` simulated the pixel extracted by Magic fro
 | pixel power (uW) | <= 0.6 at tt | 0.308 | | | power |
 | hold drift at 70 C, stretch (mV) | <= 10 | 0.86 | 1.33 | 0.83 | leak |
 | dynamic range with subtraction, stretch (dB) | >= 62 | 65.5 | 66.2 | 64.7 | model |
-| rebuild error, function (%) | <= 2 | 0.468 | 0.091 | 1.027 | frame |
+| rebuild error at one bright frame, column dark, function (%) | <= 2 | 0.468 | 0.091 | 1.027 | frame |
 | smallest phase margin of every loop (deg) | >= 60 | 66.5 | 67.2 | 61.3 | stab |
 | model against the transistors (% of 0.75 V) | <= 1 | 0.384 | 0.497 | 0.700 | model |
 | sequencer bench and reset test, failures | 0 | 0 | | | seq |
