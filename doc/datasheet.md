@@ -100,7 +100,7 @@ The pixel contains only nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices of the SKY
 | photocurrent at the bench's scale (T_int = 20 us) | 0.05 | | 15 | nA |
 | T_int in a product | 1 | | 100 | ms |
 
-The characteristics were judged with these sources: vthr from 1.24 V through 100 Mohm with 1 pF to ground; 100 Mohm and 1 pF across each reference current input; every row's lines from sky130_fd_sc_hd buffers on the pixels' supply. In the ripple bench the bias block, the column load, the buffers and the column's other pixels sit on supplies that carry the same ripple.
+The characteristics were judged with these sources: vthr from 1.24 V through 100 Mohm with 1 pF to ground; 100 Mohm and 1 pF across each reference current input; each switched row line driven by a sky130_fd_sc_hd buffer on the pixels' supply (the noise and stability benches hold the row lines at ideal levels). In the ripple bench the bias block, the column load, the buffers and the column's other pixels sit on supplies that carry the same ripple.
 
 The characterisation runs at a scaled frame (10 MHz clock, T_int = 20 us) with photocurrents scaled to match. In a product T_int is 1 to 100 ms from a 1 to 10 MHz clock, with the same charge per frame.
 
