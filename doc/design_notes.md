@@ -219,3 +219,9 @@ With the reordered lines, `signoff sim signoff/okestarpixel.toml BENCH --corner 
 | stab, least margin (deg), vim loop (deg), vref time constant (us) | 66.5, 69.2, 0.150 | 67.2, 71.8, 0.128 | 61.3, 67.2, 0.176 |
 
 Every bit of the frame bench is right, the dim row read after the bright subtracted row among them. At ff_hot the extension reads 1.529, the compare shift 0.342 mV and the held level 1.50 mV, at ss_cold the swing 1.017 V, and at tt the pixel power 0.308 uW. The step bench now places its forced pair at each corner's trip photocurrent (2.236, 2.391 and 2.049 nA, where the drawn pixel decides about 65 mV above vref), so its b = 0 frame ends near vo = 1.36 V, where the readout's gain is larger than at the dark and dim frames that give it. That expansion, not the column, sets most of the step. A copy of the step deck at ss_cold with the old sizes put back and 2 pF on col read -11.1 mV at vo for the nominal pair, and the mended circuit with the column reads -10.2 mV.
+
+## Supply rejection and the reference sources
+
+The ripple row holds with the benches' sources: vthr through 100 Mohm with 1 pF, and 100 Mohm with 1 pF on each reference current input. With a stiffer vthr and reference currents of higher source resistance, the rejection falls below 40 dB at ss_cold and ff_hot. No bench of the project runs that case, so no figure of it is given here.
+Cause: vclamp = 0.6 vim + 0.565 vthr enters the double sample at the clamp and at rcl. How vthr and the references follow the supply therefore moves the rejection.
+Fix: none in the circuit yet. The datasheet names the sources the characteristics were judged with, and says that the rejection falls below 40 dB with the stiffer ones.
